@@ -1,0 +1,650 @@
+"""Device tables from ngspice sweeps, and lookup by interpolation."""
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+import zipfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import devices
+from .netlist import environment
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "preamp.limits.toml"
+
+OP_PARAMS = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgb", "vth")
+QUANTITIES = ("id",) + OP_PARAMS + ("ft",)
+NOISE = ("sid_thermal_10hz", "sid_thermal_1khz", "sid_flicker_10hz", "sid_flicker_1khz")
+NOISE_FREQS = (10, 1000)
+ELEMENT = ("current", "r_inc")
+ELEMENT_DEVICE = "pfet_01v8_lvt"
+
+# interpolation: per micron of width, then asinh(x / scale) for the quantities that span
+# decades (a signed log that stays finite through zero), plain values for the rest
+SCALE = {"id": 1e-20, "gm": 1e-20, "gds": 1e-20, "gmbs": 1e-20,
+         "sid_thermal_10hz": 1e-40, "sid_thermal_1khz": 1e-40,
+         "sid_flicker_10hz": 1e-40, "sid_flicker_1khz": 1e-40,
+         "current": 1e-22}
+PER_WIDTH = {"id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgb"} | set(NOISE) | {"current"}
+LOG = {"r_inc"}
+
+VDS_POINTS = (0.0, 0.001, 0.005, 0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6, 1.2)
+GATE_POINTS = 67
+DIFFUSION_EXTENSION = 0.29
+ELEMENT_STEP = 1e-4
+
+# the gate sweep is one index; each family maps it to its own VGS (VSG for the pfet)
+GATE_MAP = {
+    "nfet_01v8_lvt": (0.0, 0.02),
+    "pfet_01v8_lvt": (0.0, 0.02),
+    "nfet_03v3_nvt": (-0.6, 0.03),
+}
+VGS_MAX = 1.32
+
+
+class TableError(Exception):
+    pass
+
+
+def symmetric(points):
+    return tuple(sorted({-p for p in points} | set(points)))
+
+
+@dataclass(frozen=True)
+class Grid:
+    name: str
+    lengths: dict
+    widths: dict
+    vds: tuple
+    noise_vds: tuple
+    noise_stride: int
+    element_widths: tuple
+    element_lengths: tuple
+    element_volts: tuple
+    temps: tuple = ()
+    corners: tuple = ()
+    note: str = ""
+
+
+LVT_LENGTHS = (0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 20.0)
+WIDTHS = (0.42, 0.7, 1.0, 2.0, 4.0, 5.0, 10.0, 20.0, 50.0, 100.0)
+ELEMENT_VOLTS = symmetric((0.0, 0.001, 0.002, 0.003, 0.005, 0.007, 0.01, 0.015, 0.02, 0.025,
+                           0.035, 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3))
+
+FULL = Grid(
+    name="full",
+    lengths={"nfet_01v8_lvt": LVT_LENGTHS, "pfet_01v8_lvt": LVT_LENGTHS,
+             "nfet_03v3_nvt": (0.5, 0.6, 0.7, 0.9)},
+    widths={"nfet_01v8_lvt": WIDTHS, "pfet_01v8_lvt": WIDTHS, "nfet_03v3_nvt": WIDTHS},
+    vds=VDS_POINTS,
+    noise_vds=(0.05, 0.2, 0.6, 1.2),
+    noise_stride=5,
+    element_widths=(0.42, 0.7, 1.0, 2.0),
+    element_lengths=(4.0, 6.0, 8.0, 12.0, 20.0),
+    element_volts=ELEMENT_VOLTS,
+    note="full set, made by rockbed tables",
+)
+
+SMALL = Grid(
+    name="small",
+    lengths={"nfet_01v8_lvt": (1.0, 20.0), "pfet_01v8_lvt": (1.0, 20.0),
+             "nfet_03v3_nvt": (0.5,)},
+    widths={"nfet_01v8_lvt": (0.42, 5.0), "pfet_01v8_lvt": (0.42, 5.0),
+            "nfet_03v3_nvt": (1.0,)},
+    vds=(0.0, 0.001, 0.05, 0.6),
+    noise_vds=(0.6,),
+    noise_stride=11,
+    element_widths=(0.42,),
+    element_lengths=(20.0,),
+    element_volts=symmetric((0.0, 0.001, 0.01, 0.05, 0.3)),
+    temps=(27, 85),
+    corners=("tt",),
+    note="small table for the unit tests, made by rockbed tables --grid small (make case-table)",
+)
+
+GRIDS = {"full": FULL, "small": SMALL}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+
+
+def lock_corners(limits=LIMITS):
+    """Corners of the locked specification, each with its library section."""
+    data = tomllib.loads(Path(limits).read_text())
+    corners = []
+    for corner in data["corner"]:
+        res, cap = corner.get("res"), corner.get("cap")
+        section = corner["process"] if res is None else res[0] + cap[0]
+        corners.append(Corner(corner["name"], section))
+    return corners
+
+
+def lock_temps(limits=LIMITS):
+    """Every temperature that a corner or a row of the locked specification names."""
+    data = tomllib.loads(Path(limits).read_text())
+    temps = {corner["temp"] for corner in data["corner"]}
+    for row in data.get("spec", []):
+        temp = row.get("at", {}).get("temp")
+        if temp is not None:
+            temps.update(temp if isinstance(temp, list) else [temp])
+    return tuple(sorted(temps))
+
+
+# deck
+
+@dataclass
+class Family:
+    device: str
+    tag: str
+    instances: list = field(default_factory=list)
+
+    @property
+    def subcircuit(self):
+        return devices.KIT_PREFIX + self.device
+
+    @property
+    def drain(self):
+        return "dp" if devices.DEVICES[self.device].polarity == "p" else "dn"
+
+    @property
+    def gate_sign(self):
+        return -1 if devices.DEVICES[self.device].polarity == "p" else 1
+
+    @property
+    def vgs_start(self):
+        return GATE_MAP[self.device][0]
+
+    @property
+    def vgs_step(self):
+        return GATE_MAP[self.device][1]
+
+
+def junction(width):
+    area, perimeter = devices.junction_geometry(width, DIFFUSION_EXTENSION)
+    return f"{area:.6g}", f"{perimeter:.6g}"
+
+
+def layout_instances(grid):
+    """Number every swept instance; the numbers tie the deck to the raw files."""
+    families = []
+    index = 0
+    for tag, name in zip("npv", ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")):
+        family = Family(name, tag)
+        for li, length in enumerate(grid.lengths[name]):
+            devices.check_length(name, length)
+            for wi, width in enumerate(grid.widths[name]):
+                devices.check_width(name, width)
+                index += 1
+                area, perimeter = junction(width)
+                family.instances.append({"index": index, "l": length, "w": width, "li": li, "wi": wi,
+                                         "area": area, "perimeter": perimeter})
+        families.append(family)
+    elements = []
+    for wi, width in enumerate(grid.element_widths):
+        devices.check_width(ELEMENT_DEVICE, width)
+        for li, length in enumerate(grid.element_lengths):
+            devices.check_length(ELEMENT_DEVICE, length)
+            index += 1
+            area, perimeter = junction(width)
+            elements.append({"index": index, "l": length, "w": width, "li": li, "wi": wi,
+                             "area": area, "perimeter": perimeter})
+    return families, elements
+
+
+def gate_values(device, points=GATE_POINTS):
+    start, step = GATE_MAP[device]
+    return start + step * np.arange(points)
+
+
+def noise_gate_indices(grid):
+    return list(range(0, GATE_POINTS, grid.noise_stride))
+
+
+def render_deck(grid, corner, library, temps):
+    families, elements = layout_instances(grid)
+    volts = grid.element_volts
+    pwl = ", ".join(f"{i}, {v:.6g}" for i, v in enumerate(volts))
+    element = {
+        "subcircuit": devices.KIT_PREFIX + ELEMENT_DEVICE,
+        "instances": elements,
+        "pwl": pwl,
+        "points": len(volts),
+        "rest_index": volts.index(0.0),
+        "steps": [{"index": i, "value": f"{s:.6g}"}
+                  for i, s in enumerate((-ELEMENT_STEP, 0.0, ELEMENT_STEP))],
+    }
+    return environment().get_template("device_tables.sp.j2").render(
+        corner=corner.name, section=corner.section, library=library,
+        families=families, element=element, op_params=OP_PARAMS,
+        temps=[{"index": i, "value": t} for i, t in enumerate(temps)],
+        vds_points=[{"index": i, "value": f"{v:.6g}"} for i, v in enumerate(grid.vds)],
+        gate_points=GATE_POINTS,
+        noise_vds=[{"index": i, "value": f"{v:.6g}"} for i, v in enumerate(grid.noise_vds)],
+        noise_gates=[{"index": i, "value": g} for i, g in enumerate(noise_gate_indices(grid))],
+        noise_freqs=NOISE_FREQS,
+    )
+
+
+# raw files
+
+def read_raw(path):
+    """Names and data of a binary ngspice raw file with one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: raw file missing")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise TableError(f"{path}: no binary section")
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise TableError(f"{path}: unparsed variable line {line!r}")
+            name = parts[1]
+            # ngspice files a voltage-like device parameter (vth) as v(@...)
+            if name.startswith("v(@") and name.endswith(")"):
+                name = name[2:-1]
+            names.append(name)
+            continue
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            in_variables = True
+        else:
+            fields[key] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise TableError(f"{path}: garbled header ({error})") from None
+    if fields.get("Flags") != "real":
+        raise TableError(f"{path}: expected a real plot, found flags {fields.get('Flags')!r}")
+    if len(names) != count:
+        raise TableError(f"{path}: header lists {len(names)} of {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size != count * points:
+        raise TableError(f"{path}: {data.size} values where {count} x {points} were expected")
+    return names, data.reshape(points, count)
+
+
+def columns(path, wanted):
+    names, data = read_raw(path)
+    index = {name.lower(): i for i, name in enumerate(names)}
+    missing = [name for name in wanted if name.lower() not in index]
+    if missing:
+        raise TableError(f"{path}: no vector {missing[0]} ({len(missing)} missing)")
+    return {name: data[:, index[name.lower()]] for name in wanted}
+
+
+# one corner
+
+def run_ngspice(deck, folder):
+    log = folder / "ngspice.log"
+    with open(log, "w") as handle:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
+    if run.returncode != 0 or errors or "tables done" not in text:
+        first = errors[0].strip() if errors else f"exit code {run.returncode}"
+        raise TableError(f"ngspice failed in {folder}: {first} (log {log})")
+
+
+def device_name(index, family):
+    return f"@m.x{index}.m{family.subcircuit}"
+
+
+def assemble(grid, corner, temps, folder, families, elements):
+    """Read a corner's raw files into one table a device, plus the element table."""
+    tables = {}
+    ntemp, nvds = len(temps), len(grid.vds)
+    gates = noise_gate_indices(grid)
+    for family in families:
+        dev = devices.DEVICES[family.device]
+        nl, nw = len(grid.lengths[family.device]), len(grid.widths[family.device])
+        values = {q: np.empty((ntemp, nl, nw, GATE_POINTS, nvds)) for q in QUANTITIES[:-1]}
+        sign = 1.0 if dev.polarity == "p" else -1.0
+        for ti in range(ntemp):
+            for di in range(nvds):
+                wanted = []
+                for inst in family.instances:
+                    wanted.append(f"i(vs{inst['index']})")
+                    wanted += [f"{device_name(inst['index'], family)}[{p}]" for p in OP_PARAMS]
+                cols = columns(folder / f"dev_t{ti}_d{di}.raw", wanted)
+                for inst in family.instances:
+                    at = (ti, inst["li"], inst["wi"], slice(None), di)
+                    values["id"][at] = sign * cols[f"i(vs{inst['index']})"]
+                    for p in OP_PARAMS:
+                        column = cols[f"{device_name(inst['index'], family)}[{p}]"]
+                        # ngspice gives dQg/dV for the trans-capacitances; store them positive
+                        values[p][at] = -column if p in ("cgs", "cgd", "cgb") else column
+        values["ft"] = values["gm"] / (2 * math.pi * values["cgg"])
+
+        noise = {q: np.empty((ntemp, nl, nw, len(gates), len(grid.noise_vds))) for q in NOISE}
+        for ti in range(ntemp):
+            for di in range(len(grid.noise_vds)):
+                for gi in range(len(gates)):
+                    wanted = []
+                    for inst in family.instances:
+                        base = f"onoise.m.x{inst['index']}.m{family.subcircuit}"
+                        wanted += [base, base + ".1overf"]
+                    cols = columns(folder / f"noise_t{ti}_d{di}_g{gi}.raw", wanted)
+                    for inst in family.instances:
+                        base = f"onoise.m.x{inst['index']}.m{family.subcircuit}"
+                        total, flicker = cols[base], cols[base + ".1overf"]
+                        at = (ti, inst["li"], inst["wi"], gi, di)
+                        noise["sid_flicker_10hz"][at] = flicker[0]
+                        noise["sid_flicker_1khz"][at] = flicker[1]
+                        noise["sid_thermal_10hz"][at] = total[0] - flicker[0]
+                        noise["sid_thermal_1khz"][at] = total[1] - flicker[1]
+
+        keep = gate_values(family.device) <= VGS_MAX + 1e-9
+        arrays = {q: v[:, :, :, keep, :] for q, v in values.items()}
+        noise_keep = gate_values(family.device)[gates] <= VGS_MAX + 1e-9
+        arrays.update({q: v[:, :, :, noise_keep, :] for q, v in noise.items()})
+        arrays.update(
+            l_um=np.array(grid.lengths[family.device]),
+            w_um=np.array(grid.widths[family.device]),
+            vgs=gate_values(family.device)[keep],
+            vds=np.array(grid.vds),
+            noise_vgs=gate_values(family.device)[gates][noise_keep],
+            noise_vds=np.array(grid.noise_vds),
+            temp_c=np.array(temps, dtype=float),
+        )
+        tables[family.device] = arrays
+
+    nw, nl, nv = len(grid.element_widths), len(grid.element_lengths), len(grid.element_volts)
+    current = np.empty((ntemp, nw, nl, nv))
+    r_inc = np.empty((ntemp, nw, nl, nv))
+    for ti in range(ntemp):
+        wanted = [f"i(ve{inst['index']})" for inst in elements]
+        below, at_point, above = (columns(folder / f"el_t{ti}_s{si}.raw", wanted) for si in range(3))
+        for inst in elements:
+            name = f"i(ve{inst['index']})"
+            current[ti, inst["wi"], inst["li"]] = at_point[name]
+            r_inc[ti, inst["wi"], inst["li"]] = 2 * ELEMENT_STEP / (above[name] - below[name])
+    tables["element"] = {
+        "current": current, "r_inc": r_inc,
+        "w_um": np.array(grid.element_widths), "l_um": np.array(grid.element_lengths),
+        "v": np.array(grid.element_volts), "temp_c": np.array(temps, dtype=float),
+    }
+    return tables
+
+
+def build_corner(grid, corner, library, temps, work):
+    folder = work / f"run_{corner.name}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck = folder / "tables.sp"
+    deck.write_text(render_deck(grid, corner, library, temps))
+    start = time.monotonic()
+    run_ngspice(deck, folder)
+    families, elements = layout_instances(grid)
+    tables = assemble(grid, corner, temps, folder, families, elements)
+    for raw in folder.glob("*.raw"):
+        raw.unlink()
+    return tables, time.monotonic() - start
+
+
+def table_name(device, corner):
+    return f"{device}_{corner}.npz"
+
+
+def write_table(path, arrays, meta):
+    with open(path, "wb") as handle:
+        np.savez_compressed(handle, meta=np.array(json.dumps(meta, sort_keys=True)), **arrays)
+
+
+def build(out, grid=FULL, corners=None, temps=None, kit=devices.KIT, pdk_root=None, jobs=None,
+          work=None, limits=LIMITS, progress=print):
+    """Build every table of the grid into out; on any failure out is left as it was."""
+    library = devices.library_path(kit, pdk_root)
+    if corners is None:
+        names = set(grid.corners)
+        corners = [c for c in lock_corners(limits) if not names or c.name in names]
+    temps = tuple(temps or grid.temps or lock_temps(limits))
+    out = Path(out)
+    work = Path(work) if work else ROOT / "build" / "work" / f"tables-{grid.name}"
+    staging = work / "staging"
+    if staging.exists():
+        shutil.rmtree(staging)
+    staging.mkdir(parents=True)
+    jobs = jobs or min(len(corners), os.cpu_count() or 1)
+    families, elements = layout_instances(grid)
+    count = sum(len(f.instances) for f in families)
+    progress(f"tables: {grid.name} grid, {len(corners)} corners, temperatures {list(temps)}, "
+             f"{count} devices and {len(elements)} elements, {jobs} at a time", flush=True)
+
+    def one(corner):
+        tables, seconds = build_corner(grid, corner, library, temps, work)
+        for device, arrays in tables.items():
+            meta = {"device": device, "corner": corner.name, "section": corner.section,
+                    "kit": kit, "grid": grid.name, "note": grid.note,
+                    "generator": "rockbed.tables", "gate_map": GATE_MAP.get(device),
+                    "element_step_v": ELEMENT_STEP if device == "element" else None}
+            write_table(staging / table_name(device, corner.name), arrays, meta)
+        progress(f"tables: {corner.name} ({corner.section}) done in {seconds:.0f} s", flush=True)
+
+    try:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            for future in [pool.submit(one, corner) for corner in corners]:
+                future.result()
+    except BaseException:
+        shutil.rmtree(staging, ignore_errors=True)
+        raise
+    out.mkdir(parents=True, exist_ok=True)
+    written = sorted(staging.glob("*.npz"))
+    for path in written:
+        os.replace(path, out / path.name)
+    shutil.rmtree(staging)
+    return [out / path.name for path in written]
+
+
+# lookup
+
+def bracket(axis, value, what, log=False):
+    """Index and weight of value between two grid points; a single point must match."""
+    axis = np.asarray(axis, dtype=float)
+    if not math.isfinite(value):
+        raise TableError(f"{what} {value} is not a number")
+    tolerance = 1e-9 * max(1.0, abs(value))
+    if value < axis[0] - tolerance or value > axis[-1] + tolerance:
+        raise TableError(f"{what} {value:g} is outside the table's {axis[0]:g} to {axis[-1]:g}; "
+                         "tables are never extrapolated")
+    if axis.size == 1:
+        return [(0, 1.0)]
+    upper = int(np.clip(np.searchsorted(axis, value), 1, axis.size - 1))
+    low, high = axis[upper - 1], axis[upper]
+    if log:
+        weight = math.log(value / low) / math.log(high / low)
+    else:
+        weight = (value - low) / (high - low)
+    weight = min(max(weight, 0.0), 1.0)
+    return [(upper - 1, 1.0 - weight), (upper, weight)]
+
+
+def encode(quantity, values, widths):
+    values = np.asarray(values, dtype=float)
+    if quantity in PER_WIDTH:
+        values = values / widths
+    if quantity in LOG:
+        return np.log(values)
+    if quantity in SCALE:
+        return np.arcsinh(values / SCALE[quantity])
+    return values
+
+
+def decode(quantity, value, width):
+    if quantity in LOG:
+        value = math.exp(value)
+    elif quantity in SCALE:
+        value = math.sinh(value) * SCALE[quantity]
+    return value * width if quantity in PER_WIDTH else value
+
+
+def interpolate(quantity, array, axes, point):
+    """Multilinear interpolation of an encoded array; axes are (values, log?, name, width axis?)."""
+    weights = [bracket(values, coordinate, name, log) for (values, log, name), coordinate in zip(axes, point)]
+    total = 0.0
+    for combination in np.ndindex(*[len(w) for w in weights]):
+        index = tuple(weights[k][c][0] for k, c in enumerate(combination))
+        factor = math.prod(weights[k][c][1] for k, c in enumerate(combination))
+        if factor:
+            total += factor * array[index]
+    return total
+
+
+class DeviceTable:
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"{path}: no such table (make tables builds them)")
+        try:
+            with np.load(path) as data:
+                self.meta = json.loads(str(data["meta"]))
+                self.arrays = {key: data[key] for key in data.files if key != "meta"}
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{path}: unreadable table ({error})") from None
+        self.path = path
+        self.device = self.meta["device"]
+        self.corner = self.meta["corner"]
+        self.temps = [float(t) for t in self.arrays["temp_c"]]
+        self._encoded = {}
+
+    @classmethod
+    def load(cls, device, corner, folder=ROOT / "build" / "tables"):
+        short = devices.device(device).name
+        table = cls(Path(folder) / table_name(short, corner))
+        if table.device != short or table.corner != corner:
+            raise TableError(f"{table.path}: holds {table.device} at {table.corner}")
+        return table
+
+    def temp_index(self, temp_c):
+        for index, temp in enumerate(self.temps):
+            if abs(temp - temp_c) < 1e-6:
+                return index
+        raise TableError(f"{self.path.name}: no table at {temp_c:g} C "
+                         f"(temperatures {', '.join(f'{t:g}' for t in self.temps)})")
+
+    def encoded(self, quantity, key):
+        if (quantity, key) not in self._encoded:
+            if quantity not in self.arrays:
+                raise TableError(f"{self.path.name}: no quantity {quantity!r}")
+            widths = self.arrays[key].reshape(1, 1, -1, 1, 1)
+            self._encoded[quantity, key] = encode(quantity, self.arrays[quantity], widths)
+        return self._encoded[quantity, key]
+
+    def lookup(self, quantity, length_um, width_um, vgs, vds, temp_c):
+        """A quantity of one finger at L, width per finger, VGS and VDS (magnitudes for the pfet)."""
+        devices.check_length(self.device, length_um)
+        devices.check_width(self.device, width_um)
+        if quantity == "ft":
+            gm = self.lookup("gm", length_um, width_um, vgs, vds, temp_c)
+            cgg = self.lookup("cgg", length_um, width_um, vgs, vds, temp_c)
+            return gm / (2 * math.pi * cgg)
+        noise = quantity in NOISE
+        ti = self.temp_index(temp_c)
+        array = self.encoded(quantity, "w_um")[ti]
+        axes = [(self.arrays["l_um"], True, "L (um)"), (self.arrays["w_um"], True, "width (um)"),
+                (self.arrays["noise_vgs" if noise else "vgs"], False, "VGS (V)"),
+                (self.arrays["noise_vds" if noise else "vds"], False, "VDS (V)")]
+        value = interpolate(quantity, array, axes, (length_um, width_um, vgs, vds))
+        return decode(quantity, value, width_um)
+
+    def vgs_for_current(self, current, length_um, width_um, vds, temp_c):
+        """VGS at which the table's drain current equals current, by bisection."""
+        vgs = self.arrays["vgs"]
+
+        def drain(v):
+            return self.lookup("id", length_um, width_um, v, vds, temp_c)
+
+        low, high = float(vgs[0]), float(vgs[-1])
+        if not drain(low) <= current <= drain(high):
+            raise TableError(f"{self.device}: {current:g} A is outside the table's range at "
+                             f"L {length_um:g} um, width {width_um:g} um, VDS {vds:g} V, {temp_c:g} C")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if drain(middle) < current:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+class ElementTable(DeviceTable):
+    """The MOS-bipolar element: gate on diffusion a, well on diffusion b, v = V(a) - V(b)."""
+
+    @classmethod
+    def load(cls, corner, folder=ROOT / "build" / "tables"):
+        table = cls(Path(folder) / table_name("element", corner))
+        if table.device != "element" or table.corner != corner:
+            raise TableError(f"{table.path}: holds {table.device} at {table.corner}")
+        return table
+
+    def encoded(self, quantity, key):
+        if quantity not in self._encoded:
+            if quantity not in ELEMENT:
+                raise TableError(f"{self.path.name}: no quantity {quantity!r}")
+            widths = self.arrays["w_um"].reshape(1, -1, 1, 1)
+            self._encoded[quantity] = encode(quantity, self.arrays[quantity], widths)
+        return self._encoded[quantity]
+
+    def lookup(self, quantity, width_um, length_um, volts, temp_c):
+        devices.check_length(ELEMENT_DEVICE, length_um)
+        devices.check_width(ELEMENT_DEVICE, width_um)
+        array = self.encoded(quantity, None)[self.temp_index(temp_c)]
+        axes = [(self.arrays["w_um"], True, "width (um)"), (self.arrays["l_um"], True, "L (um)"),
+                (self.arrays["v"], False, "element voltage (V)")]
+        value = interpolate(quantity, array, axes, (width_um, length_um, volts))
+        return decode(quantity, value, width_um)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="rockbed tables", description="Build the device tables.")
+    parser.add_argument("--out", default=str(ROOT / "build" / "tables"))
+    parser.add_argument("--grid", choices=sorted(GRIDS), default="full")
+    parser.add_argument("--kit", default=devices.KIT)
+    parser.add_argument("--corners", help="comma-separated corner names of the lock")
+    parser.add_argument("--jobs", type=int)
+    args = parser.parse_args(argv)
+    grid = GRIDS[args.grid]
+    corners = None
+    if args.corners:
+        wanted = args.corners.split(",")
+        known = {c.name: c for c in lock_corners()}
+        unknown = [name for name in wanted if name not in known]
+        if unknown:
+            parser.error(f"no corner {unknown[0]} in the lock ({', '.join(known)})")
+        corners = [known[name] for name in wanted]
+    start = time.monotonic()
+    try:
+        written = build(args.out, grid, corners=corners, kit=args.kit, jobs=args.jobs)
+    except (TableError, devices.KitError, devices.SizeError) as error:
+        print(f"rockbed tables: {error}", file=sys.stderr)
+        return 1
+    print(f"tables: {len(written)} tables in {args.out}, {time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
