@@ -3,10 +3,30 @@ PYTHON ?= python3
 BUILD := build
 SIZING := $(BUILD)/preamp/sizing.json
 LAYOUT := $(BUILD)/preamp/layout.json
+TABLES := $(BUILD)/tables
 
-.PHONY: all size netlists cells layout check-layout signoff signoff-preamp signoff-por pytest test study clean
+.PHONY: all spec tables case-table bench-tables size netlists cells check-lengths layout check-layout \
+	signoff signoff-preamp signoff-por pytest test study clean
 
-all: size netlists layout check-layout
+all: spec tables size netlists check-lengths layout check-layout
+
+spec:
+	$(PYTHON) -m rockbed spec specs/preamp.yaml specs/por.yaml
+
+tables: $(TABLES)/.built
+
+# rebuilt when the generator, the kit facts or the lock's corners change
+$(TABLES)/.built: rockbed/tables.py rockbed/devices.py templates/device_tables.sp.j2 signoff/preamp.limits.toml
+	$(PYTHON) -m rockbed tables --out $(TABLES)
+	touch $@
+
+# the small table that the unit tests read, committed
+case-table:
+	$(PYTHON) -m rockbed tables --grid small --out tests/cases/tables
+
+# a benchmark, not a test: build time and accuracy against ngspice and the square law
+bench-tables:
+	$(PYTHON) -m rockbed.bench_tables
 
 size:
 	$(PYTHON) -m rockbed.sizing.budget $(SIZING)
@@ -17,6 +37,9 @@ netlists: size
 # copy the rebuilt netlists over the committed ones after a deliberate change
 cells: netlists
 	cp $(BUILD)/cells/*.spice cells/
+
+check-lengths: netlists
+	$(PYTHON) -m rockbed.checks.lengths $(BUILD)/cells/*.spice
 
 layout: size
 	$(PYTHON) -m rockbed.layout $(SIZING) $(BUILD)/gds $(LAYOUT)

@@ -51,13 +51,26 @@ Findings of the first review
      - serious
      - A width grid with a point in every bin the designs use, and every lookup at the
        device's own width per finger and L.
-     - Not yet: ``rockbed:tables``, ``rockbed:invariant:prediction``.
+     - In part. The full tables hold ten widths per finger with at least one in every
+       bin (``tests/test_tables.py``, ``test_full_grid_has_a_width_in_every_bin``), and
+       every lookup takes the device's own width per finger and L. The leakage per
+       micron of a pfet_01v8_lvt at L 20 um differs between W 0.42 and 5 um as a direct
+       ngspice run says (``test_leakage_per_micron_differs_with_width_as_ngspice_says``,
+       a ratio of 1.85 at tt, 27 C), and table points match direct operating points
+       within 1 % (``test_table_points_match_a_direct_operating_point``,
+       ``test_full_table_point_at_fs_85_c_matches_a_direct_operating_point``). The 15 %
+       prediction check waits on ``rockbed:invariant:prediction``.
    * - DR-5
      - Tables that start at 50 mV of VDS miss the few millivolts at which the elements
        sit, and f_L comes out 7.6 times too low.
      - serious
      - VDS points from 0 to 100 mV and a table of the element itself.
-     - Not yet: ``rockbed:tables``.
+     - In part. The tables have VDS points of 0, 1, 5, 10, 25, 50 and 100 mV, and the
+       element table gives current and incremental resistance from -0.3 to 0.3 V with
+       millivolt points. Its resistance at +1 and -1 mV matches an AC run of one element
+       in ngspice within 1 % at 27 and 85 C
+       (``test_element_resistance_at_1_mv_matches_ngspice``). The f_L line of the
+       prediction check waits on ``rockbed:invariant:prediction``.
    * - DR-6
      - An element gated on the OTA input puts its gate-to-body capacitance across C2 and
        costs more than 1 dB of gain.
@@ -75,7 +88,12 @@ Findings of the first review
      - serious
      - One weak-inversion gm function with zeta from the tables, a unit test that the
        prediction path calls it, and budgets with table gm/ID and the kit's MIM spread.
-     - Not yet: ``rockbed:fault:zeta_dropped``, ``rockbed:invariant:weak_inversion``.
+     - In part. ``rockbed.devices.weak_inversion_gm`` is the one function, with the
+       thesis case of 5 uA, zeta 1.3 and 26 mV giving 147.93 uS
+       (``tests/test_devices.py``, ``test_weak_inversion_gm_of_the_thesis``), and a spy
+       shows that the prediction path calls it with zeta from the table
+       (``test_prediction_path_calls_the_weak_inversion_function``). The zeta fault and
+       the f_high rows wait on ``rockbed:fault:zeta_dropped`` and ``preamp:spec:f_high``.
    * - DR-8
      - Noise budgeted honestly at 85 C exceeds 6 uVrms with a load noise factor of 2.2.
      - serious

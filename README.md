@@ -7,17 +7,18 @@ the simulated one. It is being proved on two blocks that share a 1.2 V supply (1
 to 1.32 V): a low-noise neural recording preamplifier in the Harrison style and the
 power-on reset and brown-out monitor beside it.
 
-Today the preamplifier's input pair (`preamp_pair`) and its input capacitor C1
-(`preamp_c1`) are drawn, and `signoff run signoff/preamp.toml` passes both in DRC,
-LVS and extraction. Everything still open is listed, one row per item, in
-`signoff/pending`.
+Today the device tables are built from ngspice sweeps at every corner of the lock,
+the YAML specifications of both blocks are read and checked, and the preamplifier's
+input pair (`preamp_pair`) and its input capacitor C1 (`preamp_c1`) are drawn.
+`signoff run signoff/preamp.toml` passes both cells in DRC, LVS and extraction.
+Everything still open is listed, one row per item, in `signoff/pending`.
 
 ## Set-up
 
 On a fresh machine, from the root of a clone:
 
 ```
-make          # sizes, renders the netlists, draws the layouts and runs the own layout check
+make          # builds the device tables, sizes, renders the netlists, draws the layouts and runs the own checks
 make test     # the above, then pytest and both sign-off runs
 ```
 
@@ -43,11 +44,20 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 
 | Step | Command | Writes |
 |---|---|---|
+| Specifications | `make spec` | pass or fail for `specs/preamp.yaml` and `specs/por.yaml` |
+| Device tables | `make tables` (`rockbed tables`) | `build/tables/DEVICE_CORNER.npz`, `build/tables/element_CORNER.npz` |
 | Sizing | `make size` | `build/preamp/sizing.json` |
 | Netlists | `make netlists` | `build/cells/*.spice`, compared by sign-off with the committed `cells/*.spice` |
+| Own length check | `make check-lengths` | pass or fail, with the places |
 | Layout | `make layout` | `build/gds/*.gds`, `build/preamp/layout.json` |
 | Own layout check | `make check-layout` | pass or fail, with the places |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
+
+The tables take about 75 s on 8 cores and are rebuilt only when their generator, the
+kit facts or the lock change. `make case-table` rewrites the small table in
+`tests/cases/tables/` that the unit tests read, and `make bench-tables` times a full
+build and compares the tables and a square-law estimate with ngspice
+(`doc/tables.md`).
 
 After a deliberate change to a template or a size, `make cells` copies the rebuilt
 netlists over the committed ones.
@@ -57,10 +67,12 @@ netlists over the committed ones.
 | Path | Contents |
 |---|---|
 | `rockbed/layout/` | layers and rules, the drawing primitives and the cells |
-| `rockbed/checks/` | the own layout check |
+| `rockbed/checks/` | the own layout and length checks |
+| `rockbed/devices.py`, `rockbed/tables.py`, `rockbed/probe.py` | kit device facts, the device tables and their lookup, direct ngspice operating points |
+| `rockbed/spec.py`, `specs/` | the YAML specification reader and the two block specifications |
 | `rockbed/sizing/` | starting sizes from the plan's budget |
-| `templates/`, `cells/` | netlist templates and the netlists rendered from them |
+| `templates/`, `cells/` | netlist and table-sweep templates, and the netlists rendered from them |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/study/` | study decks that are not sign-off benches |
 | `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere) and `faults/` (deliberate-bug patches) |
-| `doc/` | design notes and the review table |
+| `doc/` | design notes, the device tables and the review table |
