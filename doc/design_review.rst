@@ -51,8 +51,8 @@ Findings of the first review
      - serious
      - A width grid with a point in every bin the designs use, and every lookup at the
        device's own width per finger and L.
-     - In part. The full tables hold ten widths per finger with at least one in every
-       bin (``tests/test_tables.py``, ``test_full_grid_has_a_width_in_every_bin``), and
+     - In part. The full tables hold 10 to 16 widths per finger with at least one in
+       every bin (``tests/test_tables.py``, ``test_full_grid_has_a_width_in_every_bin``), and
        every lookup takes the device's own width per finger and L. The leakage per
        micron of a pfet_01v8_lvt at L 20 um differs between W 0.42 and 5 um as a direct
        ngspice run says (``test_leakage_per_micron_differs_with_width_as_ngspice_says``,

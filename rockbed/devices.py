@@ -36,6 +36,9 @@ class Device:
     max_l: float
     l_bins: tuple
     w_bins: tuple
+    max_w: float = 100.0
+    l_breaks: tuple = ()
+    bad_widths: tuple = ()
 
     @property
     def subcircuit(self):
@@ -45,13 +48,15 @@ class Device:
     def min_w(self):
         return self.w_bins[0][0]
 
-    max_w: float = 100.0
-
 
 # Bins as (low, high) in um; a size belongs to the bin with low <= size < high.
 # The top L bins end at 20.2 um in the models, and L = 25 um has no model, so 20 um is
 # the longest L that we use. The top width bins reach 1010 um (lvt) and 101 um (native)
-# per finger, and we hold every design to 100 um a finger (max_w).
+# per finger, and we hold every design to 100 um a finger (max_w). l_breaks are the bin
+# edges where the models are not continuous: ngspice keeps the native's lower L bin up
+# to about 0.601 um, and its threshold then jumps by some 90 mV. bad_widths are widths per
+# finger at which ngspice stops at some corner: the pfet_01v8_lvt's Pclm turns negative at
+# ff from 0.542 to 0.551 um at L 20 um (0.548 to 0.551 um at L 0.85 um).
 DEVICES = {
     "nfet_01v8_lvt": Device(
         name="nfet_01v8_lvt", polarity="n", model="nlowvt_model",
@@ -67,12 +72,14 @@ DEVICES = {
                 (8.0, 20.2)),
         w_bins=((0.42, 0.55), (0.55, 1.0), (1.0, 3.0), (3.0, 5.0), (5.0, 7.0),
                 (7.0, 1010.0)),
+        bad_widths=((0.54, 0.555),),
     ),
     "nfet_03v3_nvt": Device(
         name="nfet_03v3_nvt", polarity="n", model="ntvnative_model",
         kit_min_l=0.5, min_l=0.5, max_l=0.9,
         l_bins=((0.5, 0.6), (0.6, 0.908)),
         w_bins=((0.42, 0.7), (0.7, 1.0), (1.0, 4.0), (4.0, 101.0)),
+        l_breaks=(0.6,),
     ),
 }
 
@@ -105,6 +112,10 @@ def check_width(name, width_um):
     if not dev.min_w <= width_um <= dev.max_w:
         raise SizeError(f"{dev.name}: width per finger {width_um:g} um is outside "
                         f"{dev.min_w:g} to {dev.max_w:g} um")
+    for low, high in dev.bad_widths:
+        if low <= width_um <= high:
+            raise SizeError(f"{dev.name}: width per finger {width_um:g} um lies in {low:g} to "
+                            f"{high:g} um, where the kit's model stops ngspice at a corner")
     return width_um
 
 

@@ -76,16 +76,21 @@ class Grid:
     note: str = ""
 
 
-LVT_LENGTHS = (0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 20.0)
-WIDTHS = (0.42, 0.7, 1.0, 2.0, 4.0, 5.0, 10.0, 20.0, 50.0, 100.0)
+LVT_LENGTHS = (0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.85, 1.0, 1.4, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 20.0)
+# the native's two L bins do not meet, so no interval of its grid spans the edge at 0.6 um
+NATIVE_LENGTHS = (0.5, 0.55, 0.6, 0.61, 0.7, 0.8, 0.9)
+# the pfet's threshold moves by 50 mV between 3 and 7 um and wiggles under 0.7 um, and the
+# native's falls by 30 mV from 0.42 to 0.7 um
+NFET_WIDTHS = (0.42, 0.7, 1.0, 2.0, 3.0, 4.0, 5.0, 7.0, 10.0, 20.0, 50.0, 100.0)
+PFET_WIDTHS = (0.42, 0.5, 0.6, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 10.0, 20.0, 50.0, 100.0)
+NATIVE_WIDTHS = (0.42, 0.5, 0.6, 0.7, 0.85, 1.0, 2.0, 4.0, 5.0, 10.0, 20.0, 50.0, 100.0)
 ELEMENT_VOLTS = symmetric((0.0, 0.001, 0.002, 0.003, 0.005, 0.007, 0.01, 0.015, 0.02, 0.025,
                            0.035, 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3))
 
 FULL = Grid(
     name="full",
-    lengths={"nfet_01v8_lvt": LVT_LENGTHS, "pfet_01v8_lvt": LVT_LENGTHS,
-             "nfet_03v3_nvt": (0.5, 0.6, 0.7, 0.9)},
-    widths={"nfet_01v8_lvt": WIDTHS, "pfet_01v8_lvt": WIDTHS, "nfet_03v3_nvt": WIDTHS},
+    lengths={"nfet_01v8_lvt": LVT_LENGTHS, "pfet_01v8_lvt": LVT_LENGTHS, "nfet_03v3_nvt": NATIVE_LENGTHS},
+    widths={"nfet_01v8_lvt": NFET_WIDTHS, "pfet_01v8_lvt": PFET_WIDTHS, "nfet_03v3_nvt": NATIVE_WIDTHS},
     vds=VDS_POINTS,
     noise_vds=(0.05, 0.2, 0.6, 1.2),
     noise_stride=5,
@@ -301,7 +306,8 @@ def run_ngspice(deck, folder):
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line]
     if run.returncode != 0 or errors or "tables done" not in text:
         first = errors[0].strip() if errors else f"exit code {run.returncode}"
         raise TableError(f"ngspice failed in {folder}: {first} (log {log})")
@@ -562,12 +568,29 @@ class DeviceTable:
             return gm / (2 * math.pi * cgg)
         noise = quantity in NOISE
         ti = self.temp_index(temp_c)
-        array = self.encoded(quantity, "w_um")[ti]
-        axes = [(self.arrays["l_um"], True, "L (um)"), (self.arrays["w_um"], True, "width (um)"),
+        first, last = self.length_segment(length_um)
+        array = self.encoded(quantity, "w_um")[ti][first:last]
+        axes = [(self.arrays["l_um"][first:last], True, "L (um)"), (self.arrays["w_um"], True, "width (um)"),
                 (self.arrays["noise_vgs" if noise else "vgs"], False, "VGS (V)"),
                 (self.arrays["noise_vds" if noise else "vds"], False, "VDS (V)")]
         value = interpolate(quantity, array, axes, (length_um, width_um, vgs, vds))
         return decode(quantity, value, width_um)
+
+    def length_segment(self, length_um):
+        """The run of L nodes on the query's side of every edge where the models jump."""
+        lengths = self.arrays["l_um"]
+        first, last = 0, len(lengths)
+        for edge in devices.DEVICES[self.device].l_breaks:
+            split = int(np.searchsorted(lengths, edge, side="right"))
+            if length_um <= edge:
+                last = min(last, split)
+            else:
+                first = max(first, split)
+        inside = lengths[0] <= length_um <= lengths[-1]
+        if first >= last or inside and not lengths[first] <= length_um <= lengths[last - 1]:
+            raise TableError(f"{self.path.name}: L {length_um:g} um lies between a bin edge where the "
+                             "models jump and the table's next node on its side")
+        return first, last
 
     def vgs_for_current(self, current, length_um, width_um, vds, temp_c):
         """VGS at which the table's drain current equals current, by bisection."""

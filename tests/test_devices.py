@@ -82,7 +82,7 @@ def test_device_outside_the_set_is_refused():
 
 def test_width_bins_of_the_pseudoresistor_and_switch():
     assert devices.width_bin("pfet_01v8_lvt", 0.42) == 0
-    assert devices.width_bin("pfet_01v8_lvt", 0.55) == 1
+    assert devices.width_bin("pfet_01v8_lvt", 0.6) == 1
     assert devices.width_bin("pfet_01v8_lvt", 5.0) == 4
 
 
@@ -127,3 +127,21 @@ def test_prediction_path_calls_the_weak_inversion_function(monkeypatch):
     assert 1.0 < zeta < 2.0
     vgs = table.vgs_for_current(1e-7, 20.0, 5.0, 0.6, 27)
     assert gm == pytest.approx(table.lookup("gm", 20.0, 5.0, vgs, 0.6, 27), rel=1e-6)
+
+
+@pytest.mark.parametrize("name", sorted(devices.DEVICES))
+def test_breaks_are_bin_edges(name):
+    dev = devices.DEVICES[name]
+    edges = {high for _, high in dev.l_bins[:-1]}
+    assert set(dev.l_breaks) <= edges
+
+
+@pytest.mark.parametrize("width", [0.54, 0.55, 0.555])
+def test_widths_where_the_kit_stops_ngspice_are_refused(width):
+    with pytest.raises(devices.SizeError, match="stops ngspice"):
+        devices.check_width("pfet_01v8_lvt", width)
+
+
+@pytest.mark.parametrize("width", [0.535, 0.56])
+def test_widths_beside_the_refused_band_pass(width):
+    assert devices.check_width("pfet_01v8_lvt", width) == width

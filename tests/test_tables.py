@@ -255,6 +255,26 @@ def test_failed_ngspice_run_leaves_no_partial_table(tmp_path):
     assert sorted(path.name for path in out.iterdir()) == ["keep.txt"]
 
 
+FATAL_DECK = """* pfet_01v8_lvt at W 0.55 um, L 20 um, whose Pclm the ff models make negative
+.lib {library} ff
+xbad d g 0 0 sky130_fd_pr__pfet_01v8_lvt W=0.55 L=20 nf=1
+vd d 0 -0.6
+vg g 0 -0.5
+.control
+op
+echo tables done
+.endc
+.end
+"""
+
+
+def test_fatal_model_check_fails_the_run(tmp_path):
+    deck = tmp_path / "fatal.sp"
+    deck.write_text(FATAL_DECK.format(library=devices.library_path()))
+    with pytest.raises(TableError, match="ngspice failed"):
+        tables.run_ngspice(deck, tmp_path)
+
+
 def write_raw(path, names, rows, points=None, flags="real"):
     header = ["Title: test", "Plotname: DC transfer characteristic", f"Flags: {flags}",
               f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}",
@@ -299,6 +319,18 @@ def test_lock_gives_seven_corners_and_four_temperatures():
     assert [(c.name, c.section) for c in corners] == [
         ("tt", "tt"), ("ss", "ss"), ("ff", "ff"), ("sf", "sf"), ("fs", "fs"), ("ll", "ll"), ("hh", "hh")]
     assert tables.lock_temps() == (-20, 27, 85, 125)
+
+
+def test_native_lookup_keeps_to_its_side_of_the_bin_edge():
+    # ngspice keeps the lower L bin to about 0.601 um, and the two bins do not meet
+    points = [probe.Point("nfet_03v3_nvt", length, 5.0, -0.3, 0.6) for length in (0.6, 0.6015, 0.65)]
+    direct = probe.operating_points(points, "tt", 27)
+    assert direct[0]["id"] > 5 * direct[1]["id"]
+    table = DeviceTable.load("nfet_03v3_nvt", "tt", FULL)
+    assert relative(table.lookup("id", 0.6, 5.0, -0.3, 0.6, 27), direct[0]["id"]) < 0.01
+    assert relative(table.lookup("id", 0.65, 5.0, -0.3, 0.6, 27), direct[2]["id"]) < 0.05
+    with pytest.raises(TableError, match="L 0.605"):
+        table.lookup("id", 0.605, 5.0, -0.3, 0.6, 27)
 
 
 def test_full_grid_has_a_width_in_every_bin():

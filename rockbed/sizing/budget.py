@@ -1,4 +1,4 @@
-"""Starting sizes of the preamplifier's central cells, from the plan's budget.
+"""Starting sizes of the preamplifier's central cells, from the specification's targets.
 
 These stand until the sizing procedure takes over. The input pair runs at 3 uA a
 side. A probe on the tt models at 27 C (benches/study/pair_probe.sp) gave gm/ID of
@@ -12,28 +12,32 @@ import math
 import sys
 from pathlib import Path
 
+from ..spec import load
+
+SPEC = Path(__file__).resolve().parents[2] / "specs" / "preamp.yaml"
+
 # kit MIM at typical: carea = ca (w + dw) (l + dw), from the combined models
 MIM_CA_F_PER_UM2 = 2e-15
 MIM_DW_UM = 0.15
-
-TAIL_UA = 6.0
-C1_PF = 20.0
-C2_PF = 0.2
-C2_UNITS = 2
 
 
 def mim_unit_side(c_pf):
     return round(math.sqrt(c_pf * 1e-12 / MIM_CA_F_PER_UM2) - MIM_DW_UM, 2)
 
 
-def preamp_cells():
-    unit_pf = C2_PF / C2_UNITS
-    c1_units = round(C1_PF / unit_pf)
+def preamp_cells(spec_path=SPEC):
+    spec = load(spec_path)
+    targets = spec["targets"]
+    tail_ua = targets["current_ua"]["tail"]
+    c1_pf = targets["c1_pf"]
+    c2_pf = c1_pf / targets["gain_ratio"]
+    unit_pf = c2_pf / spec["choices"]["capacitors"]["c2_units_min"]
+    c1_units = round(c1_pf / unit_pf)
     side = mim_unit_side(unit_pf)
     return {
         "pair": {
             "device": "sky130_fd_pr__nfet_01v8_lvt",
-            "current_ua": TAIL_UA / 2,
+            "current_ua": tail_ua / 2,
             "finger_width_um": 20.0,
             "length_um": 2.0,
             "fingers_per_side": 8,

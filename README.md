@@ -53,11 +53,11 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 | Own layout check | `make check-layout` | pass or fail, with the places |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
 
-The tables take about 75 s on 8 cores and are rebuilt only when their generator, the
-kit facts or the lock change. `make case-table` rewrites the small table in
-`tests/cases/tables/` that the unit tests read, and `make bench-tables` times a full
-build and compares the tables and a square-law estimate with ngspice
-(`doc/tables.md`).
+The tables took 131 s on 8 cores in the run quoted in `doc/tables.md`. They are
+rebuilt only when their generator, the kit facts or the lock change. `make case-table`
+rewrites the small table in `tests/cases/tables/` that the unit tests read, and
+`make bench-tables` times a full build and compares the tables and a square-law
+estimate with ngspice.
 
 After a deliberate change to a template or a size, `make cells` copies the rebuilt
 netlists over the committed ones.
@@ -70,7 +70,7 @@ netlists over the committed ones.
 | `rockbed/checks/` | the own layout and length checks |
 | `rockbed/devices.py`, `rockbed/tables.py`, `rockbed/probe.py` | kit device facts, the device tables and their lookup, direct ngspice operating points |
 | `rockbed/spec.py`, `specs/` | the YAML specification reader and the two block specifications |
-| `rockbed/sizing/` | starting sizes from the plan's budget |
+| `rockbed/sizing/` | starting sizes from the specification's targets |
 | `templates/`, `cells/` | netlist and table-sweep templates, and the netlists rendered from them |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/study/` | study decks that are not sign-off benches |
