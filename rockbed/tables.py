@@ -506,8 +506,8 @@ def decode(quantity, value, width):
     return value * width if quantity in PER_WIDTH else value
 
 
-def interpolate(quantity, array, axes, point):
-    """Multilinear interpolation of an encoded array; axes are (values, log?, name, width axis?)."""
+def interpolate(array, axes, point):
+    """Multilinear interpolation of an encoded array; each axis is (values, on a log scale, name)."""
     weights = [bracket(values, coordinate, name, log) for (values, log, name), coordinate in zip(axes, point)]
     total = 0.0
     for combination in np.ndindex(*[len(w) for w in weights]):
@@ -573,7 +573,7 @@ class DeviceTable:
         axes = [(self.arrays["l_um"][first:last], True, "L (um)"), (self.arrays["w_um"], True, "width (um)"),
                 (self.arrays["noise_vgs" if noise else "vgs"], False, "VGS (V)"),
                 (self.arrays["noise_vds" if noise else "vds"], False, "VDS (V)")]
-        value = interpolate(quantity, array, axes, (length_um, width_um, vgs, vds))
+        value = interpolate(array, axes, (length_um, width_um, vgs, vds))
         return decode(quantity, value, width_um)
 
     def length_segment(self, length_um):
@@ -636,7 +636,7 @@ class ElementTable(DeviceTable):
         array = self.encoded(quantity, None)[self.temp_index(temp_c)]
         axes = [(self.arrays["w_um"], True, "width (um)"), (self.arrays["l_um"], True, "L (um)"),
                 (self.arrays["v"], False, "element voltage (V)")]
-        value = interpolate(quantity, array, axes, (width_um, length_um, volts))
+        value = interpolate(array, axes, (width_um, length_um, volts))
         return decode(quantity, value, width_um)
 
 
