@@ -6,6 +6,7 @@ back from the kit and compares.
 """
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -177,3 +178,40 @@ def junction_geometry(width_um, extension_um=0.29):
     area = width_um * extension_um
     perimeter = 2 * (width_um + extension_um)
     return area, perimeter
+
+
+# kit mismatch and MIM parameters, read from the combined library's own files
+
+def combined_file(relative, kit=KIT, pdk_root=None):
+    path = library_path(kit, pdk_root).parent / relative
+    if not path.is_file():
+        raise KitError(f"kit {kit!r}: no file {path}")
+    return path
+
+
+def vth_mismatch(name, kit=KIT, pdk_root=None):
+    """Pelgrom coefficient of the threshold (V um): sigma = A / sqrt(W L) for one finger."""
+    short = device(name).name
+    text = combined_file("continuous/models_global.spice", kit, pdk_root).read_text()
+    found = re.search(rf"sw_mm_vth0_{KIT_PREFIX}{short}\s*=\s*([0-9.eE+-]+)", text)
+    if not found:
+        raise KitError(f"kit {kit!r}: no threshold mismatch for {short}")
+    return float(found.group(1))
+
+
+def mim_parameters(capacitance, kit=KIT, pdk_root=None):
+    """Area capacitance (F/um2) and edge growth dw (um) of cap_mim_m3_1 at nom, high or low."""
+    path = combined_file(f"continuous/parameters_cap_{capacitance}.spice", kit, pdk_root)
+    text = path.read_text()
+    values = {}
+    for key in ("ca", "dw"):
+        found = re.search(rf"sw_cap_mim_{key}\s*=\s*\{{([0-9.eE+-]+)\+corner_factor\*([0-9.eE+-]+)\}}", text)
+        if not found:
+            raise KitError(f"{path}: no sw_cap_mim_{key}")
+        values[key] = float(found.group(1)) + float(found.group(2))
+    return values["ca"], values["dw"] * 1e6
+
+
+def mim_capacitance(side_um, capacitance="nom", kit=KIT, pdk_root=None):
+    area_cap, growth = mim_parameters(capacitance, kit, pdk_root)
+    return area_cap * (side_um + growth) ** 2

@@ -120,6 +120,7 @@ SCHEMAS = {
                 "tail": number(0.1, 50),
                 "second_stage": number(0.1, 50),
                 "bias": number(0.1, 50),
+                "reference": number(0.05, 10),
             },
             "pair_gm_us": number(1, 1000),
             "psrr_db": number(20, 120),

@@ -1,5 +1,6 @@
 """Device tables from ngspice sweeps, and lookup by interpolation."""
 
+import itertools
 import json
 import math
 import os
@@ -593,23 +594,35 @@ class DeviceTable:
         return first, last
 
     def vgs_for_current(self, current, length_um, width_um, vds, temp_c):
-        """VGS at which the table's drain current equals current, by bisection."""
+        """VGS at which the table's drain current equals current.
+
+        The lookup is linear in encoded current between VGS nodes, so the curve over the
+        VGS axis at this L, width and VDS is inverted segment by segment, and the answer
+        agrees with lookup("id", ...) to round-off.
+        """
+        devices.check_length(self.device, length_um)
+        devices.check_width(self.device, width_um)
+        ti = self.temp_index(temp_c)
+        first, last = self.length_segment(length_um)
+        array = self.encoded("id", "w_um")[ti][first:last]
+        weights = [bracket(self.arrays["l_um"][first:last], length_um, "L (um)", True),
+                   bracket(self.arrays["w_um"], width_um, "width (um)", True),
+                   bracket(self.arrays["vds"], vds, "VDS (V)")]
+        curve = np.zeros(array.shape[2])
+        for (li, lw), (wi, ww), (vi, vw) in itertools.product(*weights):
+            if lw * ww * vw:
+                curve += lw * ww * vw * array[li, wi, :, vi]
+        target = encode("id", current, width_um)
         vgs = self.arrays["vgs"]
-
-        def drain(v):
-            return self.lookup("id", length_um, width_um, v, vds, temp_c)
-
-        low, high = float(vgs[0]), float(vgs[-1])
-        if not drain(low) <= current <= drain(high):
+        if not curve[0] <= target <= curve[-1]:
             raise TableError(f"{self.device}: {current:g} A is outside the table's range at "
                              f"L {length_um:g} um, width {width_um:g} um, VDS {vds:g} V, {temp_c:g} C")
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if drain(middle) < current:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+        upper = int(np.argmax(curve >= target))
+        if upper == 0:
+            return float(vgs[0])
+        low, high = curve[upper - 1], curve[upper]
+        weight = (target - low) / (high - low)
+        return float(vgs[upper - 1] + weight * (vgs[upper] - vgs[upper - 1]))
 
 
 class ElementTable(DeviceTable):

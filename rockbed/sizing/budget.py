@@ -1,6 +1,7 @@
-"""Starting sizes of the preamplifier's central cells, from the specification's targets.
+"""Fixed sizes of the input pair and C1, from the specification's targets.
 
-These stand until the sizing procedure takes over. The input pair runs at 3 uA a
+The layout tests draw these, so that they do not wait on the tables; the design itself
+comes from rockbed.sizing.preamp. The input pair runs at 3 uA a
 side. A probe on the tt models at 27 C (benches/study/pair_probe.sp) gave gm/ID of
 24.7 and 3.1 uVrms of pair noise from 10 Hz to 10 kHz at W 80 um, L 2 um, and 26.0
 and 2.6 uVrms at W 160 um, L 2 um, with 1.3 pF of gate capacitance. We take the
