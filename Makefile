@@ -2,13 +2,16 @@
 PYTHON ?= python3
 BUILD := build
 SIZING := $(BUILD)/preamp/sizing.json
+PREDICTED := $(BUILD)/preamp/predicted.json
+SIMULATED := $(BUILD)/preamp/simulated.txt
+OPENLOOP := $(BUILD)/preamp/openloop.txt
 LAYOUT := $(BUILD)/preamp/layout.json
 TABLES := $(BUILD)/tables
 
 .PHONY: all spec tables case-table bench-tables size netlists cells check-lengths layout check-layout \
-	signoff signoff-preamp signoff-por pytest test study clean
+	report check-prediction signoff signoff-preamp signoff-por pytest test study clean
 
-all: spec tables size netlists check-lengths layout check-layout
+all: spec tables size netlists check-lengths layout check-layout report check-prediction
 
 spec:
 	$(PYTHON) -m rockbed spec specs/preamp.yaml specs/por.yaml
@@ -28,15 +31,31 @@ case-table:
 bench-tables:
 	$(PYTHON) -m rockbed.bench_tables
 
+# The sizing reads the tables but does not depend on their stamp, so that a patch to
+# the gm function does not rebuild them; make tables first on a fresh tree.
 size:
-	$(PYTHON) -m rockbed.sizing.budget $(SIZING)
+	$(PYTHON) -m rockbed.sizing.preamp $(SIZING) --predicted $(PREDICTED)
 
 netlists: size
 	$(PYTHON) -m rockbed.netlist $(SIZING) $(BUILD)/cells
 
-# copy the rebuilt netlists over the committed ones after a deliberate change
+# copy the rebuilt netlists and benches over the committed ones after a deliberate change
 cells: netlists
 	cp $(BUILD)/cells/*.spice cells/
+	cp $(BUILD)/benches/preamp/*.sp benches/preamp/
+
+# the open-loop bench at every corner, supply and temperature, then the typical run and the report
+report: netlists
+	signoff sim signoff/preamp.toml openloop --schematic --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 > $(OPENLOOP)
+	$(PYTHON) -m rockbed.report $(SIZING) $(BUILD)/cells --simulated $(SIMULATED) --predicted $(PREDICTED) \
+		--openloop $(OPENLOOP) --out doc/preamp_sizing.md
+
+# every predicted gm, current and pole within 15 % of the typical run; the figures of the
+# sized design are predicted again with the code as it stands, so a broken gm shows here
+check-prediction:
+	$(PYTHON) -m rockbed.sizing.preamp $(SIZING) --again --predicted $(PREDICTED)
+	$(PYTHON) -m rockbed.report $(SIZING) $(BUILD)/cells --simulated $(SIMULATED)
+	$(PYTHON) -m rockbed.checks.prediction $(PREDICTED) $(SIMULATED)
 
 check-lengths: netlists
 	$(PYTHON) -m rockbed.checks.lengths $(BUILD)/cells/*.spice

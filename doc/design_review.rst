@@ -43,8 +43,15 @@ Findings of the first review
      - serious
      - A reset switch across each pseudoresistor, driven by ``rst``, with off leakage
        under 1 % of the chain's conductance at fs 85 C. R2-1 and R2-3 add to it.
-     - Not yet: the ``powerup`` bench comes with the whole schematic
-       (``rockbed:netlists``).
+     - In part. The reset loop is now sized and measured for the OTA alone. The sizing's
+       small-signal model, with the Miller zero gm2/(2 pi Cc), C1 behind the closed
+       switch and the switch's on-resistance from the tables, gives the reset-mode phase
+       margin at every corner, and the ``openloop`` bench measures it with double
+       injection at every corner, supply and temperature (the loop table of
+       "Preamplifier OTA sizing report"). Without a nulling resistor the margin is
+       negative at every point, so the reset loop is not stable yet
+       (``rockbed:miss:r2_reset_stability``). The ``powerup`` bench comes with the whole
+       schematic (``rockbed:netlists``).
    * - DR-4
      - Tables swept at one width miss the width bins, and a narrow pseudoresistor
        element comes out 3.1 times too resistive.
@@ -92,25 +99,43 @@ Findings of the first review
        thesis case of 5 uA, zeta 1.3 and 26 mV giving 147.93 uS
        (``tests/test_devices.py``, ``test_weak_inversion_gm_of_the_thesis``), and a spy
        shows that the prediction path calls it with zeta from the table
-       (``test_prediction_path_calls_the_weak_inversion_function``). The zeta fault and
-       the f_high rows wait on ``rockbed:fault:zeta_dropped`` and ``preamp:spec:f_high``.
+       (``test_prediction_path_calls_the_weak_inversion_function``). The OTA sizing
+       takes every gm through it (``tests/test_sizing.py``,
+       ``test_operating_point_takes_gm_from_weak_inversion_gm``). ``make
+       check-prediction`` holds every predicted gm, current and OTA pole within 15 % of
+       ngspice at typical, and the fault ``zeta_dropped`` in ``signoff/preamp.toml``
+       makes it fail (13 of 21 figures off, in a run by hand and in every ``signoff
+       run``). f_H is centred with the kit's low and high MIM values (6.4 to 9.5 kHz
+       over every point in the sizing report). The f_high rows wait on the whole
+       schematic (``preamp:spec:f_high``).
    * - DR-8
      - Noise budgeted honestly at 85 C exceeds 6 uVrms with a load noise factor of 2.2.
      - serious
      - Noise is budgeted at 85 C on every section with the load factor held at 1.4 or
        less. The input pair is drawn at W 160 um and L 2 um a side, which a probe puts
        at 2.6 uVrms for the pair at tt, 27 C.
-     - Not yet: the noise rows and the noise breakdown of the report
-       (``preamp:spec:noise``, ``rockbed:report:preamp``). The probe is
-       ``benches/study/pair_probe.sp``.
+     - In part. The sizing budgets the pair and load noise at 85 C on every process
+       section with table gm and noise, holds the load factor at 1.4 or less and prints
+       the breakdown by device in "Preamplifier OTA sizing report". The chosen design
+       comes to 4.5 uVrms with the pseudoresistors' 2 uVrms budget, over the 4.2 uVrms
+       budget and under the 6 uVrms row, because no candidate that keeps the gain and
+       the window also meets the budget. The flicker integral is compared with a
+       numerical integral in ``tests/test_sizing.py``. The noise rows wait on the whole
+       schematic (``preamp:spec:noise``).
    * - DR-9
      - The common-mode window ignores the cross corners, and a pfet pair has no window
        at 1.08 V.
      - serious
      - The window is computed at every section, supply and temperature with a 3-sigma
        margin, and an empty one is refused. The input pair is nfet_01v8_lvt.
-     - Not yet: the window table of the sizing report and the gain rows at sf and fs
-       (``rockbed:sizing:preamp``).
+     - In part. The sizing computes the window from the tables at every corner, supply
+       and temperature of the lock, 125 C included, with the pair's body effect and a
+       3-sigma margin from the kit's threshold mismatch, and refuses an empty one
+       (``test_window_refuses_a_load_with_a_huge_vsg``). The common window is 31 mV wide
+       (fs, -20 C sets the bottom and sf, -20 C, 1.08 V the top) and ``vref`` is 0.540 V.
+       The ``openloop`` bench puts the open-loop gain at 68.3 dB or more at sf and fs at
+       every supply and temperature. The gain rows wait on the whole schematic
+       (``preamp:spec:gain``).
    * - DR-10
      - Resistance extraction of some 1570 MIM units would take most of the CI time.
      - minor

@@ -9,9 +9,11 @@ power-on reset and brown-out monitor beside it.
 
 Today the device tables are built from ngspice sweeps at every corner of the lock,
 the YAML specifications of both blocks are read and checked, and the preamplifier's
-input pair (`preamp_pair`) and its input capacitor C1 (`preamp_c1`) are drawn.
-`signoff run signoff/preamp.toml` passes both cells in DRC, LVS and extraction.
-Everything still open is listed, one row per item, in `signoff/pending`.
+OTA (`preamp_ota`) is sized from the tables and rendered. Its sizing report,
+`doc/preamp_sizing.md`, puts every predicted gm, current and pole beside ngspice. The
+input pair (`preamp_pair`) and the input capacitor C1 (`preamp_c1`) are drawn, and
+the OTA's other devices are not drawn yet. Everything still open is listed, one row
+per item, in `signoff/pending`.
 
 ## Set-up
 
@@ -46,11 +48,13 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 |---|---|---|
 | Specifications | `make spec` | pass or fail for `specs/preamp.yaml` and `specs/por.yaml` |
 | Device tables | `make tables` (`rockbed tables`) | `build/tables/DEVICE_CORNER.npz`, `build/tables/element_CORNER.npz` |
-| Sizing | `make size` | `build/preamp/sizing.json` |
-| Netlists | `make netlists` | `build/cells/*.spice`, compared by sign-off with the committed `cells/*.spice` |
+| Sizing | `make size` | `build/preamp/sizing.json`, `build/preamp/predicted.json` |
+| Netlists | `make netlists` | `build/cells/*.spice` and `build/benches/preamp/*.sp`, compared by sign-off with the committed `cells/*.spice` and `benches/preamp/*.sp` |
 | Own length check | `make check-lengths` | pass or fail, with the places |
 | Layout | `make layout` | `build/gds/*.gds`, `build/preamp/layout.json` |
 | Own layout check | `make check-layout` | pass or fail, with the places |
+| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run and the `openloop` bench at every corner, supply and temperature |
+| Prediction check | `make check-prediction` | pass or fail: every predicted gm, current and OTA pole within 15 % of ngspice at tt, 27 C, 1.2 V |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
 
 The tables took 131 s on 8 cores in the run quoted in `doc/tables.md`. They are
@@ -59,20 +63,24 @@ rewrites the small table in `tests/cases/tables/` that the unit tests read, and
 `make bench-tables` times a full build and compares the tables and a square-law
 estimate with ngspice.
 
-After a deliberate change to a template or a size, `make cells` copies the rebuilt
-netlists over the committed ones.
+The sizing reads the tables but does not wait on their stamp, so `make tables` must
+come first on a fresh tree, as in `make`. A full sizing takes about 30 s. After a
+deliberate change to a template or a size, `make cells` copies the rebuilt netlists
+and benches over the committed ones.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `rockbed/layout/` | layers and rules, the drawing primitives and the cells |
-| `rockbed/checks/` | the own layout and length checks |
+| `rockbed/checks/` | the own layout, length and prediction checks |
 | `rockbed/devices.py`, `rockbed/tables.py`, `rockbed/probe.py` | kit device facts, the device tables and their lookup, direct ngspice operating points |
 | `rockbed/spec.py`, `specs/` | the YAML specification reader and the two block specifications |
-| `rockbed/sizing/` | starting sizes from the specification's targets |
+| `rockbed/sizing/` | the OTA's operating point and small-signal model (`ota.py`) and its sizing (`preamp.py`) |
+| `rockbed/report.py` | the sizing report and its typical ngspice run |
 | `templates/`, `cells/` | netlist and table-sweep templates, and the netlists rendered from them |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `benches/preamp/` | the preamplifier's benches, rendered from `templates/` (today the OTA's `openloop`) |
 | `benches/study/` | study decks that are not sign-off benches |
 | `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere) and `faults/` (deliberate-bug patches) |
 | `doc/` | design notes, the device tables and the review table |
