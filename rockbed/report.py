@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -16,6 +15,7 @@ from . import devices
 from .checks.prediction import PredictionError, compare, read_predicted, read_simulated, worst
 from .netlist import OTA_GROUPS, SIZING_GROUP, environment
 from .spec import load as load_spec
+from .tables import TableError, run_ngspice
 from .layout.cells import pair_fingers
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,16 +60,10 @@ def run_typical(sizing, cells, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "typical.sp"
     deck.write_text(typical_deck(sizing, cells, folder))
-    log = folder / "ngspice.log"
-    with open(log, "w") as handle:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.match(r"\s*(error|fatal)", line, re.I) or "failed" in line or "aborted" in line]
-    if run.returncode != 0 or bad or RUN_MARK not in text:
-        first = bad[0].strip() if bad else f"exit code {run.returncode}"
-        raise ReportError(f"ngspice failed in {folder}: {first} (log {log})")
+    try:
+        text = run_ngspice(deck, folder, RUN_MARK, failed_measure=True)
+    except TableError as error:
+        raise ReportError(str(error)) from None
     figures = [line.strip() for line in text.splitlines() if re.match(r"^\S+ = \S+$", line.strip())]
     return figures, read_open_loop(folder / "open_loop.txt")
 

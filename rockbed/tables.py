@@ -301,17 +301,20 @@ def columns(path, wanted):
 
 # one corner
 
-def run_ngspice(deck, folder):
+def run_ngspice(deck, folder, mark="tables done", failed_measure=False):
+    """Run a deck in its folder; any error line, a missing end mark or a bad exit raises."""
     log = folder / "ngspice.log"
     with open(log, "w") as handle:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line]
-    if run.returncode != 0 or errors or "tables done" not in text:
+              if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line
+              or failed_measure and "failed" in line]
+    if run.returncode != 0 or errors or mark not in text:
         first = errors[0].strip() if errors else f"exit code {run.returncode}"
         raise TableError(f"ngspice failed in {folder}: {first} (log {log})")
+    return text
 
 
 def device_name(index, family):
