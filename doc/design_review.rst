@@ -104,8 +104,8 @@ Findings of the first review
        ``test_operating_point_takes_gm_from_weak_inversion_gm``). ``make
        check-prediction`` holds every predicted gm, current and OTA pole within 15 % of
        ngspice at typical, and the fault ``zeta_dropped`` in ``signoff/preamp.toml``
-       makes it fail (15 of 24 figures off, in a run by hand and in every ``signoff
-       run``). f_H is centred with the kit's low and high MIM values (6.4 to 9.5 kHz
+       makes it fail (15 of 24 figures off, in a run by hand and in the ``signoff
+       run`` of CI). f_H is centred with the kit's low and high MIM values (6.4 to 9.5 kHz
        over every point in the sizing report). The f_high rows wait on the whole
        schematic (``preamp:spec:f_high``).
    * - DR-8

@@ -11,7 +11,7 @@ from scipy.integrate import quad
 
 from rockbed import devices
 from rockbed.sizing import ota, preamp
-from rockbed.sizing.ota import PFET, Design, Group, Tables
+from rockbed.sizing.ota import PFET, Group, Tables
 from rockbed.spec import load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,9 +27,7 @@ def relative(value, reference):
 @pytest.fixture(scope="module")
 def sized():
     data = json.loads(SIZING.read_text())
-    groups = {name: Group(**fields) for name, fields in data["groups"].items()}
-    sizes = {key: value for key, value in data["capacitors"].items() if not key.endswith("_f")}
-    design = Design(**groups, reference=data["reference_a"], cload=data["cload_f"], **sizes)
+    design = preamp.design_from(data)
     sizer = preamp.Sizer(load(preamp.SPEC), Tables(FULL))
     return design, sizer, data["vref"]
 

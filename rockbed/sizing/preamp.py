@@ -87,7 +87,6 @@ class Sizer:
         self.corners, self.supplies, self.temps = lock_points()
         self.all_temps = list(lock_temps())
         self.sections = [c for c in self.corners if c in ("tt", "ss", "ff", "sf", "fs")]
-        self.log = []
 
     # design from choices
 
@@ -119,10 +118,12 @@ class Sizer:
 
     # window
 
-    def margin(self, design):
-        sigma_pair = devices.vth_mismatch(NFET) / math.sqrt(design.pair.gate_area) * math.sqrt(2)
-        sigma_load = devices.vth_mismatch(PFET) / math.sqrt(design.load.gate_area) * math.sqrt(2)
-        return self.targets["window_margin_sigma"] * math.hypot(sigma_pair, sigma_load)
+    def margin(self, design, pair=None, load=None):
+        """The window's mismatch margin from the pair's and the load's threshold mismatch."""
+        pair, load = pair or design.pair, load or design.load
+        sigmas = [devices.vth_mismatch(group.device) / math.sqrt(group.gate_area) * math.sqrt(2)
+                  for group in (pair, load)]
+        return self.targets["window_margin_sigma"] * math.hypot(*sigmas)
 
     def window(self, op, margin):
         """vref range at one point: the tail, both pair devices and the second stage saturated."""
@@ -314,9 +315,7 @@ class Sizer:
             return {"load": None, "window": [], "noise": [], "why": "no nfet load holds the noise factor"}
         factor, _, load = min(fitting, key=lambda entry: entry[1])
 
-        sigma_pair = devices.vth_mismatch(PFET) / math.sqrt(pair.gate_area) * math.sqrt(2)
-        sigma_load = devices.vth_mismatch(NFET) / math.sqrt(load.gate_area) * math.sqrt(2)
-        margin = self.targets["window_margin_sigma"] * math.hypot(sigma_pair, sigma_load)
+        margin = self.margin(design, pair, load)
         window = []
         for corner, vdd, temp in self.grid():
             pair_point, load_point, tail_point = points(corner, vdd, temp, load)
