@@ -223,7 +223,8 @@ def host():
 def timed_build(out):
     corners = lock_corners()
     temps = lock_temps()
-    jobs = min(len(corners), os.cpu_count() or 1)
+    # a device and an element deck a corner
+    jobs = min(2 * len(corners), os.cpu_count() or 1)
     print(f"build: {len(corners)} corners ({' '.join(c.name for c in corners)}), temperatures "
           f"{' '.join(str(t) for t in temps)} C, {jobs} ngspice runs at a time, load average "
           f"{os.getloadavg()[0]:.2f} before", flush=True)

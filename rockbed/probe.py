@@ -1,5 +1,6 @@
 """Direct ngspice operating points of single devices, to hold the tables against."""
 
+import math
 import re
 import subprocess
 import tempfile
@@ -7,9 +8,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import devices
-from .tables import DIFFUSION_EXTENSION, ELEMENT_DEVICE, OP_PARAMS, TableError
+from .tables import DIFFUSION_EXTENSION, ELEMENT_DEVICE, ELEMENT_FREQUENCY, OP_PARAMS, TableError
 
 OPTIONS = ".option gmin=1e-15 abstol=1e-18 reltol=1e-6 vntol=1e-10"
+# the held-off element's currents go down to 1e-26 A
+ELEMENT_OPTIONS = ".option gmin=1e-15 abstol=1e-30 reltol=1e-6 vntol=1e-10"
 VALUE = re.compile(r"^(\S+) = (\S+)")
 
 
@@ -79,21 +82,41 @@ def operating_points(points, section, temp_c, kit=devices.KIT, pdk_root=None):
     return results
 
 
-def element_resistance(width_um, length_um, volts, section, temp_c, kit=devices.KIT, pdk_root=None):
-    """Small-signal resistance of one MOS-bipolar element at volts, from an AC run at 1 Hz."""
+def element_small_signal(width_um, length_um, volts, offset, section, temp_c, kit=devices.KIT,
+                         pdk_root=None):
+    """Current out of b, r_inc, g_junction, c_well and c_gate of one element, from an op and an AC run.
+
+    Diffusion b and the well are at 0 V, diffusion a at volts and the gate at offset.
+    """
     library = devices.library_path(kit, pdk_root)
     dev = devices.device(ELEMENT_DEVICE)
+    omega = 2 * math.pi * ELEMENT_FREQUENCY
     deck = "\n".join([
-        f"* rockbed element probe, {section}, {temp_c} C", f".lib {library} {section}", OPTIONS,
+        f"* rockbed element probe, {section}, {temp_c} C", f".lib {library} {section}", ELEMENT_OPTIONS,
         f".temp {temp_c}",
         f"va a 0 dc {volts:.6g} ac 1",
-        f"xe a a 0 0 {dev.subcircuit} W={width_um} L={length_um} nf=1 " + geometry(width_um),
-        ".control", "set num_threads=1", "ac lin 1 1 1",
-        "let conductance = -real(i(va))", "print conductance", ".endc", ".end"]) + "\n"
+        f"vg g 0 dc {offset:.6g}",
+        "vb b 0 dc 0",
+        "vw w 0 dc 0",
+        f"xe a g b w {dev.subcircuit} W={width_um} L={length_um} nf=1 " + geometry(width_um),
+        ".control", "set num_threads=1", "op", "let current = i(vb)", "print current",
+        f"ac lin 1 {ELEMENT_FREQUENCY:g} {ELEMENT_FREQUENCY:g}",
+        "let r_inc = 1 / real(i(vb))", "let g_junction = real(i(vw))",
+        f"let c_well = imag(i(vw)) / {omega!r}", f"let c_gate = imag(i(vg)) / {omega!r}",
+        "print r_inc g_junction c_well c_gate", ".endc", ".end"]) + "\n"
     values = simulate(deck, f"element probe at {section}, {temp_c} C")
-    if "conductance" not in values:
-        raise TableError("element probe: no conductance printed")
-    return 1.0 / values["conductance"]
+    quantities = ("current", "r_inc", "g_junction", "c_well", "c_gate")
+    missing = [name for name in quantities if name not in values]
+    if missing:
+        raise TableError(f"element probe: no {missing[0]} printed")
+    return {name: values[name] for name in quantities}
+
+
+def element_resistance(width_um, length_um, volts, offset, section, temp_c, kit=devices.KIT,
+                       pdk_root=None):
+    """Small-signal resistance of one element at volts and offset, from an AC run."""
+    return element_small_signal(width_um, length_um, volts, offset, section, temp_c, kit,
+                                pdk_root)["r_inc"]
 
 
 def drain_noise(point, section, temp_c, kit=devices.KIT, pdk_root=None):

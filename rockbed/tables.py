@@ -18,7 +18,6 @@ from pathlib import Path
 import numpy as np
 
 from . import devices
-from .netlist import environment
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "preamp.limits.toml"
@@ -27,7 +26,8 @@ OP_PARAMS = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgb", "vth")
 QUANTITIES = ("id",) + OP_PARAMS + ("ft",)
 NOISE = ("sid_thermal_10hz", "sid_thermal_1khz", "sid_flicker_10hz", "sid_flicker_1khz")
 NOISE_FREQS = (10, 1000)
-ELEMENT = ("current", "r_inc")
+ELEMENT = ("current", "r_inc", "g_junction", "c_well", "c_gate")
+ELEMENT_CAPACITANCE = {"c_well", "c_gate"}
 ELEMENT_DEVICE = "pfet_01v8_lvt"
 
 # interpolation: per micron of width, then asinh(x / scale) for the quantities that span
@@ -35,14 +35,16 @@ ELEMENT_DEVICE = "pfet_01v8_lvt"
 SCALE = {"id": 1e-20, "gm": 1e-20, "gds": 1e-20, "gmbs": 1e-20,
          "sid_thermal_10hz": 1e-40, "sid_thermal_1khz": 1e-40,
          "sid_flicker_10hz": 1e-40, "sid_flicker_1khz": 1e-40,
-         "current": 1e-22}
-PER_WIDTH = {"id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgb"} | set(NOISE) | {"current"}
+         "current": 1e-22, "g_junction": 1e-24}
+PER_WIDTH = ({"id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgb"} | set(NOISE)
+             | {"current", "g_junction", "c_well", "c_gate"})
 LOG = {"r_inc"}
 
 VDS_POINTS = (0.0, 0.001, 0.005, 0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6, 1.2)
 GATE_POINTS = 67
 DIFFUSION_EXTENSION = 0.29
 ELEMENT_STEP = 1e-4
+ELEMENT_FREQUENCY = 1e3
 
 # the gate sweep is one index; each family maps it to its own VGS (VSG for the pfet)
 GATE_MAP = {
@@ -72,6 +74,8 @@ class Grid:
     element_widths: tuple
     element_lengths: tuple
     element_volts: tuple
+    element_offsets: tuple
+    element_cap_volts: tuple
     temps: tuple = ()
     corners: tuple = ()
     note: str = ""
@@ -87,6 +91,9 @@ PFET_WIDTHS = (0.42, 0.5, 0.6, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 10.0
 NATIVE_WIDTHS = (0.42, 0.5, 0.6, 0.7, 0.85, 1.0, 2.0, 4.0, 5.0, 10.0, 20.0, 50.0, 100.0)
 ELEMENT_VOLTS = symmetric((0.0, 0.001, 0.002, 0.003, 0.005, 0.007, 0.01, 0.015, 0.02, 0.025,
                            0.035, 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3))
+# gate above the diffusions, from the closed reset switch (-0.54 to -0.66 V) to the held-off
+# element at the top supply (0.78 V)
+ELEMENT_OFFSETS = tuple(round(-0.7 + 0.05 * step, 2) for step in range(31))
 
 FULL = Grid(
     name="full",
@@ -95,9 +102,11 @@ FULL = Grid(
     vds=VDS_POINTS,
     noise_vds=(0.05, 0.2, 0.6, 1.2),
     noise_stride=5,
-    element_widths=(0.42, 0.7, 1.0, 2.0),
-    element_lengths=(4.0, 6.0, 8.0, 12.0, 20.0),
+    element_widths=(0.42, 0.7, 1.0, 2.0, 5.0, 10.0),
+    element_lengths=(0.5, 0.7, 1.0, 1.5, 2.0, 4.0, 6.0, 8.0, 12.0, 20.0),
     element_volts=ELEMENT_VOLTS,
+    element_offsets=ELEMENT_OFFSETS,
+    element_cap_volts=symmetric((0.0, 0.001, 0.005, 0.05, 0.3)),
     note="full set, made by rockbed tables",
 )
 
@@ -110,9 +119,11 @@ SMALL = Grid(
     vds=(0.0, 0.001, 0.05, 0.6),
     noise_vds=(0.6,),
     noise_stride=11,
-    element_widths=(0.42,),
-    element_lengths=(20.0,),
+    element_widths=(0.42, 5.0),
+    element_lengths=(1.0, 20.0),
     element_volts=symmetric((0.0, 0.001, 0.01, 0.05, 0.3)),
+    element_offsets=(-0.55, 0.0, 0.3, 0.55, 0.8),
+    element_cap_volts=symmetric((0.0, 0.001, 0.3)),
     temps=(27, 85),
     corners=("tt",),
     note="small table for the unit tests, made by rockbed tables --grid small (make case-table)",
@@ -198,16 +209,19 @@ def layout_instances(grid):
                 family.instances.append({"index": index, "l": length, "w": width, "li": li, "wi": wi,
                                          "area": area, "perimeter": perimeter})
         families.append(family)
+    return families
+
+
+def layout_elements(grid):
     elements = []
     for wi, width in enumerate(grid.element_widths):
         devices.check_width(ELEMENT_DEVICE, width)
         for li, length in enumerate(grid.element_lengths):
             devices.check_length(ELEMENT_DEVICE, length)
-            index += 1
             area, perimeter = junction(width)
-            elements.append({"index": index, "l": length, "w": width, "li": li, "wi": wi,
+            elements.append({"index": len(elements) + 1, "l": length, "w": width, "li": li, "wi": wi,
                              "area": area, "perimeter": perimeter})
-    return families, elements
+    return elements
 
 
 def gate_values(device, points=GATE_POINTS):
@@ -219,22 +233,17 @@ def noise_gate_indices(grid):
     return list(range(0, GATE_POINTS, grid.noise_stride))
 
 
+def template():
+    # netlist reads DIFFUSION_EXTENSION from this module, so it is imported late
+    from .netlist import environment
+
+    return environment().get_template("device_tables.sp.j2")
+
+
 def render_deck(grid, corner, library, temps):
-    families, elements = layout_instances(grid)
-    volts = grid.element_volts
-    pwl = ", ".join(f"{i}, {v:.6g}" for i, v in enumerate(volts))
-    element = {
-        "subcircuit": devices.KIT_PREFIX + ELEMENT_DEVICE,
-        "instances": elements,
-        "pwl": pwl,
-        "points": len(volts),
-        "rest_index": volts.index(0.0),
-        "steps": [{"index": i, "value": f"{s:.6g}"}
-                  for i, s in enumerate((-ELEMENT_STEP, 0.0, ELEMENT_STEP))],
-    }
-    return environment().get_template("device_tables.sp.j2").render(
-        corner=corner.name, section=corner.section, library=library,
-        families=families, element=element, op_params=OP_PARAMS,
+    return template().render(
+        part="devices", corner=corner.name, section=corner.section, library=library,
+        families=layout_instances(grid), op_params=OP_PARAMS,
         temps=[{"index": i, "value": t} for i, t in enumerate(temps)],
         vds_points=[{"index": i, "value": f"{v:.6g}"} for i, v in enumerate(grid.vds)],
         gate_points=GATE_POINTS,
@@ -244,10 +253,35 @@ def render_deck(grid, corner, library, temps):
     )
 
 
+def pwl_points(values):
+    return ", ".join(f"{i}, {v:.6g}" for i, v in enumerate(values))
+
+
+def render_element_deck(grid, corner, library, temps):
+    volts, offsets = grid.element_volts, grid.element_offsets
+    element = {
+        "subcircuit": devices.KIT_PREFIX + ELEMENT_DEVICE,
+        "instances": layout_elements(grid),
+        "volts_pwl": pwl_points(volts),
+        "offsets_pwl": pwl_points(offsets),
+        "points": len(volts),
+        "offsets": len(offsets),
+        "offset_points": [{"index": i} for i in range(len(offsets))],
+        "cap_points": [{"index": i, "sweep": volts.index(v)} for i, v in enumerate(grid.element_cap_volts)],
+        "frequency": f"{ELEMENT_FREQUENCY:g}",
+        "steps": [{"index": i, "value": f"{s:.6g}"}
+                  for i, s in enumerate((-ELEMENT_STEP, 0.0, ELEMENT_STEP))],
+    }
+    return template().render(
+        part="element", corner=corner.name, section=corner.section, library=library,
+        element=element, temps=[{"index": i, "value": t} for i, t in enumerate(temps)],
+    )
+
+
 # raw files
 
-def read_raw(path):
-    """Names and data of a binary ngspice raw file with one real plot."""
+def read_raw(path, flags="real"):
+    """Names and data of a binary ngspice raw file with one plot, real or complex."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: raw file missing")
@@ -280,18 +314,19 @@ def read_raw(path):
         points = int(fields["No. Points"])
     except (KeyError, ValueError) as error:
         raise TableError(f"{path}: garbled header ({error})") from None
-    if fields.get("Flags") != "real":
-        raise TableError(f"{path}: expected a real plot, found flags {fields.get('Flags')!r}")
+    if fields.get("Flags") != flags:
+        raise TableError(f"{path}: expected a {flags} plot, found flags {fields.get('Flags')!r}")
     if len(names) != count:
         raise TableError(f"{path}: header lists {len(names)} of {count} variables")
-    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    kind = "<c16" if flags == "complex" else "<f8"
+    data = np.frombuffer(blob, dtype=kind, offset=marker + len(b"Binary:\n"))
     if data.size != count * points:
         raise TableError(f"{path}: {data.size} values where {count} x {points} were expected")
     return names, data.reshape(points, count)
 
 
-def columns(path, wanted):
-    names, data = read_raw(path)
+def columns(path, wanted, flags="real"):
+    names, data = read_raw(path, flags)
     index = {name.lower(): i for i, name in enumerate(names)}
     missing = [name for name in wanted if name.lower() not in index]
     if missing:
@@ -310,7 +345,7 @@ def run_ngspice(deck, folder, mark="tables done", failed_measure=False):
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line
-              or failed_measure and "failed" in line]
+              or failed_measure and "failed" in line and "stepping failed" not in line]
     if run.returncode != 0 or errors or mark not in text:
         first = errors[0].strip() if errors else f"exit code {run.returncode}"
         raise TableError(f"ngspice failed in {folder}: {first} (log {log})")
@@ -321,8 +356,8 @@ def device_name(index, family):
     return f"@m.x{index}.m{family.subcircuit}"
 
 
-def assemble(grid, corner, temps, folder, families, elements):
-    """Read a corner's raw files into one table a device, plus the element table."""
+def assemble(grid, temps, folder, families):
+    """Read a corner's raw files into one table a device."""
     tables = {}
     ntemp, nvds = len(temps), len(grid.vds)
     gates = noise_gate_indices(grid)
@@ -380,35 +415,68 @@ def assemble(grid, corner, temps, folder, families, elements):
         )
         tables[family.device] = arrays
 
-    nw, nl, nv = len(grid.element_widths), len(grid.element_lengths), len(grid.element_volts)
-    current = np.empty((ntemp, nw, nl, nv))
-    r_inc = np.empty((ntemp, nw, nl, nv))
-    for ti in range(ntemp):
-        wanted = [f"i(ve{inst['index']})" for inst in elements]
-        below, at_point, above = (columns(folder / f"el_t{ti}_s{si}.raw", wanted) for si in range(3))
-        for inst in elements:
-            name = f"i(ve{inst['index']})"
-            current[ti, inst["wi"], inst["li"]] = at_point[name]
-            r_inc[ti, inst["wi"], inst["li"]] = 2 * ELEMENT_STEP / (above[name] - below[name])
-    tables["element"] = {
-        "current": current, "r_inc": r_inc,
-        "w_um": np.array(grid.element_widths), "l_um": np.array(grid.element_lengths),
-        "v": np.array(grid.element_volts), "temp_c": np.array(temps, dtype=float),
-    }
     return tables
 
 
-def build_corner(grid, corner, library, temps, work):
-    folder = work / f"run_{corner.name}"
+def assemble_element(grid, temps, folder, elements):
+    """Read a corner's element runs into the element table."""
+    shape = (len(temps), len(grid.element_widths), len(grid.element_lengths), len(grid.element_offsets))
+    points, cap_points = len(grid.element_volts), len(grid.element_cap_volts)
+    values = {q: np.empty(shape + (points,)) for q in ("current", "r_inc", "g_junction")}
+    values.update({q: np.empty(shape + (cap_points,)) for q in ELEMENT_CAPACITANCE})
+    omega = 2 * math.pi * ELEMENT_FREQUENCY
+    for ti in range(len(temps)):
+        wanted = [f"i({source}{inst['index']})" for inst in elements for source in ("vb", "vw")]
+        below, at_point, above = (columns(folder / f"el_t{ti}_s{si}.raw", wanted) for si in range(3))
+        for inst in elements:
+            body, well = f"i(vb{inst['index']})", f"i(vw{inst['index']})"
+            at = (ti, inst["wi"], inst["li"])
+            # v is swept inside the offset
+            values["current"][at] = at_point[body].reshape(-1, points)
+            values["r_inc"][at] = (2 * ELEMENT_STEP / (above[body] - below[body])).reshape(-1, points)
+            values["g_junction"][at] = ((above[well] - below[well]) / (2 * ELEMENT_STEP)).reshape(-1, points)
+
+        wanted = [f"i({source}{inst['index']})" for inst in elements for source in ("vw", "vg")]
+        for oi in range(shape[3]):
+            for ci in range(cap_points):
+                cols = columns(folder / f"ec_t{ti}_o{oi}_v{ci}.raw", wanted, "complex")
+                for inst in elements:
+                    at = (ti, inst["wi"], inst["li"], oi, ci)
+                    # the gate source carries the current into the gate, so its sign is turned
+                    values["c_well"][at] = cols[f"i(vw{inst['index']})"][0].imag / omega
+                    values["c_gate"][at] = -cols[f"i(vg{inst['index']})"][0].imag / omega
+
+    bad = np.argwhere(~(values["r_inc"] > 0))
+    if bad.size:
+        ti, wi, li, oi, vi = bad[0]
+        raise TableError(f"element r_inc {values['r_inc'][tuple(bad[0])]:g} ohm at {temps[ti]} C, "
+                         f"W {grid.element_widths[wi]:g} um, L {grid.element_lengths[li]:g} um, "
+                         f"offset {grid.element_offsets[oi]:g} V, v {grid.element_volts[vi]:g} V "
+                         f"({len(bad)} such points)")
+    values.update(
+        w_um=np.array(grid.element_widths), l_um=np.array(grid.element_lengths),
+        offset=np.array(grid.element_offsets), v=np.array(grid.element_volts),
+        cap_v=np.array(grid.element_cap_volts), temp_c=np.array(temps, dtype=float),
+    )
+    return values
+
+
+def build_corner(grid, corner, library, temps, work, part="devices"):
+    """Run one deck of a corner and read its tables; part is devices or element."""
+    folder = work / f"{'run' if part == 'devices' else 'element'}_{corner.name}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     deck = folder / "tables.sp"
-    deck.write_text(render_deck(grid, corner, library, temps))
     start = time.monotonic()
-    run_ngspice(deck, folder)
-    families, elements = layout_instances(grid)
-    tables = assemble(grid, corner, temps, folder, families, elements)
+    if part == "devices":
+        deck.write_text(render_deck(grid, corner, library, temps))
+        run_ngspice(deck, folder)
+        tables = assemble(grid, temps, folder, layout_instances(grid))
+    else:
+        deck.write_text(render_element_deck(grid, corner, library, temps))
+        run_ngspice(deck, folder, mark="element table done")
+        tables = {"element": assemble_element(grid, temps, folder, layout_elements(grid))}
     for raw in folder.glob("*.raw"):
         raw.unlink()
     return tables, time.monotonic() - start
@@ -437,25 +505,29 @@ def build(out, grid=FULL, corners=None, temps=None, kit=devices.KIT, pdk_root=No
     if staging.exists():
         shutil.rmtree(staging)
     staging.mkdir(parents=True)
-    jobs = jobs or min(len(corners), os.cpu_count() or 1)
-    families, elements = layout_instances(grid)
-    count = sum(len(f.instances) for f in families)
+    # The element decks are short, so they queue behind the device decks and mostly run
+    # on the core that those leave free.
+    runs = [(corner, part) for part in ("devices", "element") for corner in corners]
+    jobs = jobs or min(len(runs), os.cpu_count() or 1)
+    count = sum(len(f.instances) for f in layout_instances(grid))
     progress(f"tables: {grid.name} grid, {len(corners)} corners, temperatures {list(temps)}, "
-             f"{count} devices and {len(elements)} elements, {jobs} at a time", flush=True)
+             f"{count} devices and {len(layout_elements(grid))} elements, {jobs} at a time", flush=True)
 
-    def one(corner):
-        tables, seconds = build_corner(grid, corner, library, temps, work)
+    def one(corner, part):
+        tables, seconds = build_corner(grid, corner, library, temps, work, part)
         for device, arrays in tables.items():
             meta = {"device": device, "corner": corner.name, "section": corner.section,
                     "kit": kit, "grid": grid.name, "note": grid.note,
                     "generator": "rockbed.tables", "gate_map": GATE_MAP.get(device),
                     "element_step_v": ELEMENT_STEP if device == "element" else None}
+            if device == "element":
+                meta["element_frequency_hz"] = ELEMENT_FREQUENCY
             write_table(staging / table_name(device, corner.name), arrays, meta)
-        progress(f"tables: {corner.name} ({corner.section}) done in {seconds:.0f} s", flush=True)
+        progress(f"tables: {corner.name} ({corner.section}) {part} done in {seconds:.0f} s", flush=True)
 
     try:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            for future in [pool.submit(one, corner) for corner in corners]:
+            for future in [pool.submit(one, corner, part) for corner, part in runs]:
                 future.result()
     except BaseException:
         shutil.rmtree(staging, ignore_errors=True)
@@ -629,7 +701,7 @@ class DeviceTable:
 
 
 class ElementTable(DeviceTable):
-    """The MOS-bipolar element: gate on diffusion a, well on diffusion b, v = V(a) - V(b)."""
+    """The held-off element: a pfet_01v8_lvt, well on diffusion b, gate at an offset above b."""
 
     @classmethod
     def load(cls, corner, folder=ROOT / "build" / "tables"):
@@ -642,17 +714,20 @@ class ElementTable(DeviceTable):
         if quantity not in self._encoded:
             if quantity not in ELEMENT:
                 raise TableError(f"{self.path.name}: no quantity {quantity!r}")
-            widths = self.arrays["w_um"].reshape(1, -1, 1, 1)
+            widths = self.arrays["w_um"].reshape(1, -1, 1, 1, 1)
             self._encoded[quantity] = encode(quantity, self.arrays[quantity], widths)
         return self._encoded[quantity]
 
-    def lookup(self, quantity, width_um, length_um, volts, temp_c):
+    def lookup(self, quantity, width_um, length_um, volts, offset, temp_c):
+        """A quantity of one finger at v = V(a) - V(b) and the gate offset above b."""
         devices.check_length(ELEMENT_DEVICE, length_um)
         devices.check_width(ELEMENT_DEVICE, width_um)
         array = self.encoded(quantity, None)[self.temp_index(temp_c)]
+        volts_axis = "cap_v" if quantity in ELEMENT_CAPACITANCE else "v"
         axes = [(self.arrays["w_um"], True, "width (um)"), (self.arrays["l_um"], True, "L (um)"),
-                (self.arrays["v"], False, "element voltage (V)")]
-        value = interpolate(array, axes, (width_um, length_um, volts))
+                (self.arrays["offset"], False, "gate offset (V)"),
+                (self.arrays[volts_axis], False, "element voltage (V)")]
+        value = interpolate(array, axes, (width_um, length_um, offset, volts))
         return decode(quantity, value, width_um)
 
 

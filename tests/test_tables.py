@@ -75,7 +75,9 @@ def test_full_set_holds_every_device_at_every_corner():
             table = DeviceTable.load(device, corner.name, FULL)
             assert table.temps == [-20.0, 27.0, 85.0, 125.0]
             assert list(table.arrays["vds"]) == list(tables.VDS_POINTS)
-        assert ElementTable.load(corner.name, FULL).temps == [-20.0, 27.0, 85.0, 125.0]
+        element = ElementTable.load(corner.name, FULL)
+        assert element.temps == [-20.0, 27.0, 85.0, 125.0]
+        assert list(element.arrays["offset"]) == list(tables.ELEMENT_OFFSETS)
 
 
 def test_noise_densities_match_a_direct_noise_run():
@@ -122,13 +124,31 @@ def test_noise_sense_gives_four_kt_over_r():
     assert all(relative(value, expected) < 1e-3 for value in density)
 
 
-@pytest.mark.parametrize("temp", [27, 85])
-@pytest.mark.parametrize("volts", [0.001, -0.001])
-def test_element_resistance_at_1_mv_matches_ngspice(temp, volts):
+@pytest.mark.parametrize("width, length, offset", [(0.42, 20.0, 0.55), (5.0, 1.0, 0.55), (5.0, 1.0, -0.55)])
+def test_element_point_matches_ngspice(width, length, offset):
+    # held off (0.55 V) and on as the closed reset switch (-0.55 V)
     table = ElementTable.load("tt", CASES)
-    looked_up = table.lookup("r_inc", 0.42, 20.0, volts, temp)
-    simulated = probe.element_resistance(0.42, 20.0, volts, "tt", temp)
-    assert relative(looked_up, simulated) < 0.01, (looked_up, simulated)
+    simulated = probe.element_small_signal(width, length, 0.001, offset, "tt", 85)
+    for quantity in tables.ELEMENT:
+        looked_up = table.lookup(quantity, width, length, 0.001, offset, 85)
+        assert relative(looked_up, simulated[quantity]) < 0.01, (quantity, looked_up, simulated)
+
+
+@pytest.mark.parametrize("offset", [-0.6, 0.85])
+def test_element_offset_off_the_axis_is_refused(offset):
+    table = ElementTable.load("tt", CASES)
+    with pytest.raises(TableError, match="gate offset"):
+        table.lookup("r_inc", 0.42, 20.0, 0.001, offset, 85)
+
+
+@pytest.mark.parametrize("temp", [27, 85])
+def test_element_resistance_rises_with_the_offset(temp):
+    # below threshold the current falls by e for every n VT of offset, with n from 1 to 2
+    table = ElementTable.load("tt", CASES)
+    thermal = devices.thermal_voltage(temp)
+    for width, length in ((0.42, 20.0), (5.0, 1.0)):
+        low, high = (table.lookup("r_inc", width, length, 0.001, offset, temp) for offset in (0.0, 0.3))
+        assert np.exp(0.3 / (2 * thermal)) < high / low < np.exp(0.3 / thermal), (width, length, high / low)
 
 
 @pytest.mark.parametrize("temp", [27, 85])
@@ -290,6 +310,16 @@ def test_raw_reader_reads_names_and_values(tmp_path):
     names, data = tables.read_raw(path)
     assert names == ["v(v-sweep)", "@m.x1.m[vth]"]
     assert data.tolist() == [[0.0, 0.4], [1.0, 0.5]]
+
+
+def test_raw_reader_reads_a_complex_plot(tmp_path):
+    rows = [[1e3, 0.0, 2e-12, 3e-15]]
+    path = write_raw(tmp_path / "a.raw", ["frequency", "i(vw1)"], rows, points=1, flags="complex")
+    names, data = tables.read_raw(path, "complex")
+    assert names == ["frequency", "i(vw1)"]
+    assert data.tolist() == [[1e3 + 0j, 2e-12 + 3e-15j]]
+    with pytest.raises(TableError, match="expected a real plot"):
+        tables.read_raw(path)
 
 
 @pytest.mark.parametrize("edit, words", [

@@ -1,14 +1,14 @@
 # Device tables
 
-rockbed sizes from tables that it writes itself from ngspice. There is one table for each of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at each corner of the lock, and one table of the MOS-bipolar pseudoresistor element at each corner. `make tables` (`rockbed tables`) builds all 28 files into `build/tables/`, named `DEVICE_CORNER.npz` and `element_CORNER.npz`. Nothing in them is fitted: every number is an ngspice figure at a grid point, and the lookup interpolates between grid points and never beyond them.
+rockbed sizes from tables that it writes itself from ngspice. There is one table for each of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at each corner of the lock, and one table of the held-off pseudoresistor element at each corner. `make tables` (`rockbed tables`) builds all 28 files into `build/tables/`, named `DEVICE_CORNER.npz` and `element_CORNER.npz`. Nothing in them is fitted: every number is an ngspice figure at a grid point, and the lookup interpolates between grid points and never beyond them.
 
 ## How a corner is swept
 
-Each corner of the lock (tt, ss, ff, sf, fs, ll, hh) is one ngspice process that loads its section of the kit's combined library once and runs with one thread. The seven processes run side by side. In the kit's combined library the ll and hh sections use the tt transistor parameters, so their device tables equal tt's. We build them anyway, so that every corner name of the lock has its table.
+Each corner of the lock (tt, ss, ff, sf, fs, ll, hh) has two ngspice decks, one for the devices and one for the element. Each deck is one process that loads its section of the kit's combined library once and runs with one thread. The seven device decks run side by side, and the short element decks queue behind them on the eighth core. In the kit's combined library the ll and hh sections use the tt transistor parameters, so their device tables equal tt's. We build them anyway, so that every corner name of the lock has its table.
 
-All devices of a corner are instances of one circuit, generated from `templates/device_tables.sp.j2`. Every instance is one finger (nf = 1) with its source and body on ground and its own 0 V source in the drain, which senses its drain current. Each instance has a contacted diffusion of 0.29 um at both ends (AD = AS = W x 0.29 um, PD = PS = 2(W + 0.29 um)), so the junction leakage and capacitance of a real finger are in the figures.
+All devices of a corner are instances of one circuit, generated from `templates/device_tables.sp.j2` like the element deck. Every instance is one finger (nf = 1) with its source and body on ground and its own 0 V source in the drain, which senses its drain current. Each instance has a contacted diffusion of 0.29 um at both ends (AD = AS = W x 0.29 um, PD = PS = 2(W + 0.29 um)), so the junction leakage and capacitance of a real finger are in the figures.
 
-One DC sweep of a gate index drives every gate at once. Each family maps the index to its own gate voltage, and the sweep is repeated at every VDS and temperature (`option temp`). The deck sets gmin to 1e-15 S, as the benches do, and abstol to 1e-18 A. With the default abstol of 1e-12 A the element's femtoamp currents did not converge, and one point came out with the wrong sign.
+One DC sweep of a gate index drives every gate at once. Each family maps the index to its own gate voltage, and the sweep is repeated at every VDS and temperature (`option temp`). The deck sets gmin to 1e-15 S, as the benches do, and abstol to 1e-18 A. With the default abstol of 1e-12 A femtoamp currents did not converge, and one point came out with the wrong sign.
 
 | Axis | nfet_01v8_lvt | pfet_01v8_lvt | nfet_03v3_nvt |
 |---|---|---|---|
@@ -37,19 +37,45 @@ Noise is read from ngspice's per-device noise summary, one `.noise` run per bias
 
 ## The element table
 
-The element is a pfet_01v8_lvt with its gate on one diffusion (a) and its well on the other (b), as in figure 2.3 of "Design of integrated front chip in 0.35 um CMOS for cellular signal recording systems based on diamond arrays". The voltage across it, v = V(a) - V(b), runs from -0.3 to 0.3 V through 0, 1, 2, 3, 5, 7, 10, 15, 20, 25, 35, 50, 75, 100, 125, 150, 200, 250 and 300 mV of either sign. It is tabled at widths of 0.42, 0.7, 1 and 2 um and lengths of 4, 6, 8, 12 and 20 um. `current` is the current into a, and `r_inc` is dV/dI from two more sweeps 0.1 mV either side of each point.
+The element is a pfet_01v8_lvt whose gate is held off. Diffusion b and the well are at 0 V, diffusion a is at v = V(a) - V(b), and the gate sits at an offset above b. A positive offset holds the channel off, which is how the pseudoresistor works. A negative offset turns it on. The closed reset switch is the same device with its gate on vss and its channel at vref, so the same table serves for it, open and closed. The design reads an offset of 0.78 V at a 1.32 V supply and -0.54 to -0.66 V for the closed switch.
 
-Its incremental resistance at 1 mV, W 0.42 um and L 20 um, in ohm, from the full build of the `make bench-tables` run below:
+| Axis | Points |
+|---|---|
+| Width per finger (um) | 0.42, 0.7, 1, 2, 5, 10 |
+| L (um) | 0.5, 0.7, 1, 1.5, 2, 4, 6, 8, 12, 20 |
+| Gate offset (V) | -0.7 to 0.8 in 50 mV steps |
+| v (V) | 0, 1, 2, 3, 5, 7, 10, 15, 20, 25, 35, 50, 75, 100, 125, 150, 200, 250 and 300 mV of either sign |
+| v of the capacitances (V) | 0, 1, 5, 50 and 300 mV of either sign |
+| Temperature (C) | -20, 27, 85, 125 |
 
-| Corner | 27 C | 85 C | 125 C |
+| Name | Meaning | Unit |
+|---|---|---|
+| `current` | channel current out of diffusion b | A |
+| `r_inc` | dv/d`current`, from two more sweeps 0.1 mV either side of each point | ohm |
+| `g_junction` | junction conductance of a to the well, d(well current)/dv from the same sweeps | S |
+| `c_well` | capacitance from a to the well, Im(I)/omega of the well current in an AC run at 1 kHz | F |
+| `c_gate` | capacitance from a to the gate, from the gate current in the same run | F |
+
+The element has a deck of its own. In the device deck every element point would solve all 539 devices as well. Diffusion b, the well and the gate each have their own 0 V source, so the channel, junction and gate currents are read apart. One DC sweep steps v inside the gate offset, and it is repeated with v 0.1 mV lower and higher and at every temperature. An AC run needs an operating point of its own, so the capacitances have the coarser v axis, which makes 1116 AC runs a corner. The capacitances are flat from 1 Hz to 1 kHz. The element deck of one corner takes about 12 s on its own, and in `make tables` it mostly runs while the device decks do.
+
+A held-off element at -20 C carries as little as 1e-26 A at 1 mV. With the device deck's abstol of 1e-18 A the sweeps either side gave an `r_inc` of either sign there, so the element deck sets abstol to 1e-30 A. It costs no time. The build refuses a table with an `r_inc` that is not positive.
+
+Incremental resistance at v = 1 mV, in ohm:
+
+| Corner, temperature | Offset (V) | W 0.42 um, L 20 um | W 5 um, L 1 um |
 |---|---|---|---|
-| tt | 3.7e+11 | 9.4e+09 | 1.5e+09 |
-| ss | 6.8e+12 | 1.0e+11 | 1.0e+10 |
-| ff | 2.2e+10 | 9.9e+08 | 2.3e+08 |
-| sf | 2.5e+13 | 2.3e+11 | 1.7e+10 |
-| fs | 5.1e+09 | 3.8e+08 | 1.2e+08 |
+| fs, 85 C | 0.54 | 4.6e+13 | 4.9e+11 |
+| ff, 85 C | 0.54 | 1.6e+14 | 2.1e+12 |
+| fs, 85 C | 0.78 | 1.2e+16 | 1.2e+14 |
+| tt, 125 C | 0.54 | 8.2e+13 | 6.3e+11 |
+| sf, -20 C | -0.54 | 3.3e+08 | 1.9e+06 |
 
-The gate offset above the diffusions, the shunt capacitance to the well and the junction conductance are not in this table yet.
+Note these when reading the table:
+
+- `g_junction` includes the 1e-15 S that ngspice places across each junction for gmin, so at -20 C it reads about 1.0e-15 S.
+- BSIM4 swaps the roles of the two diffusions where v changes sign, and in the on state the capacitances jump there. At W 5 um, L 1 um, an offset of -0.55 V, tt and 85 C, `c_gate` is 15.2 fF at v = -1 mV and 9.5 fF at +1 mV, and `c_well` is 14.3 fF and -0.4 fF. The table holds the v < 0 side at v = 0, so an on-state lookup between 0 and 1 mV is off by up to that jump. Held off, the jump is about 1 %.
+- The model's trans-capacitances are not reciprocal, and `c_gate` or `c_well` can be slightly negative, for example `c_gate` of -0.009 fF at W 0.42 um, L 20 um, an offset of 0.54 V, fs and 85 C.
+- Between offset nodes `r_inc` is within 2.5 % of ngspice. Where it passes about 1e19 ohm, the sweeps either side and an AC run disagree by up to 16 %, and `current`, interpolated as asinh(x/1e-22 A) per micron, can be off by 30 %. Such points lie far past any design figure.
 
 ## Lookup
 
@@ -59,10 +85,11 @@ from rockbed.tables import DeviceTable, ElementTable
 nfet = DeviceTable.load("nfet_01v8_lvt", "fs")
 gm = nfet.lookup("gm", 2.0, 20.0, 0.4, 0.4, 85)        # L, width per finger, VGS, VDS, temperature
 vgs = nfet.vgs_for_current(375e-9, 2.0, 20.0, 0.4, 85)  # the VGS that gives this ID
-r = ElementTable.load("fs").lookup("r_inc", 0.42, 20.0, 0.001, 85)
+element = ElementTable.load("fs")
+r = element.lookup("r_inc", 5.0, 1.0, 0.001, 0.54, 85)  # width per finger, L, v, gate offset, temperature
 ```
 
-For a pfet every voltage and current is a magnitude. The corner and the temperature must be table keys. The lookup is multilinear over log L, log width, VGS and VDS. The extensive quantities are taken per micron of width, and those that span decades (`id`, `gm`, `gds`, `gmbs` and the noise densities) are interpolated as asinh(x/s), with s far below any figure of interest. Between two nodes this is a geometric mean, which follows an exponential exactly, and it stays finite where ID passes through zero at VDS = 0.
+For a pfet every voltage and current is a magnitude. The corner and the temperature must be table keys. The lookup is multilinear over log L, log width, VGS and VDS (log width, log L, the gate offset and v for the element). The extensive quantities are taken per micron of width, and those that span decades (`id`, `gm`, `gds`, `gmbs`, the noise densities, `current` and `g_junction`) are interpolated as asinh(x/s), with s far below any figure of interest, and `r_inc` as its logarithm. Between two nodes this is a geometric mean, which follows an exponential exactly, and it stays finite where ID passes through zero at VDS = 0.
 
 These are refused with an error that names the value:
 
@@ -78,11 +105,16 @@ These are refused with an error that names the value:
 
 - The leakage per micron of a pfet_01v8_lvt at L 20 um, VGS 0 and VDS 50 mV is 1.85 times larger at W 0.42 um than at W 5 um at tt, 27 C (`test_leakage_per_micron_differs_with_width_as_ngspice_says`).
 - In weak inversion the kit's thermal noise model gives a drain-current density of about 4qID, twice the textbook shot noise 2qID (`test_weak_inversion_thermal_noise_is_twice_the_shot_noise`). In strong inversion at L 1 um, Sid/(4kT gm) is 2.3 (`test_thermal_noise_is_near_four_kt_gamma_gm`, an expected failure). A noise budget built on the textbook factors is therefore low.
-- The element's incremental resistance at 1 mV matches an AC run of one element within 1 % at 27 and 85 C (`test_element_resistance_at_1_mv_matches_ngspice`).
 
 ## Tests
 
-`tests/cases/tables/` holds a small table written by the same generator (`make case-table`, `rockbed tables --grid small`): tt, 27 and 85 C, a few sizes. Its files say so in their `meta` field, and a test rebuilds it and compares every array. The unit tests read it, so they run without the full set. Two tests read the full set in `build/tables/`, which `make` builds before pytest. They check one point at fs, 85 C and that every device has a table at every corner.
+`tests/cases/tables/` holds a small table written by the same generator (`make case-table`, `rockbed tables --grid small`): tt, 27 and 85 C, a few sizes. Its files say so in their `meta` field, and a test rebuilds it and compares every array. The unit tests read it, so they run without the full set. Two tests read the full set in `build/tables/`, which `make` builds before pytest. They check one point at fs, 85 C and that every device and the element have a table at every corner.
+
+The small element table has widths of 0.42 and 5 um, lengths of 1 and 20 um, gate offsets of -0.55, 0, 0.3, 0.55 and 0.8 V, and the capacitances at 0, 1 and 300 mV of either sign. Three tests read it:
+
+- `test_element_point_matches_ngspice` holds all five quantities within 1 % of an operating point and an AC run of one element (`rockbed.probe.element_small_signal`) at v = 1 mV and 85 C. It does so held off (0.55 V) at both sizes and on (-0.55 V) at W 5 um, L 1 um.
+- `test_element_offset_off_the_axis_is_refused` asks for offsets of -0.6 and 0.85 V.
+- `test_element_resistance_rises_with_the_offset` checks that `r_inc` rises from 0 to 0.3 V of offset, by a factor between exp(0.3 V/2VT) and exp(0.3 V/VT) as below threshold.
 
 ## Build time and accuracy
 
