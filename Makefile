@@ -44,11 +44,13 @@ cells: netlists
 	cp $(BUILD)/cells/*.spice cells/
 	cp $(BUILD)/benches/preamp/*.sp benches/preamp/
 
-# the open-loop bench at every corner, supply and temperature, then the typical run and the report
+# the open-loop bench at every corner, supply and temperature, the power-up bench at the
+# extremes of both, then the typical run and the report
 report: netlists
 	signoff sim signoff/preamp.toml openloop --schematic --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 > $(OPENLOOP)
+	signoff sim signoff/preamp.toml powerup --schematic --at vdd=1.08,1.32 --at temp=-20,85 > $(BUILD)/preamp/powerup.txt
 	$(PYTHON) -m rockbed.report $(SIZING) $(BUILD)/cells --simulated $(SIMULATED) --predicted $(PREDICTED) \
-		--openloop $(OPENLOOP) --out doc/preamp_sizing.md
+		--openloop $(OPENLOOP) --powerup $(BUILD)/preamp/powerup.txt --out doc/preamp_sizing.md
 
 # every predicted gm, current and pole within 15 % of the typical run; the figures of the
 # sized design are predicted again with the code as it stands, so a broken gm shows here

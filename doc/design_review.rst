@@ -3,7 +3,8 @@ Design review
 
 The rockbed architecture was read by three reviewers before work began, and their
 findings DR-1 to DR-10 are in "Design review of the architecture". A second review of the plan later
-added three cases, R2-1 to R2-3. This table keeps each finding with the fix that the
+added three cases, R2-1 to R2-3, and a review of the revised pseudoresistor, reset switch and Rz
+added R3-1 to R3-4. This table keeps each finding with the fix that the
 project took and the test or run that covers it. Where that test or run does not
 exist yet, the row says so and names the row of ``signoff/pending`` that holds it.
 
@@ -26,8 +27,14 @@ Findings of the first review
      - A project file under ``[spice] include`` sets both junction multipliers from the
        corner parameters ``ps2nw_area_mult`` and ``ps2nw_perim_mult`` and then includes
        the kit's model.
-     - Not yet. The benches and the include file come with the whole schematic
-       (``preamp:spec:*`` rows, ``rockbed:netlists``).
+     - ``benches/preamp/well_diode.spice`` sets both multipliers and includes the kit's
+       model, listed under ``[spice] include`` of ``signoff/preamp.toml``. Every bench of the
+       whole block places one diode per pseudoresistor well from the sizing's planned well
+       area and perimeter. ``tests/test_preamp_benches.py``:
+       ``test_op_bench_runs_at_tt_with_the_kit_and_the_well_diodes``,
+       ``test_op_bench_needs_the_well_diode_file`` and
+       ``test_well_diode_takes_the_corner_multipliers``. The spec group of ``signoff run``
+       runs every bench with the diodes at every corner on the schematic.
    * - DR-2
      - A short chain of pseudoresistor elements leaks so much at 85 C that f_L and the
        noise row fail at the fast corners.
@@ -35,23 +42,27 @@ Findings of the first review
      - The plan sizes the chain length and C2 together at the worst 85 C corner. R2-2
        shows that a long lvt chain does not reach 20 Hz, so the element must change
        (see R2-2).
-     - Not yet: the f_low and noise rows (``preamp:spec:f_low``, ``preamp:spec:noise``)
-       and the R table of the sizing report (``rockbed:report:preamp``).
+     - In part. Two elements of W 0.42 um and L 20 um with their gates on ``vdd`` and a
+       W 1 um, L 1 um switch give f_L of at most 3.1 Hz and noise of at most 4.2 uVrms on
+       the schematic at every corner, supply and temperature of the lock (spec group of
+       ``signoff run``), and the R and f_L tables of "Preamplifier OTA sizing report" give
+       R of 2e11 ohm or more at 85 C. The rows wait on the layout
+       (``preamp:spec:f_low``, ``preamp:spec:noise``).
    * - DR-3
      - Without a reset, the reference-side OTA input takes minutes to hours to reach
        vref after power-up.
      - serious
      - A reset switch across each pseudoresistor, driven by ``rst``, with off leakage
        under 1 % of the chain's conductance at fs 85 C. R2-1 and R2-3 add to it.
-     - In part. The reset loop is now sized and measured for the OTA alone. The sizing's
-       small-signal model, with the Miller zero gm2/(2 pi Cc), C1 behind the closed
-       switch and the switch's on-resistance from the tables, gives the reset-mode phase
-       margin at every corner, and the ``openloop`` bench measures it with double
-       injection at every corner, supply and temperature (the loop table of
-       "Preamplifier OTA sizing report"). Without a nulling resistor the margin is
-       negative at every point, so the reset loop is not stable yet
-       (``rockbed:miss:r2_reset_stability``). The ``powerup`` bench comes with the whole
-       schematic (``rockbed:netlists``).
+     - In part. The switches, the inverter from ``rst`` and the nulling resistor are in the
+       schematic. The ``powerup`` bench ramps ``vdd`` in 1 us and in 10 ms with ``rst`` high
+       and releases it, and ``make report`` runs it at every corner at 1.08 and 1.32 V,
+       -20 and 85 C. ``out`` settles within 1 mV of its final value in 0.01 ms or less
+       after release, and at half the points it never leaves that band; the ringing left at
+       the end of reset is under 0.002 mV (the power-up table of "Preamplifier OTA sizing
+       report"). The reset loop still lacks margin: the ``openloop`` bench gives reset
+       margins down to 7.6 degrees at sf, -20 C, 1.08 V, against the 45 degrees asked
+       (``rockbed:miss:r2_reset_stability``).
    * - DR-4
      - Tables swept at one width miss the width bins, and a narrow pseudoresistor
        element comes out 3.1 times too resistive.
@@ -84,11 +95,16 @@ Findings of the first review
      - serious
      - Every element is gated on the diffusion away from the OTA input, and Cpar is
        derived from a small-signal run of the feedback network.
-     - Not yet: the gain rows, the Cpar line of the report and a planted case in the
-       layout check (``rockbed:check:well_tie``, ``rockbed:report:preamp``). The study
-       note "Reset polarity, pseudoresistor f_L and reset stability" found that the element's operating mode at VDS = 0
-       moves the gain by up to 0.3 dB at fs, so the Cpar run must fix the sign of the
-       element voltage or take the worse of both.
+     - In part. Every element's gate is on ``vdd``, never on an OTA input
+       (``tests/test_cells.py``, ``test_block_netlist_holds_both_sides_and_the_inverter``).
+       The feedback-network run of ``make size`` derives Cpar from the kit's models on the
+       schematic with the element voltage held at +1 and -1 mV, and takes the worse: at
+       most 1.04 fF, 0.5 % of C2, at every section, supply and temperature (the Cpar table
+       of "Preamplifier OTA sizing report"; ``tests/test_feedback.py``,
+       ``test_network_cpar_is_the_planted_capacitance``). The gain rows hold on the
+       schematic (39.07 dB at worst) and wait on the layout (``preamp:spec:gain``); Cpar on
+       the extracted netlist and the planted case of the layout check wait on the layout
+       (``rockbed:check:well_tie``).
    * - DR-7
      - A prediction path that reads gm straight from the tables lets the zeta fault
        pass, and the budgets assumed a gm/ID and MIM spread that the kit does not give.
@@ -182,7 +198,14 @@ for the part when it is built, with a row in ``signoff/pending``.
        L 20 um gave 6.6 to 7.1 Hz at all five sections at 85 C. Their resistance is
        then the junction of the diffusion at the OTA input, which the sizing must table
        with its temperature dependence.
-     - Not yet: ``rockbed:miss:r2_chain_rc_line``, and the f_low rows.
+     - Met on the schematic with pfet_01v8_lvt elements held off instead of hvt ones. Two
+       elements with their gates on ``vdd`` are sized from the element table, and f_L is
+       taken from an AC run of the whole feedback network with the kit's models (``make
+       size``), at most 3.2 Hz at 85 C in that run and 3.1 Hz in the ac bench of the whole
+       block at every corner, supply and temperature. The table's f_L is held against the
+       network run at fs and tt, 85 C (``tests/test_feedback.py``,
+       ``test_table_f_low_agrees_with_the_network_run_when_hot``). The f_low rows wait on
+       the layout.
    * - R2-3
      - With gm2 of 36 to 48 uS against gm1 of 60 uS and Cc of 11 pF, the Miller loop has
        a pair of right-half-plane poles in reset. The small-signal model gave phase
@@ -192,5 +215,67 @@ for the part when it is built, with a row in ``signoff/pending``.
      - A nulling resistor in series with Cc, of 2/gm2 to 6/gm2, sized with C1 as the
        reset load (83.3 kohm gave 82.9 and 84.9 degrees at both gm2). Reset-mode phase
        margin is held at every corner.
-     - Not yet: the ``powerup`` bench with its ringing figure
-       (``rockbed:miss:r2_reset_stability``).
+     - Not met. A native nulling resistor biased from a replica of the second stage is in
+       the OTA, and its size is chosen on the ``openloop`` bench at four points. The
+       worst reset margin over all 63 points of the lock is 7.6 degrees with the chosen
+       switch (sf, -20 C, 1.08 V), and 12.7, 15.7 and 12.6 degrees at the four search points
+       in three recorded attempts (a W 5 um and a W 10 um switch, and the
+       second stage at twice its current), each with Rz searched again (the reset-loop
+       attempts table of "Preamplifier OTA sizing report"). Normal-mode margin stays above
+       90 degrees. Listed as ``rockbed:miss:r2_reset_stability``.
+
+Cases of the review of the revised pseudoresistor, reset switch and Rz
+----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - At fs, 85 C and 1.08 V the open switch's gate is only 0.48 V above its channel, and
+       a short switch leaks enough to lift f_L to 264 Hz.
+     - serious
+     - The switch is sized from its own off table at 1.08 V, fs and ff, 85 C, and its
+       channel is counted in R.
+     - The element table doubles as the switch's off and on table (gate offset from -0.7 to
+       0.8 V). The sizing takes the lowest on-resistance among switches off by 3e11 ohm at
+       1.08 V, fs and ff, 85 C, and chooses W 1 um, L 1 um (5.1e11 ohm). The switch's
+       channel is in R in the table and in the network run, and the f_low rows hold on the
+       schematic at 1.08 V, 85 C (3.1 Hz at worst). ``tests/test_feedback.py``:
+       ``test_switch_off_is_read_at_the_low_supply_and_on_at_minus_vref``,
+       ``test_switch_just_under_the_off_limit_is_refused``.
+   * - R3-2
+     - The reset-loop margin assumed an ideal switch. With a long switch of 575 kohm at
+       sf, -20 C the margin falls to 18 to 21 degrees at Rz = 2/gm2.
+     - serious
+     - The switch and Rz are sized together in a reset-loop AC run with the switch's model
+       and C1 on the input, at sf, -20 C and the lowest vref, and held at 45 degrees.
+     - Built, not met. Rz is chosen on the ``openloop`` bench (switch model, C1 on the input)
+       at sf, -20 C, 1.08 V and three other points, and ``make report`` tables both margins
+       at every corner, supply and temperature. The reset margin is under 45 degrees at
+       many points (``rockbed:miss:r2_reset_stability``).
+   * - R3-3
+     - Rz with its gate on a rail does not track 1/gm2; its resistance spreads by 80 over
+       supply.
+     - serious
+     - Rz's gate is biased from a diode-connected replica carrying a copy of the
+       second-stage current.
+     - Built. Rz is an nfet_03v3_nvt in triode between ``first_out`` and Cc, whose gate
+       comes from a native diode fed from a pfet diode at the second stage's current
+       density. Rz gm2 still spreads with the native's body bias, which follows
+       ``first_out``, and the loop model takes Rz at zero body bias, so it reads Rz up to
+       about a third low at fs. The report tables Rz gm2 at every corner.
+   * - R3-4
+     - At 125 C the junction of the diffusion at the OTA input sits across C2 whatever N
+       is, and a large switch diffusion there lifts f_L to 149 to 245 Hz.
+     - minor
+     - The element at the input and the switch share one minimum diffusion, and the 125 C
+       stretch row is reported as missed unless C2 grows.
+     - The first element has no diffusion of its own at the input in ``cells/preamp.spice``
+       and the switch carries it. The stretch row f_low_125c is missed on the schematic,
+       31 to 57 Hz, printed by ``signoff run``.

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import jinja2
 
-from .devices import KIT_PREFIX, MIM
+from .devices import KIT_PREFIX, MIM, junction_geometry
 from .layout.cells import c1_dummy_count, pair_fingers
+from .tables import DIFFUSION_EXTENSION
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -30,15 +31,32 @@ SIZING_GROUP = {"bias": "bias", "tail": "tail", "load_in": "load", "load_out": "
                 "second": "second", "sink": "sink"}
 
 
-def ota_devices(sizing):
+# the nulling resistor in triode between first_out and Cc, and the replica that biases its gate:
+# a pfet diode at the second stage's current density sets zs near first_out, a pfet mirror of
+# it feeds the native diode from zg down to zs, and one bias unit sinks both
+NULLING_GROUPS = {
+    "rz": ("mz", "first_out", "zg", "cz", "vss"),
+    "replica": ("mr", "zg", "zg", "zs", "vss"),
+    "level": ("mv", "zs", "zs", "vdd", "vdd"),
+    "feed": ("mf", "zg", "zs", "vdd", "vdd"),
+    "replica_sink": ("mq", "zs", "ibias", "vss", "vss"),
+}
+
+
+def instances(roles, source_groups):
     devices = []
-    for role, (prefix, drain, gate, source, body) in OTA_GROUPS.items():
-        group = sizing["groups"][SIZING_GROUP[role]]
+    for role, (prefix, drain, gate, source, body) in roles.items():
+        group = source_groups[role]
         for index in range(group["fingers"]):
             devices.append({"name": f"{prefix}{index + 1}", "drain": drain, "gate": gate, "source": source,
                             "body": body, "subcircuit": KIT_PREFIX + group["device"],
                             "width": group["width"], "length": group["length"]})
     return devices
+
+
+def ota_devices(sizing):
+    groups = {role: sizing["groups"][name] for role, name in SIZING_GROUP.items()}
+    return instances(OTA_GROUPS, groups) + instances(NULLING_GROUPS, sizing["nulling"]["groups"])
 
 
 def render_drawn(sizing):
@@ -63,19 +81,102 @@ def render_ota(sizing):
         cc_units=sizing["capacitors"]["cc_units"], cc_unit=sizing["capacitors"]["cc_unit_um"])
 
 
+def diffusion(width, length=DIFFUSION_EXTENSION):
+    # the kit's models scale every geometry by 1e-6, so areas go in um2 and perimeters in um
+    area, perimeter = junction_geometry(width, length)
+    return {"area": f"{area:.4g}", "perimeter": f"{perimeter:.4g}"}
+
+
+def render_pseudo(sizing):
+    pseudo, switch = sizing["pseudoresistor"], sizing["groups"]["switch"]
+    count = pseudo["elements"]
+    nodes = ["input"] + [f"n{k}" for k in range(1, count)] + ["driven"]
+    one = diffusion(pseudo["width"])
+    elements = []
+    for k in range(count):
+        # the input diffusion belongs to the switch
+        drain = {"area": "0", "perimeter": "0"} if k == 0 else one
+        elements.append({"a": nodes[k], "b": nodes[k + 1], "ad": drain["area"], "pd": drain["perimeter"],
+                         "as_": one["area"], "ps": one["perimeter"]})
+    own = diffusion(switch["width"])
+    return environment().get_template("preamp_pseudo.spice.j2").render(
+        elements=elements, device=KIT_PREFIX + pseudo["device"], width=pseudo["width"],
+        length=pseudo["length"],
+        switch={"width": switch["width"], "length": switch["length"], "ad": own["area"],
+                "as_": own["area"], "pd": own["perimeter"], "ps": own["perimeter"]})
+
+
+def render_c2(sizing):
+    c2 = sizing["c2"]
+    return environment().get_template("preamp_c2.spice.j2").render(
+        units=c2["units"], dummies=c1_dummy_count(c2), device=c2["device"], unit=c2["unit_um"])
+
+
+def render_block(sizing):
+    inverter = []
+    for name, source in (("pfet", "vdd"), ("nfet", "vss")):
+        group = sizing["inverter"][name]
+        inverter.append({"name": f"minv{name[0]}", "source": source, "subcircuit": KIT_PREFIX + group["device"],
+                         "width": group["width"], "length": group["length"]})
+    vpr = sizing["pseudoresistor"]["vpr"]
+    if vpr != "vdd":
+        raise ValueError(f"vpr {vpr!r}: only vdd is rendered")
+    return environment().get_template("preamp.spice.j2").render(vpr=vpr, inverter=inverter)
+
+
 def render_cells(sizing):
-    return {**render_drawn(sizing), "preamp_ota": render_ota(sizing)}
+    return {**render_drawn(sizing), "preamp_ota": render_ota(sizing), "preamp_pseudo": render_pseudo(sizing),
+            "preamp_c2": render_c2(sizing), "preamp": render_block(sizing)}
 
 
 def render_benches(sizing):
     env = environment()
     caps = sizing["capacitors"]
     switch = sizing["groups"]["switch"]
-    return {
+
+    # values of the whole preamplifier's benches, refused unless they are plain positive numbers
+    def positive(value, what):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < float("inf"):
+            raise ValueError(f"sizing: {what} must be a positive number, not {value!r}")
+        return float(value)
+
+    def required(key):
+        if key not in sizing:
+            raise ValueError(f"sizing has no {key}")
+        return positive(sizing[key], key)
+
+    common = {"vref": required("vref"), "iref": required("reference_a"), "cload": required("cload_f")}
+
+    # n-wells of the pseudoresistors
+    if "wells" not in sizing:
+        raise ValueError("sizing has no wells, the n-wells of the pseudoresistors; make size writes them")
+    wells = sizing["wells"]
+    if not isinstance(wells, list) or not wells:
+        raise ValueError(f"sizing: wells must be a list of node, area_um2 and perimeter_um, not {wells!r}")
+    common["wells"] = []
+    for index, well in enumerate(wells):
+        if not isinstance(well, dict) or not {"node", "area_um2", "perimeter_um"} <= set(well) \
+                or well["node"] not in ("out", "vref"):
+            raise ValueError(f"sizing: wells[{index}] must give node (out or vref), area_um2 and perimeter_um, "
+                             f"not {well!r}")
+        common["wells"].append({"node": well["node"],
+                                "area_um2": positive(well["area_um2"], f"wells[{index}].area_um2"),
+                                "perimeter_um": positive(well["perimeter_um"], f"wells[{index}].perimeter_um")})
+
+    # power-up: hold in reset after the ramp, then watch out after release
+    hold, observe, ring_window = 2e-3, 10e-3, 0.5e-3
+    runs = [{"name": name, "ramp": ramp, "release": ramp + hold, "ring_from": ramp + hold - ring_window,
+             "stop": ramp + hold + observe} for name, ramp in (("fast", 1e-6), ("slow", 10e-3))]
+
+    benches = {
         "openloop": env.get_template("openloop.sp.j2").render(
             vref=sizing["vref"], iref=sizing["reference_a"], c1=caps["c1_f"], c2=caps["c2_f"],
             cload=sizing["cload_f"], switch_w=switch["width"] * 1e-6, switch_l=switch["length"] * 1e-6),
     }
+    for name in ("ac", "noise", "op", "psrr", "cmrr"):
+        benches[name] = env.get_template(f"{name}.sp.j2").render(**common)
+    benches["powerup"] = env.get_template("powerup.sp.j2").render(**common, runs=runs, fall=1e-6)
+    return benches
 
 
 def main(argv=None):

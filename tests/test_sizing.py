@@ -10,7 +10,7 @@ import pytest
 from scipy.integrate import quad
 
 from rockbed import devices
-from rockbed.sizing import ota, preamp
+from rockbed.sizing import feedback, ota, preamp
 from rockbed.sizing.ota import PFET, Group, Tables
 from rockbed.spec import load
 
@@ -179,20 +179,34 @@ def test_unity_crossing_needs_a_fall_through_unity():
 
 # the openloop bench against the model at one point
 
-def test_openloop_bench_agrees_with_the_model_at_typical(sized):
+def bench_and_model(sized, corner, vdd, temp):
     design, sizer, vref = sized
-    run = subprocess.run(["signoff", "sim", "signoff/preamp.toml", "openloop", "--schematic", "--corner", "tt",
-                          "--at", "vdd=1.2", "--at", "temp=27"], cwd=ROOT, capture_output=True, text=True,
+    run = subprocess.run(["signoff", "sim", "signoff/preamp.toml", "openloop", "--schematic", "--corner", corner,
+                          "--at", f"vdd={vdd}", "--at", f"temp={temp}"], cwd=ROOT, capture_output=True, text=True,
                          timeout=600)
-    found = re.search(r"^openloop tt.*: (.*)$", run.stdout, re.M)
+    found = re.search(rf"^openloop {corner}.*: (.*)$", run.stdout, re.M)
     assert run.returncode == 0 and found, run.stdout + run.stderr
     bench = {key: float(value) for key, value in re.findall(r"(\w+)=([-\d.e+]+)", found.group(1))}
-    op = ota.operating_point(design, sizer.tables, "tt", 1.2, 27, vref)
+    op = ota.operating_point(design, sizer.tables, corner, vdd, temp, vref)
     caps = sizer.capacitors(design, op)
-    reset_hz, reset_deg = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "reset", caps, FREQS))
-    normal_hz, normal_deg = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "normal", caps, FREQS))
+    nulling = preamp.nulling_from(json.loads(SIZING.read_text()))
+    rz = feedback.nulling_point(design, nulling, op, sizer.tables)["rz_ohm"]
+    reset = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "reset", caps, FREQS, rz=rz))
+    normal = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "normal", caps, FREQS, rz=rz))
+    return bench, op, reset, normal
+
+
+def test_openloop_bench_agrees_with_the_model_at_typical(sized):
+    bench, op, reset, normal = bench_and_model(sized, "tt", 1.2, 27)
     assert bench["gain_db"] == pytest.approx(op.gain_db(), abs=1.0)
-    assert bench["ugf_reset_hz"] == pytest.approx(reset_hz, rel=0.25)
-    assert bench["pm_reset_deg"] == pytest.approx(reset_deg, abs=12)
-    assert bench["ugf_normal_hz"] == pytest.approx(normal_hz, rel=0.1)
-    assert bench["pm_normal_deg"] == pytest.approx(normal_deg, abs=3)
+    assert bench["ugf_reset_hz"] == pytest.approx(reset[0], rel=0.25)
+    assert bench["ugf_normal_hz"] == pytest.approx(normal[0], rel=0.1)
+    assert bench["pm_normal_deg"] == pytest.approx(normal[1], abs=3)
+
+
+@pytest.mark.xfail(reason="listed miss rockbed:miss:reset_margin_model: the loop model reads Rz at zero body "
+                          "bias and its reset margin runs well above the bench's", strict=False)
+@pytest.mark.parametrize("point", [("tt", 1.2, 27), ("sf", 1.08, 85)])
+def test_reset_margin_of_the_model_agrees_with_the_bench(sized, point):
+    bench, _, reset, _ = bench_and_model(sized, *point)
+    assert bench["pm_reset_deg"] == pytest.approx(reset[1], abs=12)

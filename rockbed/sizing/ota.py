@@ -291,22 +291,20 @@ def admittance(op, design, mode, capacitors, rz=0.0):
 def loop_gain(op, design, mode, capacitors, freqs, rz=0.0):
     """T(f) = -v(x)/v(gate) of the loop broken at the inverting gate."""
     g, c, source = admittance(op, design, mode, capacitors, rz)
-    gains = []
-    for f in freqs:
-        y = g + 2j * math.pi * f * c
-        v = np.linalg.solve(y, source)
-        gains.append(-v[4])
-    return np.array(gains)
+    return -solve_all(g, c, source, freqs)[:, 4]
 
 
-def open_gain(op, design, capacitors, freqs):
+def solve_all(g, c, source, freqs):
+    """Node voltages at every frequency, one row per frequency."""
+    y = g[None, :, :] + 2j * math.pi * np.asarray(freqs, dtype=float)[:, None, None] * c[None, :, :]
+    rhs = np.broadcast_to(source.astype(complex), (len(y), len(source)))[..., None]
+    return np.linalg.solve(y, rhs)[..., 0]
+
+
+def open_gain(op, design, capacitors, freqs, rz=0.0):
     """v(out)/v(inverting gate) with the feedback network as load, and no loop."""
-    g, c, source = admittance(op, design, "open", capacitors)
-    result = []
-    for f in freqs:
-        y = g + 2j * math.pi * f * c
-        result.append(np.linalg.solve(y, source)[3])
-    return -np.array(result)
+    g, c, source = admittance(op, design, "open", capacitors, rz)
+    return -solve_all(g, c, source, freqs)[:, 3]
 
 
 def unity_crossing(freqs, gain):

@@ -13,7 +13,7 @@ import numpy as np
 from .. import devices
 from ..spec import load
 from ..tables import LIMITS, lock_corners, lock_temps
-from . import ota
+from . import feedback, ota
 from .ota import NFET, PFET, Design, Group, Tables
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -376,14 +376,38 @@ def size(spec_path=SPEC, tables_folder=TABLES):
 
     binding = sizer.ops(design, vref, temps=sizer.temps)
     design = replace(design, cc_units=sizer.choose_cc(design, binding))
-    return Result(sizer, design, vref, window_rows, binding, load_rows, pair_rows)
+
+    # switch, nulling resistor and pseudoresistor, with Cc known
+    try:
+        side = feedback.size_feedback(sizer, design, vref, binding, feedback.Elements(tables_folder))
+    except feedback.FeedbackError as error:
+        raise SizingError(str(error)) from None
+    design = replace(design, switch=side.switch)
+    return Result(sizer, design, vref, window_rows, binding, load_rows, pair_rows, side)
 
 
 class Result:
-    def __init__(self, sizer, design, vref, window_rows, binding, load_rows, pair_rows):
+    def __init__(self, sizer, design, vref, window_rows, binding, load_rows, pair_rows, side=None):
         self.sizer, self.design, self.vref = sizer, design, vref
         self.window_rows, self.binding = window_rows, binding
         self.load_rows, self.pair_rows = load_rows, pair_rows
+        self.side = side
+
+    @property
+    def nulling(self):
+        return self.side.nulling if self.side else None
+
+    def rz(self, op):
+        if not self.nulling:
+            return 0.0
+        return feedback.nulling_point(self.design, self.nulling, op, self.sizer.tables)["rz_ohm"]
+
+    def supply_current(self, op):
+        extra = 0.0
+        if self.nulling:
+            sink = self.nulling.replica_sink
+            extra = sink.fingers / self.design.bias.fingers * self.design.reference
+        return ota.supply_current(op, self.design) + extra
 
 
 # Figures at every point, and the predictions at typical
@@ -411,13 +435,15 @@ def figures(result):
         f_highs = {cap: sizer.f_high(op, design, cap) for cap in ("low", "nom", "high")}
         rows["f_high"].append({"point": point_name(op), **{f"{cap}_hz": value for cap, value in f_highs.items()},
                                "lock_hz": f_highs[cap_corner(op.corner)]})
-        rows["current"].append({"point": point_name(op), "idd_ua": ota.supply_current(op, design) * 1e6,
+        rows["current"].append({"point": point_name(op), "idd_ua": result.supply_current(op) * 1e6,
                                 "tail_ua": op.points["tail"].current * 1e6,
                                 "second_ua": op.points["sink"].current * 1e6})
         caps = sizer.capacitors(design, op, cap_corner(op.corner))
-        reset = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "reset", caps, FREQS))
-        normal = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "normal", caps, FREQS))
-        rows["loop"].append({"point": point_name(op), "switch_on_ohm": op.switch_on,
+        rz = result.rz(op)
+        reset = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "reset", caps, FREQS, rz=rz))
+        normal = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "normal", caps, FREQS, rz=rz))
+        rows["loop"].append({"point": point_name(op), "switch_on_ohm": op.switch_on, "rz_ohm": rz,
+                             "rz_gm2": rz * op.points["second"].gm,
                              "ugf_reset_hz": reset[0], "pm_reset_deg": reset[1],
                              "ugf_normal_hz": normal[0], "pm_normal_deg": normal[1],
                              "miller_zero_hz": op.points["second"].gm / (2 * math.pi * caps["cc"])})
@@ -448,22 +474,32 @@ def predictions(result):
         items[f"{key}.id"] = point.current
         items[f"{key}.gm"] = point.gm
     caps = sizer.capacitors(design, op)
-    poles, zeros = ota.poles_and_zeros(op, design, caps)
+    rz = 0.0
+    if result.nulling:
+        rz = feedback.simulated_rz(design, result.nulling, op, devices.library_path(devices.KIT),
+                                   ROOT / "build" / "work" / "rz")
+    poles, zeros = ota.poles_and_zeros(op, design, caps, rz=rz)
     poles, zeros = clean_roots(poles), clean_roots(zeros)
     # the gain at GBW_FREQUENCY times that frequency, below the Miller zero
-    gain = ota.open_gain(op, design, caps, [GBW_FREQUENCY])
+    gain = ota.open_gain(op, design, caps, [GBW_FREQUENCY], rz=rz)
     items["pole1_hz"] = abs(poles[0].real)
     items["gbw_hz"] = abs(gain[0]) * GBW_FREQUENCY
-    items["pole2_hz"] = abs(poles[1].real)
+    # With Rz the next two poles form a complex pair close to a fourth pole, which a fit to the
+    # response cannot part. Their sum of time constants is what the loop's phase sees, and both
+    # the model and the fit give it well, so the second pole is taken as one over that sum.
+    pair_hz = math.sqrt(abs(poles[1] * poles[2]))
+    items["pole2_hz"] = 1 / sum((-1 / pole).real for pole in poles[1:])
     # a positive zero lies in the right half plane
     items["zero1_hz"] = zeros[0].real
     items["gain_db"] = op.gain_db()
     items["f_high_hz"] = sizer.f_high(op, design, "nom")
-    items["idd_a"] = ota.supply_current(op, design)
+    items["idd_a"] = result.supply_current(op)
     c_ratio = sizer.c_ratio(design, op.points["pair_in"].cgg)
     parts = sizer.noise(design, op, c_ratio)
     items["noise_uv"] = math.sqrt(sum(value ** 2 for value in parts.values())) * 1e6
-    roots = {"poles_hz": [abs(p.real) for p in poles[:3]], "zeros_hz": [z.real for z in zeros[:2]]}
+    roots = {"poles_hz": [abs(p.real) for p in poles[:3]], "zeros_hz": [z.real for z in zeros[:2]],
+             "pair_hz": pair_hz, "pair_q": pair_hz / abs(poles[1].real + poles[2].real),
+             "fourth_hz": abs(poles[3].real)}
     return op, caps, items, roots
 
 
@@ -503,7 +539,38 @@ def sizing_json(result):
                "units": design.c1_units, "rows": 10, "cols": design.c1_units // 10,
                "unit_pf": devices.mim_capacitance(design.unit_um) * 1e12},
         "c1_pf": c1_pf,
+        **feedback_json(result),
     }
+
+
+INVERTER = {"pfet": Group(PFET, 1.0, 0.35, 1), "nfet": Group(NFET, 0.42, 0.35, 1)}
+
+
+def feedback_json(result):
+    """The switch, nulling resistor, pseudoresistor, C2 and inverter sections, as the netlists read them."""
+    side, design = result.side, result.design
+    if side is None:
+        return {}
+    pseudo = side.pseudo
+    area, perimeter = feedback.well_geometry(pseudo, side.switch)
+    return {
+        "nulling": {"groups": {name: asdict(group) for name, group in side.nulling.groups().items()},
+                    "search": side.nulling_rows, "bench_search": side.nulling_bench},
+        "pseudoresistor": {"device": feedback.ELEMENT, "elements": pseudo.elements, "width": pseudo.width,
+                           "length": pseudo.length, "vpr": pseudo.vpr, "search": side.pseudo_rows},
+        "switch_search": side.switch_rows,
+        "reset_attempts": side.attempts,
+        "c2": {"device": devices.KIT_PREFIX + devices.MIM, "unit_um": design.unit_um, "units": design.c2_units,
+               "rows": 1, "cols": design.c2_units},
+        "inverter": {name: asdict(group) for name, group in INVERTER.items()},
+        # the two pseudoresistor wells, tied to their driven ends; planned size until drawn
+        "wells": [{"node": node, "area_um2": area, "perimeter_um": perimeter} for node in ("out", "vref")],
+    }
+
+
+def nulling_from(sizing):
+    groups = sizing["nulling"]["groups"]
+    return feedback.Nulling(**{name: Group(**values) for name, values in groups.items()})
 
 
 def design_from(sizing):
@@ -519,7 +586,10 @@ def predict_again(sizing_path, spec_path=SPEC, tables_folder=TABLES):
     """Predicted figures of the design in a sizing JSON, worked again with the code as it is now."""
     sizing = json.loads(Path(sizing_path).read_text())
     sizer = Sizer(load(spec_path), Tables(tables_folder))
-    result = Result(sizer, design_from(sizing), sizing["vref"], [], [], [], [])
+    side = None
+    if "nulling" in sizing:
+        side = feedback.Feedback(design_from(sizing).switch, nulling_from(sizing), None, [], [], [])
+    result = Result(sizer, design_from(sizing), sizing["vref"], [], [], [], [], side)
     _, _, items, _ = predictions(result)
     return items
 
@@ -556,7 +626,19 @@ def main(argv=None):
     try:
         result = size(args.spec, args.tables)
         data = sizing_json(result)
-    except (SizingError, ota.TableError) as error:
+        work = ROOT / "build" / "work" / "feedback"
+        library = devices.library_path(devices.KIT)
+        nulling, rows = feedback.bench_nulling(data, feedback.bench_candidates(result.design), work / "chosen",
+                                               library)
+        result.side.nulling, result.side.nulling_bench = nulling, rows
+        result.side.attempts = feedback.bench_attempts(data, result.design, work, library)
+        data = sizing_json(result)
+        rows, attempts = feedback.settle_pseudo(data, work, library)
+        data["network"] = {"rows": rows, "attempts": attempts}
+        chosen = data["pseudoresistor"]
+        data["pseudoresistor"]["table"] = result.side.elements(
+            feedback.Pseudo(chosen["elements"], chosen["width"], chosen["length"]))
+    except (SizingError, ota.TableError, feedback.FeedbackError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

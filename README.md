@@ -8,11 +8,14 @@ to 1.32 V): a low-noise neural recording preamplifier in the Harrison style and 
 power-on reset and brown-out monitor beside it.
 
 Today the device tables are built from ngspice sweeps at every corner of the lock,
-the YAML specifications of both blocks are read and checked, and the preamplifier's
-OTA (`preamp_ota`) is sized from the tables and rendered. Its sizing report,
-`doc/preamp_sizing.md`, puts every predicted gm, current and pole beside ngspice. The
-input pair (`preamp_pair`) and the input capacitor C1 (`preamp_c1`) are drawn, and
-the OTA's other devices are not drawn yet. Everything still open is listed, one row
+the YAML specifications of both blocks are read and checked, and the whole
+preamplifier (`preamp`) is sized and rendered as a schematic: the OTA with its nulling
+resistor, the pseudoresistors held off from `vdd`, the reset switches and their
+inverter, C1 and C2. Its sizing report, `doc/preamp_sizing.md`, puts every predicted
+gm, current and pole beside ngspice and tables the feedback network and the loop
+margins. The sign-off benches of the specification run on the schematic. The input
+pair (`preamp_pair`) and the input capacitor C1 (`preamp_c1`) are drawn, and the rest
+is not drawn yet. Everything still open is listed, one row
 per item, in `signoff/pending`.
 
 ## Set-up
@@ -48,12 +51,12 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 |---|---|---|
 | Specifications | `make spec` | pass or fail for `specs/preamp.yaml` and `specs/por.yaml` |
 | Device tables | `make tables` (`rockbed tables`) | `build/tables/DEVICE_CORNER.npz`, `build/tables/element_CORNER.npz` |
-| Sizing | `make size` | `build/preamp/sizing.json`, `build/preamp/predicted.json` |
+| Sizing | `make size` | `build/preamp/sizing.json`, `build/preamp/predicted.json`, with ngspice runs of the feedback network and of the `openloop` bench for the nulling resistor |
 | Netlists | `make netlists` | `build/cells/*.spice` and `build/benches/preamp/*.sp`, compared by sign-off with the committed `cells/*.spice` and `benches/preamp/*.sp` |
 | Own length check | `make check-lengths` | pass or fail, with the places |
 | Layout | `make layout` | `build/gds/*.gds`, `build/preamp/layout.json` |
 | Own layout check | `make check-layout` | pass or fail, with the places |
-| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run and the `openloop` bench at every corner, supply and temperature |
+| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop` bench at every corner, supply and temperature and the `powerup` bench at the extremes |
 | Prediction check | `make check-prediction` | pass or fail: every predicted gm, current and OTA pole within 15 % of ngspice at tt, 27 C, 1.2 V |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
 
@@ -64,7 +67,8 @@ rewrites the small table in `tests/cases/tables/` that the unit tests read, and
 estimate with ngspice.
 
 The sizing reads the tables but does not wait on their stamp, so `make tables` must
-come first on a fresh tree, as in `make`. A full sizing takes about 30 s. After a
+come first on a fresh tree, as in `make`. A full sizing takes two to three minutes on
+8 cores, most of it in the `openloop` runs that choose the nulling resistor. After a
 deliberate change to a template or a size, `make cells` copies the rebuilt netlists
 and benches over the committed ones.
 
@@ -76,11 +80,11 @@ and benches over the committed ones.
 | `rockbed/checks/` | the own layout, length and prediction checks |
 | `rockbed/devices.py`, `rockbed/tables.py`, `rockbed/probe.py` | kit device facts, the device tables and their lookup, direct ngspice operating points |
 | `rockbed/spec.py`, `specs/` | the YAML specification reader and the two block specifications |
-| `rockbed/sizing/` | the OTA's operating point and small-signal model (`ota.py`) and its sizing (`preamp.py`) |
+| `rockbed/sizing/` | the OTA's operating point and small-signal model (`ota.py`), its sizing (`preamp.py`), and the pseudoresistors, reset switches and nulling resistor (`feedback.py`) |
 | `rockbed/report.py` | the sizing report and its typical ngspice run |
 | `templates/`, `cells/` | netlist and table-sweep templates, and the netlists rendered from them |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `benches/preamp/` | the preamplifier's benches, rendered from `templates/` (today the OTA's `openloop`) |
+| `benches/preamp/` | the preamplifier's benches, rendered from `templates/`: `ac`, `noise`, `op`, `psrr`, `cmrr` and `powerup` of the whole block, the OTA's `openloop`, and `well_diode.spice`, which brings in the kit's n-well diode model at the corner's multipliers |
 | `benches/study/` | study decks that are not sign-off benches |
 | `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere) and `faults/` (deliberate-bug patches) |
 | `doc/` | design notes, the device tables and the review table |
