@@ -1,8 +1,8 @@
 """Feedback network of the preamplifier: pseudoresistors, reset switches and the nulling resistor.
 
-The switch comes from the element table (its own off and on table), the nulling resistor from
-the OTA's loop model in reset, and the pseudoresistor from the element table; f_L and Cpar are
-then taken from ngspice runs of the feedback network with the kit's models.
+The switch and the pseudoresistor come from the element table, which is also the switch's off
+and on table. The nulling resistor is ranked by the OTA's loop model and chosen on the openloop
+bench. f_L and Cpar come from ngspice runs of the feedback network with the kit's models.
 """
 
 import itertools
@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import devices
-from ..tables import ElementTable, TableError, run_ngspice
+from ..tables import ElementTable, run_ngspice
 from . import ota
 from .ota import NFET, PFET, Group
 
@@ -38,7 +38,7 @@ F_LOW_TABLE_MAX = 10.0
 R_NOISE_MIN = 6e10
 SMALL_VOLTS = 0.001
 
-# nulling resistor and its replica: native devices at their longest L below the 0.6 um edge
+# nulling resistor and its replica: native devices at the longest L that the models cover
 NATIVE_LENGTH = 0.9
 NATIVE_WIDTHS = (0.42, 0.5, 0.7, 0.85, 1.0, 2.0, 4.0)
 NORMAL_MARGIN_MIN = 60.0
@@ -335,6 +335,12 @@ class Feedback:
     network: list = field(default_factory=list)
     attempts: list = field(default_factory=list)
     nulling_bench: list = field(default_factory=list)
+    # element table, vref, C2, supplies and temperatures, for the chosen chain's table
+    context: tuple = ()
+
+    def element_table(self, pseudo):
+        elements, vref, c2, supplies, temps = self.context
+        return element_rows(elements, pseudo, self.switch, vref, c2, supplies, temps)
 
 
 def size_feedback(sizer, design, vref, binding, elements):
@@ -350,10 +356,8 @@ def size_feedback(sizer, design, vref, binding, elements):
     pseudo, pseudo_rows = choose_pseudo(elements, vref, switch, c2, (low_vdd, high_vdd), PROCESS_CORNERS,
                                         counts=choices["elements"], lengths=choices["length_um"],
                                         r_min=sizer.targets["pseudoresistor_min_ohm"])
-    side = Feedback(switch, nulling, pseudo, switch_rows, nulling_rows, pseudo_rows)
-    side.elements = lambda chosen: element_rows(elements, chosen, switch, vref, c2, sizer.supplies,
-                                                 sizer.all_temps)
-    return side
+    return Feedback(switch, nulling, pseudo, switch_rows, nulling_rows, pseudo_rows,
+                    context=(elements, vref, c2, sizer.supplies, sizer.all_temps))
 
 
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")

@@ -636,7 +636,7 @@ def main(argv=None):
         rows, attempts = feedback.settle_pseudo(data, work, library)
         data["network"] = {"rows": rows, "attempts": attempts}
         chosen = data["pseudoresistor"]
-        data["pseudoresistor"]["table"] = result.side.elements(
+        data["pseudoresistor"]["table"] = result.side.element_table(
             feedback.Pseudo(chosen["elements"], chosen["width"], chosen["length"]))
     except (SizingError, ota.TableError, feedback.FeedbackError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
