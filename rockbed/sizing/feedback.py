@@ -74,7 +74,6 @@ class Pseudo:
     width: float
     length: float
     vpr: str = "vdd"
-    rows: list = field(default_factory=list)
 
 
 # Element table lookups
