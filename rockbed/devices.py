@@ -173,7 +173,11 @@ def library_path(kit=KIT, pdk_root=None):
     return path
 
 
-def junction_geometry(width_um, extension_um=0.29):
+# length of a single-finger device's end diffusion, from the gate to the diffusion's far edge
+DIFFUSION_EXTENSION = 0.29
+
+
+def junction_geometry(width_um, extension_um=DIFFUSION_EXTENSION):
     """Area and perimeter of one end diffusion of a single-finger device."""
     area = width_um * extension_um
     perimeter = 2 * (width_um + extension_um)

@@ -6,9 +6,8 @@ from pathlib import Path
 
 import jinja2
 
-from .devices import KIT_PREFIX, MIM, junction_geometry
+from .devices import DIFFUSION_EXTENSION, KIT_PREFIX, MIM, junction_geometry
 from .layout.cells import c1_dummy_count, pair_fingers
-from .tables import DIFFUSION_EXTENSION
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 

@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import devices
-from .tables import DIFFUSION_EXTENSION, ELEMENT_DEVICE, ELEMENT_FREQUENCY, OP_PARAMS, TableError
+from .devices import DIFFUSION_EXTENSION
+from .tables import ELEMENT_DEVICE, ELEMENT_FREQUENCY, OP_PARAMS, TableError
 
 OPTIONS = ".option gmin=1e-15 abstol=1e-18 reltol=1e-6 vntol=1e-10"
 # the held-off element's currents go down to 1e-26 A

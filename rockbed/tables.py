@@ -18,6 +18,8 @@ from pathlib import Path
 import numpy as np
 
 from . import devices
+from .devices import DIFFUSION_EXTENSION
+from .netlist import environment
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "preamp.limits.toml"
@@ -42,7 +44,6 @@ LOG = {"r_inc"}
 
 VDS_POINTS = (0.0, 0.001, 0.005, 0.01, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6, 1.2)
 GATE_POINTS = 67
-DIFFUSION_EXTENSION = 0.29
 ELEMENT_STEP = 1e-4
 ELEMENT_FREQUENCY = 1e3
 
@@ -234,9 +235,6 @@ def noise_gate_indices(grid):
 
 
 def template():
-    # netlist reads DIFFUSION_EXTENSION from this module, so it is imported late
-    from .netlist import environment
-
     return environment().get_template("device_tables.sp.j2")
 
 
