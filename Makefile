@@ -31,10 +31,24 @@ case-table:
 bench-tables:
 	$(PYTHON) -m rockbed.bench_tables
 
-# The sizing reads the tables but does not depend on their stamp, so that a patch to
-# the gm function does not rebuild them; make tables first on a fresh tree.
+# The sizing is kept while its inputs are unchanged: the code it imports, the templates,
+# the specifications, the tables and the tools. A fault build that patches none of them
+# reuses it. make tables must come first on a fresh tree.
+SIZE_KEY := $(BUILD)/preamp/size.key
+SIZE_INPUTS := $(sort $(wildcard rockbed/sizing/*.py)) rockbed/devices.py rockbed/tables.py rockbed/spec.py \
+	rockbed/netlist.py rockbed/layout/plan.py $(sort $(wildcard templates/*.j2)) specs/preamp.yaml \
+	signoff/preamp.limits.toml
+
 size:
-	$(PYTHON) -m rockbed.sizing.preamp $(SIZING) --predicted $(PREDICTED)
+	@test -f $(TABLES)/.built || { echo "size: no tables in $(TABLES); run make tables first"; exit 1; }
+	@key=$$( { cat $(SIZE_INPUTS) $(sort $(wildcard $(TABLES)/*.npz)); ngspice --version; echo "$$PDK_ROOT"; } \
+		| sha256sum | cut -c1-16 ); \
+	if [ -f $(SIZING) ] && [ -f $(PREDICTED) ] && [ "$$(cat $(SIZE_KEY) 2>/dev/null)" = "$$key" ]; then \
+		echo "size: inputs unchanged (key $$key), $(SIZING) kept"; \
+	else \
+		rm -f $(SIZE_KEY) && $(PYTHON) -m rockbed.sizing.preamp $(SIZING) --predicted $(PREDICTED) \
+			&& echo "$$key" > $(SIZE_KEY); \
+	fi
 
 netlists: size
 	$(PYTHON) -m rockbed.netlist $(SIZING) $(BUILD)/cells
@@ -44,13 +58,17 @@ cells: netlists
 	cp $(BUILD)/cells/*.spice cells/
 	cp $(BUILD)/benches/preamp/*.sp benches/preamp/
 
-# the open-loop bench at every corner, supply and temperature, the power-up bench at the
-# extremes of both, then the typical run and the report
+# the open-loop, supply-rejection, common-mode and operating-point benches at every corner,
+# supply and temperature, the power-up bench at the extremes of both, then the typical run
+# and the report
 report: netlists
 	signoff sim signoff/preamp.toml openloop --schematic --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 > $(OPENLOOP)
 	signoff sim signoff/preamp.toml powerup --schematic --at vdd=1.08,1.32 --at temp=-20,85 > $(BUILD)/preamp/powerup.txt
+	signoff sim signoff/preamp.toml psrr cmrr op --schematic --samples 0 --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 \
+		> $(BUILD)/preamp/rejection.txt
 	$(PYTHON) -m rockbed.report $(SIZING) $(BUILD)/cells --simulated $(SIMULATED) --predicted $(PREDICTED) \
-		--openloop $(OPENLOOP) --powerup $(BUILD)/preamp/powerup.txt --out doc/preamp_sizing.md
+		--openloop $(OPENLOOP) --powerup $(BUILD)/preamp/powerup.txt --rejection $(BUILD)/preamp/rejection.txt \
+		--out doc/preamp_sizing.md
 
 # every predicted gm, current and pole within 15 % of the typical run; the figures of the
 # sized design are predicted again with the code as it stands, so a broken gm shows here
