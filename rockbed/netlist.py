@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 
 from .devices import DIFFUSION_EXTENSION, KIT_PREFIX, MIM, junction_geometry
-from .layout.cells import c1_dummy_count, pair_fingers
+from .layout.plan import c1_dummy_count, pair_fingers
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -55,7 +55,10 @@ def instances(roles, source_groups):
 
 def ota_devices(sizing):
     groups = {role: sizing["groups"][name] for role, name in SIZING_GROUP.items()}
-    return instances(OTA_GROUPS, groups) + instances(NULLING_GROUPS, sizing["nulling"]["groups"])
+    devices = instances(OTA_GROUPS, groups)
+    if sizing.get("nulling"):
+        devices += instances(NULLING_GROUPS, sizing["nulling"]["groups"])
+    return devices
 
 
 def render_drawn(sizing):
@@ -76,7 +79,7 @@ def render_drawn(sizing):
 
 def render_ota(sizing):
     return environment().get_template("preamp_ota.spice.j2").render(
-        devices=ota_devices(sizing), mim=KIT_PREFIX + MIM,
+        devices=ota_devices(sizing), mim=KIT_PREFIX + MIM, nulling=bool(sizing.get("nulling")),
         cc_units=sizing["capacitors"]["cc_units"], cc_unit=sizing["capacitors"]["cc_unit_um"])
 
 
@@ -86,23 +89,69 @@ def diffusion(width, length=DIFFUSION_EXTENSION):
     return {"area": f"{area:.4g}", "perimeter": f"{perimeter:.4g}"}
 
 
-def render_pseudo(sizing):
-    pseudo, switch = sizing["pseudoresistor"], sizing["groups"]["switch"]
+def chain_elements(pseudo, shared_input):
+    """The chain's elements from input to driven. Where the reset switch sits beside the first
+    element, the switch carries the one diffusion on input."""
     count = pseudo["elements"]
     nodes = ["input"] + [f"n{k}" for k in range(1, count)] + ["driven"]
     one = diffusion(pseudo["width"])
     elements = []
     for k in range(count):
-        # the input diffusion belongs to the switch
-        drain = {"area": "0", "perimeter": "0"} if k == 0 else one
+        drain = {"area": "0", "perimeter": "0"} if k == 0 and shared_input else one
         elements.append({"a": nodes[k], "b": nodes[k + 1], "ad": drain["area"], "pd": drain["perimeter"],
                          "as_": one["area"], "ps": one["perimeter"]})
-    own = diffusion(switch["width"])
+    return elements
+
+
+def render_pseudo(sizing):
+    pseudo = sizing["pseudoresistor"]
     return environment().get_template("preamp_pseudo.spice.j2").render(
-        elements=elements, device=KIT_PREFIX + pseudo["device"], width=pseudo["width"],
-        length=pseudo["length"],
+        elements=chain_elements(pseudo, shared_input=False), device=KIT_PREFIX + pseudo["device"],
+        width=pseudo["width"], length=pseudo["length"])
+
+
+def render_pseudo_ref(sizing):
+    pseudo, switch = sizing["pseudoresistor"], sizing["groups"]["switch"]
+    own = diffusion(switch["width"])
+    return environment().get_template("preamp_pseudo_ref.spice.j2").render(
+        elements=chain_elements(pseudo, shared_input=True), device=KIT_PREFIX + pseudo["device"],
+        width=pseudo["width"], length=pseudo["length"],
         switch={"width": switch["width"], "length": switch["length"], "ad": own["area"],
                 "as_": own["area"], "pd": own["perimeter"], "ps": own["perimeter"]})
+
+
+# the reset cell's switches: drain, gate, source and body
+RESET_SWITCHES = {
+    "sink_switch": ("mks", "g", "rst", "sk", "vss"),
+    "pass_device": ("mp", "vpr", "rst", "g", "vss"),
+    "hold": ("mh", "vpr", "rst", "vdd", "vdd"),
+    "tie": ("mt", "g", "swg", "vref", "vss"),
+}
+
+
+def render_reset(sizing):
+    groups = sizing["reset"]["groups"]
+    replica = groups["replica"]
+    own = diffusion(replica["width"])
+    device = lambda group, name: {"name": name, "subcircuit": KIT_PREFIX + group["device"],
+                                  "width": group["width"], "length": group["length"]}
+    replicas = [{**device(replica, f"mr{k + 1}"), "ad": own["area"], "as_": own["area"],
+                 "pd": own["perimeter"], "ps": own["perimeter"]} for k in range(replica["fingers"])]
+
+    # the sink is a stack of equal devices in series from sk down to vss
+    sink = groups["sink"]
+    nodes = ["sk"] + [f"s{k}" for k in range(1, sink["fingers"])] + ["vss"]
+    sinks = [{**device(sink, f"mk{k + 1}"), "drain": nodes[k], "source": nodes[k + 1]}
+             for k in range(sink["fingers"])]
+
+    switches = []
+    for role, (name, drain, gate, source, body) in RESET_SWITCHES.items():
+        group = groups[role]
+        if group["fingers"] != 1:
+            raise ValueError(f"sizing: the reset cell's {role} must be one device, not {group['fingers']}")
+        switches.append({**device(group, name), "drain": drain, "gate": gate, "source": source, "body": body})
+    return environment().get_template("preamp_reset.spice.j2").render(
+        replica=replicas, sink=sinks, switches=switches)
 
 
 def render_c2(sizing):
@@ -117,21 +166,18 @@ def render_block(sizing):
         group = sizing["inverter"][name]
         inverter.append({"name": f"minv{name[0]}", "source": source, "subcircuit": KIT_PREFIX + group["device"],
                          "width": group["width"], "length": group["length"]})
-    vpr = sizing["pseudoresistor"]["vpr"]
-    if vpr != "vdd":
-        raise ValueError(f"vpr {vpr!r}: only vdd is rendered")
-    return environment().get_template("preamp.spice.j2").render(vpr=vpr, inverter=inverter)
+    return environment().get_template("preamp.spice.j2").render(inverter=inverter)
 
 
 def render_cells(sizing):
     return {**render_drawn(sizing), "preamp_ota": render_ota(sizing), "preamp_pseudo": render_pseudo(sizing),
+            "preamp_pseudo_ref": render_pseudo_ref(sizing), "preamp_reset": render_reset(sizing),
             "preamp_c2": render_c2(sizing), "preamp": render_block(sizing)}
 
 
 def render_benches(sizing):
     env = environment()
     caps = sizing["capacitors"]
-    switch = sizing["groups"]["switch"]
 
     # values of the whole preamplifier's benches, refused unless they are plain positive numbers
     def positive(value, what):
@@ -170,7 +216,7 @@ def render_benches(sizing):
     benches = {
         "openloop": env.get_template("openloop.sp.j2").render(
             vref=sizing["vref"], iref=sizing["reference_a"], c1=caps["c1_f"], c2=caps["c2_f"],
-            cload=sizing["cload_f"], switch_w=switch["width"] * 1e-6, switch_l=switch["length"] * 1e-6),
+            cload=sizing["cload_f"]),
     }
     for name in ("ac", "noise", "op", "psrr", "cmrr"):
         benches[name] = env.get_template(f"{name}.sp.j2").render(**common)

@@ -6,6 +6,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -15,11 +16,13 @@ from scipy.optimize import least_squares
 from . import devices
 from .checks.prediction import PredictionError, compare, read_predicted, read_simulated, worst
 from .netlist import OTA_GROUPS, SIZING_GROUP, environment
-from .sizing.feedback import (F_LOW_NETWORK_MAX, F_LOW_TABLE_MAX, R_NOISE_MIN, SWITCH_CPAR_SHARE, SWITCH_OFF_MIN,
-                               SWITCH_OFF_POINTS, SWITCH_ON_POINT)
+from .sizing.feedback import (BENCH_POINTS, F_LOW_NETWORK_MAX, F_LOW_TABLE_MAX, NETWORK_SUPPLIES, NETWORK_TEMPS,
+                               PROCESS_CORNERS, R_NOISE_MIN, SWITCH_CAP_SHARE, SWITCH_OFF_POINTS, SWITCH_ON_POINT,
+                               SWITCH_SETTLE_MAX, SWITCH_SETTLE_V)
+from .sizing.preamp import GAIN_INSIDE_DB, GAIN_TARGET_DB
 from .spec import load as load_spec
 from .tables import TableError, run_ngspice
-from .layout.cells import pair_fingers
+from .layout.plan import pair_fingers
 
 ROOT = Path(__file__).resolve().parent.parent
 GBW_FREQUENCY = 1e4
@@ -28,7 +31,11 @@ FIT_DB_MAX = 1.0
 FIT_DEGREES_MAX = 3.0
 POWERUP_SUPPLIES = (1.08, 1.32)
 POWERUP_TEMPS = (-20, 85)
-POWERUP_FIGURES = ("settle_fast_ms", "settle_slow_ms", "ring_fast_mv", "ring_slow_mv")
+POWERUP_FIGURES = ("settle_fast_ms", "settle_slow_ms", "ring_fast_mv", "ring_slow_mv", "step_fast_mv",
+                   "step_slow_mv", "offset_fast_mv", "offset_slow_mv")
+# the project's own power-up limit, no row of the specification
+SETTLE_MAX_MS = 10.0
+LIMITS = ROOT / "signoff" / "preamp.limits.toml"
 
 
 class ReportError(Exception):
@@ -277,6 +284,20 @@ def listed(points, total):
     return "; ".join(phrases)
 
 
+def line_figures(path, number, line, rest, keys):
+    """The named figures of one `signoff sim` line, refused where one is missing or not a finite number."""
+    values = dict(re.findall(r"(\w+)=([^,\s]+)", rest))
+    figures = {}
+    for key in keys:
+        try:
+            figures[key] = float(values[key])
+        except (KeyError, ValueError):
+            raise ReportError(f"{path}:{number}: no {key} in {line!r}") from None
+        if not math.isfinite(figures[key]):
+            raise ReportError(f"{path}:{number}: {key} is {values[key]} in {line!r}")
+    return figures
+
+
 def read_powerup(path):
     """Lines of `signoff sim ... powerup` as {point: figures}. A powerup line without all four
     figures is refused, since a failed run prints its point without them."""
@@ -291,15 +312,7 @@ def read_powerup(path):
         if not found:
             raise ReportError(f"{path}:{number}: unparsed power-up line {line!r}")
         corner, temp, vdd, rest = found.groups()
-        values = dict(re.findall(r"(\w+)=([^,\s]+)", rest))
-        figures = {}
-        for key in POWERUP_FIGURES:
-            try:
-                figures[key] = float(values[key])
-            except (KeyError, ValueError):
-                raise ReportError(f"{path}:{number}: no {key} in {line!r}") from None
-            if not math.isfinite(figures[key]):
-                raise ReportError(f"{path}:{number}: {key} is {values[key]} in {line!r}")
+        figures = line_figures(path, number, line, rest, POWERUP_FIGURES)
         point = point_name(corner, float(vdd), float(temp))
         if point in results:
             raise ReportError(f"{path}:{number}: {point} a second time")
@@ -309,13 +322,67 @@ def read_powerup(path):
     return results
 
 
+REJECTION_FIGURES = {"psrr": ("psrr_db",), "cmrr": ("cmrr_db",), "op": ("idd_ua", "vout_offset_mv", "ivref_na")}
+
+
+def read_rejection(path):
+    """Lines of `signoff sim ... psrr cmrr op` as {bench: {point: figures}}. Mismatch lines are left
+    out. A line of one of the benches without all of its figures is refused, and so is a bench
+    with no line at all."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no rejection results")
+    results = {bench: {} for bench in REJECTION_FIGURES}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        bench = line.split(" ", 1)[0]
+        if bench not in REJECTION_FIGURES or "mismatch:" in line:
+            continue
+        found = re.match(r"\w+ (\w+)((?: \w+=[-\d.e+]+)+): (.*)$", line)
+        conditions = dict(re.findall(r" (\w+)=([-\d.e+]+)", found.group(2))) if found else {}
+        if set(conditions) != {"temp", "vdd"}:
+            raise ReportError(f"{path}:{number}: unparsed {bench} line {line!r}")
+        figures = line_figures(path, number, line, found.group(3), REJECTION_FIGURES[bench])
+        point = point_name(found.group(1), float(conditions["vdd"]), float(conditions["temp"]))
+        if point in results[bench]:
+            raise ReportError(f"{path}:{number}: {bench} at {point} a second time")
+        results[bench][point] = figures
+    empty = [bench for bench, points in results.items() if not points]
+    if empty:
+        raise ReportError(f"{path}: no {' or '.join(empty)} results")
+    return results
+
+
+def by_name(rows, name):
+    """Rows keyed by their point, refused when a point comes twice."""
+    keyed = {}
+    for row in rows:
+        if row["point"] in keyed:
+            raise ReportError(f"sizing's {name} has {row['point']} twice")
+        keyed[row["point"]] = row
+    return keyed
+
+
+def same_points(rows, reference, name, reference_name):
+    keyed = by_name(rows, name)
+    if set(keyed) != set(reference):
+        raise ReportError(f"sizing's {name} and {reference_name} cover different points")
+    return keyed
+
+
+def named(rows, key, unit, digits=1):
+    """Points with their figures, as "point (figure unit)"."""
+    return ", ".join(f"{row['point']} ({row[key]:.{digits}f} {unit})" for row in rows)
+
+
 # feedback network
 
 TABLE_FIELDS = ("vdd", "temp", "offset_v", "r_element_ohm", "c_well_f", "g_junction_s", "r_switch_ohm",
                 "r_total_ohm", "f_low_table_hz")
 NETWORK_FIELDS = ("vdd", "temp", "f_low_hz", "f_low_plus_hz", "f_low_minus_hz", "gain_db", "cpar_f",
                   "cpar_plus_f", "cpar_minus_f", "c2_f")
-WELL_SIDES = {"out": ("feedback", "inn to out"), "vref": ("reference", "inp to vref")}
+# the wells in the sizing's order, each with its driven node
+WELLS = (("out", "feedback", "chain from inn to out"), ("vref", "reference", "chain and switch from inp to vref"),
+         ("vref", "reset replica", "diode-connected copies on vref"))
 SIGN_NAMES = {"plus": "+1 mV", "minus": "-1 mV"}
 
 
@@ -340,37 +407,40 @@ def pseudoresistor_section(sizing, limits, size_note):
         raise ReportError("sizing's pseudoresistor.table and network.rows cover different points")
     attempts = need_rows(sizing, ("network", "attempts"), ("elements", "length", "worst_hot_f_low_hz"))
     wells = need_rows(sizing, ("wells",), ("area_um2", "perimeter_um"), ("node",))
-    if sorted(well["node"] for well in wells) != sorted(WELL_SIDES):
-        raise ReportError(f"sizing's wells are on {', '.join(well['node'] for well in wells)}, not out and vref")
+    nodes = [well["node"] for well in wells]
+    if nodes != [node for node, *_ in WELLS]:
+        raise ReportError(f"sizing's wells are on {', '.join(nodes)}, not out, vref and vref")
 
     out = []
     add = out.append
     add("## The feedback network\n")
-    add("Each OTA input has C2 back to its driven node and, across C2, a pseudoresistor with a reset switch "
-        "across it. On the feedback side they run from `inn` to `out`, and on the reference side from `inp` to "
-        "`vref`. In normal operation the switch is open, and the pseudoresistor with C2 sets the lower corner "
-        "f_L. In reset `rst` closes both switches, and the OTA runs in unity feedback with C1 on its inverting "
-        "input.\n")
+    add("Each OTA input has C2 back to its driven node and, across C2, a pseudoresistor. On the feedback side "
+        "they run from `inn` to `out`, and on the reference side from `inp` to `vref`. In normal operation both "
+        "chains are held off, and the feedback chain with C2 sets the lower corner f_L. In reset the feedback "
+        "chain's gates move to the level of a replica, so that the chain conducts at about a gigaohm and `out` "
+        "returns to `vref`, and a pfet switch brings `inp` to `vref`. No switch touches `inn`.\n")
 
     # chain, gate and wells
     add("### The pseudoresistor\n")
     low = lowest(list(elements_at.values()), "offset_v")
     offset_min = limits["gate_offset_min_v"]
     if vpr == "vdd":
-        gate = ("Their gates are on `vpr`, which is tied to vdd, so every element is held off and no bias "
-                "branch is needed. The gate offset above the diffusions is smallest at the lowest supply.")
+        gate = ("In normal operation the feedback chain's gates (`vpr`) sit on vdd, and the reference chain's "
+                "gates are on vdd at all times, so every element is held off. The gate offset above the "
+                "diffusions is smallest at the lowest supply.")
     else:
         gate = f"Their gates are on `vpr`, driven from {vpr}."
     add(f"Each pseudoresistor is a chain of {elements:g} {device} elements, W {width:g} um and L {length:g} um, "
         f"in series. {gate} At {low['vdd']:g} V, with the diffusions at `vref` ({vref:.3f} V), the offset is "
         f"{low['offset_v']:.3f} V, {'above' if low['offset_v'] >= offset_min else 'below'} the {offset_min:g} V "
         "that the specification asks for.\n")
-    add("The chain and its switch share one n-well, tied to the driven end. The well's junction to the "
-        "substrate then loads `out` or `vref`, which are driven, and not the OTA input. The wells are planned "
+    add("Each chain has an n-well of its own, tied to its driven end, and the reference side's switch shares "
+        "its chain's well. The replica of the reset cell has a third well, on `vref`. Each well's junction to "
+        "the substrate then loads `out` or `vref`, which are driven, and not an OTA input. The wells are planned "
         "sizes until the layout draws them, and the benches place them as diodes.\n")
-    add(table(["Side", "Chain", "Well node", "Well area (um2)", "Well perimeter (um)"],
-              [[*WELL_SIDES[well["node"]], f"`{well['node']}`", f"{well['area_um2']:.1f}",
-                f"{well['perimeter_um']:.1f}"] for well in wells]) + "\n")
+    add(table(["Side", "Devices", "Well node", "Well area (um2)", "Well perimeter (um)"],
+              [[side, devices_note, f"`{well['node']}`", f"{well['area_um2']:.1f}", f"{well['perimeter_um']:.1f}"]
+               for (_, side, devices_note), well in zip(WELLS, wells)]) + "\n")
 
     # choice
     counts = sorted({row["elements"] for row in search})
@@ -392,11 +462,12 @@ def pseudoresistor_section(sizing, limits, size_note):
     # element figures and f_L
     add(f"The element figures below are at {low['vdd']:g} V, where the offset is smallest, at every section "
         "and temperature. r is one element's incremental resistance at 1 mV across it, c its capacitance from "
-        "the input diffusion to the well, and g that diffusion's junction conductance. The switch column is the "
-        "open switch's own resistance. R is the chain, the open switch and the junctions in parallel, and the "
-        f"table's f_L is 1/(2 pi R C2) with C2 at its nominal {si(c2, 'F')}. The network's f_L comes from the "
-        f"feedback-network ngspice run of `make size`{size_note}. That run holds C2, the chain, the switch and "
-        "C1 with the OTA input kept at `vref`, as an ideal amplifier keeps it, and f_L is the worse of the two "
+        "the input diffusion to the well, and g that diffusion's junction conductance. R is the feedback chain "
+        "and the junction of its input diffusion in parallel, which set f_L. The open switch column is the "
+        "reference side's switch, which sits beside that side's chain and not in the feedback path. The table's "
+        f"f_L is 1/(2 pi R C2) with C2 at its nominal {si(c2, 'F')}. The network's f_L comes from the "
+        f"feedback-network ngspice run of `make size`{size_note}. That run holds C2, the feedback chain and C1 "
+        "with the OTA input kept at `vref`, as an ideal amplifier keeps it, and f_L is the worse of the two "
         "signs of the element voltage (1 mV either way).\n")
     corners = list(dict.fromkeys(key[0] for key in elements_at))
     temps = sorted({key[2] for key in elements_at})
@@ -425,31 +496,193 @@ def pseudoresistor_section(sizing, limits, size_note):
     return "\n".join(out)
 
 
+GROUP_FIELDS = ("device", "width", "length", "fingers")
+RESET_ROLES = {
+    "replica": "diode-connected copies of the element, sources and well on `vref`",
+    "sink": "in series, gates on `ibias`",
+    "sink_switch": "connects the sink to the replica's gate in reset",
+    "pass_device": "passes the replica's gate to `vpr` in reset",
+    "hold": "holds `vpr` on vdd otherwise",
+    "tie": "ties the replica's gate to `vref` otherwise",
+}
+RESET_FIELDS = ("vdd", "temp", "gate_v", "replica_current_a", "sink_vds_v", "sink_vdsat_v", "sink_headroom_v",
+                "r_element_ohm", "r_chain_ohm", "rc2_s", "r_shift")
+CHECK_FIELDS = ("table_ohm", "simulated_ohm", "simulated_gate_v", "ratio")
+# the chain's resistance in reset, held from -20 to 85 C and reported at 125 C
+RESET_R_MIN = 3e8
+RESET_R_MAX = 1e10
+RESET_TARGET_TEMP_MAX = 85
+RATIO_TOLERANCE = 1e-3
+
+
+def need_groups(sizing, keys, names):
+    groups = {}
+    for name in names:
+        for field in GROUP_FIELDS:
+            need(sizing, *keys, name, field)
+        for field in GROUP_FIELDS[1:]:
+            need_number(sizing, *keys, name, field)
+        groups[name] = need(sizing, *keys, name)
+    return groups
+
+
+def reset_verdict(row):
+    if row["temp"] > RESET_TARGET_TEMP_MAX:
+        return "reported only"
+    if row["r_chain_ohm"] < RESET_R_MIN:
+        return "under"
+    if row["r_chain_ohm"] > RESET_R_MAX:
+        return "over"
+    return "inside"
+
+
+def cell_text(value):
+    if isinstance(value, bool):
+        return "yes" if value else "no"
+    if is_number(value):
+        return fmt(value)
+    return "" if value is None else str(value)
+
+
+def reset_section(sizing):
+    groups = need_groups(sizing, ("reset", "groups"), RESET_ROLES)
+    c2 = need_number(sizing, "capacitors", "c2_f")
+    rows = need_rows(sizing, ("reset", "rows"), RESET_FIELDS, ("corner",))
+    for index, row in enumerate(rows):
+        if row["r_shift"] <= 0:
+            raise ReportError(f"sizing's reset.rows[{index}] has an r_shift of {row['r_shift']!r}")
+    keyed = by_point(rows, "reset.rows")
+    grid = list(itertools.product(PROCESS_CORNERS, NETWORK_SUPPLIES, NETWORK_TEMPS))
+    missing = [point_name(*key) for key in grid if key not in keyed]
+    if missing:
+        raise ReportError(f"sizing's reset.rows lacks {', '.join(missing)}")
+    rows = [{**keyed[key], "point": point_name(*key)} for key in grid]
+    at_point = {row["point"]: row for row in rows}
+    checks = need_rows(sizing, ("reset", "check"), CHECK_FIELDS, ("point",))
+    for index, check in enumerate(checks):
+        if check["point"] not in at_point:
+            raise ReportError(f"sizing's reset.check[{index}] is at {check['point']}, which reset.rows lacks")
+        ratio = check["table_ohm"] / check["simulated_ohm"]
+        if abs(check["ratio"] / ratio - 1) > RATIO_TOLERANCE:
+            raise ReportError(f"sizing's reset.check[{index}] gives a ratio of {check['ratio']:.4g}, but the "
+                              f"tables over ngspice give {ratio:.4g}")
+    search = need(sizing, "reset").get("search")
+    if search is not None and (not isinstance(search, list) or not search
+                               or not all(isinstance(row, dict) for row in search)):
+        raise ReportError("sizing's reset.search holds no rows")
+    copies, stack = groups["replica"]["fingers"], groups["sink"]["fingers"]
+    hot_temps = " and ".join(f"{temp:g}" for temp in NETWORK_TEMPS if temp > RESET_TARGET_TEMP_MAX)
+
+    out = []
+    add = out.append
+    add("### Reset of the feedback chain\n")
+    add(f"While `rst` is high, the feedback chain's gates (`vpr`) leave vdd and take the gate of a replica, "
+        f"{copies:g} copies of the element, diode-connected with their sources and well on `vref`. A sink of "
+        f"{stack:g} nfets in series, with their gates on `ibias`, draws the replica's current I. Each element of "
+        "the chain then sits at the replica's gate-to-source voltage, and in weak inversion its resistance at "
+        "zero bias is about UT k / I for k copies. The replica's gate must never rise above `vref`, because its "
+        "drains would then forward-bias into the well. The pass nfet therefore connects it to `vpr` only in "
+        "reset, the hold pfet keeps `vpr` on vdd otherwise, and the tie nfet then holds the replica's gate on "
+        "`vref` while the sink is switched off. These devices make up the cell `preamp_reset`.\n")
+    add(table(["Group", "Device", "W (um)", "L (um)", "Count", "Role"],
+              [[name, group["device"], f"{group['width']:g}", f"{group['length']:g}", f"{group['fingers']:g}",
+                RESET_ROLES[name]] for name, group in groups.items()]) + "\n")
+    add(f"The chain's resistance in reset must lie between {si(RESET_R_MIN, 'ohm')} and {si(RESET_R_MAX, 'ohm')} "
+        f"from -20 to {RESET_TARGET_TEMP_MAX:g} C. Below that range the pole and zero that it puts into the "
+        "feedback factor move up towards the crossing of the loop, and at the top of it R C2 reaches "
+        f"{RESET_R_MAX * c2 * 1e3:.2g} ms. The rows at {hot_temps} C are reported only. The sink "
+        "needs VDS above VDSAT, and where it has less, the replica's current falls and R rises. R shift is R "
+        "over the R with a saturated sink, so it is 1 where the sink has headroom. The table gives every point "
+        "of the sizing's reset table.\n")
+    add(table(["Point", "Replica I (nA)", "Gate (V)", "r, element", "R, chain", "R C2 (ms)", "Sink VDS (V)",
+               "Sink VDSAT (V)", "Headroom (mV)", "R shift", "Against target"],
+              [[row["point"], f"{row['replica_current_a'] * 1e9:.3g}", f"{row['gate_v']:.3f}",
+                si(row["r_element_ohm"], "ohm"), si(row["r_chain_ohm"], "ohm"), f"{row['rc2_s'] * 1e3:.3g}",
+                f"{row['sink_vds_v']:.3f}", f"{row['sink_vdsat_v']:.3f}", f"{row['sink_headroom_v'] * 1e3:.0f}",
+                f"{row['r_shift']:.3f}", reset_verdict(row)] for row in rows]) + "\n")
+
+    # worst points
+    held = [row for row in rows if row["temp"] <= RESET_TARGET_TEMP_MAX]
+    hot = [row for row in rows if row["temp"] > RESET_TARGET_TEMP_MAX]
+    low, high = lowest(held, "r_chain_ohm"), highest(held, "r_chain_ohm")
+    outside = [row for row in held if reset_verdict(row) != "inside"]
+    sentences = [f"From -20 to {RESET_TARGET_TEMP_MAX:g} C the chain's R runs from {si(low['r_chain_ohm'], 'ohm')} "
+                 f"at {low['point']} to {si(high['r_chain_ohm'], 'ohm')} at {high['point']}"]
+    if outside:
+        sentences[0] += (f", and it is outside the target at {len(outside)} of {len(held)} points: "
+                         + ", ".join(f"{row['point']} ({si(row['r_chain_ohm'], 'ohm')})" for row in outside) + ".")
+    else:
+        sentences[0] += ", inside the target at every point."
+    if hot:
+        low_hot, high_hot = lowest(hot, "r_chain_ohm"), highest(hot, "r_chain_ohm")
+        sentences.append(f"At {hot_temps} C it runs from {si(low_hot['r_chain_ohm'], 'ohm')} at "
+                         f"{low_hot['point']} to {si(high_hot['r_chain_ohm'], 'ohm')} at {high_hot['point']}.")
+    low_gate, high_gate = lowest(rows, "gate_v"), highest(rows, "gate_v")
+    sentences.append(f"The replica's gate sits between {low_gate['gate_v']:.3f} V at {low_gate['point']} and "
+                     f"{high_gate['gate_v']:.3f} V at {high_gate['point']}.")
+    tight = lowest(rows, "sink_headroom_v")
+    sentences.append(f"The sink has the least headroom at {tight['point']}, {tight['sink_headroom_v'] * 1e3:.0f} mV "
+                     f"(VDS {tight['sink_vds_v']:.3f} V against VDSAT {tight['sink_vdsat_v']:.3f} V).")
+    shifted = [row for row in rows if row["r_shift"] != 1]
+    if shifted:
+        furthest = max(shifted, key=lambda row: abs(math.log(row["r_shift"])))
+        sentences.append(f"R shift differs from 1 at {len(shifted)} of {len(rows)} points, the most at "
+                         f"{furthest['point']}, where it is {furthest['r_shift']:.3f}.")
+    else:
+        sentences.append("R shift is 1 at every point.")
+    add(" ".join(sentences) + "\n")
+
+    # check against ngspice
+    add("The sizing checks the tables' reset resistance of the chain against a direct ngspice run of the chain "
+        "with the reset cell:\n")
+    add(table(["Point", "R, tables", "R, ngspice", "Tables over ngspice", "Gate, tables (V)", "Gate, ngspice (V)"],
+              [[check["point"], si(check["table_ohm"], "ohm"), si(check["simulated_ohm"], "ohm"),
+                f"{check['table_ohm'] / check['simulated_ohm']:.3f}", f"{at_point[check['point']]['gate_v']:.3f}",
+                f"{check['simulated_gate_v']:.3f}"] for check in checks]) + "\n")
+    if search is not None:
+        columns = list(dict.fromkeys(key for row in search for key in row))
+        add(f"The sizing chose the {copies:g} copies and the stack of {stack:g} from these candidates:\n")
+        add(table(columns, [[cell_text(row.get(key)) for key in columns] for row in search]) + "\n")
+    return "\n".join(out)
+
+
+SWITCH_FIELDS = ("width", "length", "threshold_shift_v", "settle_s", "on_ohm", "off_ohm", "r_reference_ohm",
+                 "c_input_f")
+
+
 def switch_section(sizing):
     device, width, length = (need(sizing, "groups", "switch", key) for key in ("device", "width", "length"))
-    c2 = need_number(sizing, "capacitors", "c2_f")
-    rows = need_rows(sizing, ("switch_search",), ("width", "length", "off_ohm", "on_ohm", "c_well_f"))
+    capacitance = sum(need_number(sizing, "capacitors", key) for key in ("c1_f", "c2_f", "cin_f"))
+    rows = need_rows(sizing, ("switch_search",), SWITCH_FIELDS)
     chosen = chosen_row(rows, "switch_search")
     if (chosen["width"], chosen["length"]) != (width, length):
         raise ReportError("sizing's switch_search chooses another switch than groups.switch holds")
     off_corners = " and ".join(corner for corner, _ in SWITCH_OFF_POINTS)
     off_temps = ", ".join(f"{temp:g}" for temp in sorted({temp for _, temp in SWITCH_OFF_POINTS}))
     on_corner, on_temp = SWITCH_ON_POINT
+    cap_max = SWITCH_CAP_SHARE * capacitance
 
     out = []
     add = out.append
-    add("### The reset switch\n")
-    add(f"The reset switch is a {device} of W {width:g} um and L {length:g} um, with its gate on `swg`, which an "
-        "inverter drives from `rst`. Open, it must hold at least "
-        f"{si(SWITCH_OFF_MIN, 'ohm')} at the lowest supply, {off_corners}, "
-        f"{off_temps} C, where its gate is least above its channel. "
-        f"Its diffusion may add no more than {100 * SWITCH_CPAR_SHARE:g} % of C2 to the input. "
-        f"Of the sizes that fit, the one with the lowest on-resistance at {on_corner}, {on_temp:g} C is taken, "
-        "because that resistance with C1 puts a pole into the reset loop.\n")
-    add(table(["W (um)", "L (um)", f"Open, {off_corners} {off_temps} C", f"Closed, {on_corner} {on_temp:g} C",
-               "Diffusion (fF)", "Share of C2", "Fits"],
-              [[f"{row['width']:g}", f"{row['length']:g}", si(row["off_ohm"], "ohm"), si(row["on_ohm"], "ohm"),
-                f"{row['c_well_f'] * 1e15:.2f}", f"{100 * row['c_well_f'] / c2:.2f} %",
+    add("### The reference side's reset switch\n")
+    add(f"The switch from `inp` to `vref` is a {device} of W {width:g} um and L {length:g} um in the reference "
+        "chain's well, with its gate on `swg`, which an inverter drives from `rst`. It lies outside the loop, so "
+        "it is sized for settling and for leakage. Closed at "
+        f"{on_corner}, {on_temp:g} C, where its gate is only `vref` below its source, it must bring `inp` "
+        f"({capacitance * 1e12:.1f} pF with C1, C2 and the pair's gate) from 0 V to within "
+        f"{SWITCH_SETTLE_V * 1e3:g} mV of `vref` in {SWITCH_SETTLE_MAX * 1e3:g} ms, slewing at its saturated "
+        "current and then through its on-resistance. Open at the lowest supply, "
+        f"{off_corners}, {off_temps} C, it must leave the reference side (chain, switch and input junction) at "
+        f"{si(R_NOISE_MIN, 'ohm')} or more, the resistance that the pseudoresistors' noise share needs. Its "
+        f"capacitance at `inp` may be at most {SWITCH_CAP_SHARE:g} of the input's, {cap_max * 1e15:.2f} fF, "
+        "because a difference between the two inputs' capacitances sets the common-mode gain. Both the "
+        "settling and the leakage are read with the switch's threshold three sigma of mismatch to its "
+        "disadvantage (the threshold shift column). Of the sizes that fit, the fastest is taken.\n")
+    add(table(["W (um)", "L (um)", "Shift (mV)", f"Settling, {on_corner} {on_temp:g} C (ms)", "Closed",
+               f"Open, {off_corners} {off_temps} C", "Reference side", "At inp (fF)", "Fits"],
+              [[f"{row['width']:g}", f"{row['length']:g}", f"{row['threshold_shift_v'] * 1e3:.1f}",
+                f"{row['settle_s'] * 1e3:.3g}", si(row["on_ohm"], "ohm"), si(row["off_ohm"], "ohm"),
+                si(row["r_reference_ohm"], "ohm"), f"{row['c_input_f'] * 1e15:.2f}",
                 ("yes" if row.get("fits") else "no") + (" (chosen)" if row.get("chosen") else "")]
                for row in rows]) + "\n")
     return "\n".join(out)
@@ -461,9 +694,9 @@ def cpar_section(sizing, limit, size_note):
     out = []
     add = out.append
     add("### Parasitic capacitance at the input\n")
-    add("Cpar is the capacitance that the chain and the open switch add at the OTA input, in parallel with C2, "
-        "so it lowers the gain. It comes from the feedback-network run of `make size`"
-        f"{size_note}, as the input's capacitance with C2, the chain and the switch, less that of a lone C2, at "
+    add("Cpar is the capacitance that the feedback chain adds at the OTA input, in parallel with C2, so it "
+        "lowers the gain. It comes from the feedback-network run of `make size`"
+        f"{size_note}, as the input's capacitance with C2 and the chain, less that of a lone C2, at "
         f"1 kHz and at either sign of the element voltage. It must stay within {100 * limit:g} % of C2. The table "
         "gives the largest value of each sign over every supply and temperature, and the largest share of C2, "
         "at each section.\n")
@@ -487,20 +720,33 @@ def cpar_section(sizing, limit, size_note):
     return "\n".join(out)
 
 
-LOOP_FIELDS = ("switch_on_ohm", "rz_ohm", "rz_gm2", "pm_reset_deg", "pm_normal_deg")
+LOOP_FIELDS = ("reset_ohm", "rz_ohm", "rz_gm2", "ugf_reset_hz", "pm_reset_deg", "ugf_normal_hz", "pm_normal_deg",
+               "miller_zero_hz")
+BENCH_FIELDS = ("gain_db", "ugf_reset_hz", "pm_reset_deg", "ugf_normal_hz", "pm_normal_deg")
 NULLING_GROUPS = ("rz", "replica", "level", "feed", "replica_sink")
 
 
 def margin_section(sizing, openloop, limits, openloop_note):
     loop = need_rows(sizing, ("figures", "loop"), LOOP_FIELDS, ("point",))
-    groups = {name: need(sizing, "nulling", "groups", name) for name in NULLING_GROUPS}
-    for name in NULLING_GROUPS:
-        for key in ("device", "width", "length", "fingers"):
-            need(sizing, "nulling", "groups", name, key)
-    search = need_rows(sizing, ("nulling", "bench_search"), ("rz_width", "replica_width", "worst_reset_deg",
-                                                             "worst_normal_deg"), ("worst_reset_at",))
-    chosen = chosen_row(search, "nulling.bench_search")
-    attempts = need_rows(sizing, ("reset_attempts",), ("worst_reset_deg", "worst_normal_deg"), ("attempt",))
+    points = by_name(loop, "figures.loop")
+    nulling = need(sizing, "nulling")
+    sized_bench = need_rows(sizing, ("nulling_bench",), BENCH_FIELDS, ("point",))
+    same_points(sized_bench, points, "nulling_bench", "figures.loop")
+    limit = {"reset": limits["reset_margin_deg"], "normal": limits["normal_margin_deg"]}
+    if nulling is None:
+        for row in sized_bench:
+            for mode in limit:
+                if row[f"pm_{mode}_deg"] < limit[mode]:
+                    raise ReportError(f"sizing keeps no Rz, yet its openloop bench gives {row[f'pm_{mode}_deg']:g} "
+                                      f"degrees in {mode} at {row['point']}")
+        for row in loop:
+            if row["rz_ohm"] != 0 or row["rz_gm2"] != 0:
+                raise ReportError(f"sizing keeps no Rz, yet figures.loop has an Rz at {row['point']}")
+    else:
+        groups = need_groups(sizing, ("nulling", "groups"), NULLING_GROUPS)
+        search = need_rows(sizing, ("nulling", "search"), ("rz_width", "replica_width", "worst_reset_deg",
+                                                           "worst_normal_deg"), ("worst_reset_at",))
+        chosen = chosen_row(search, "nulling.search")
     bench = []
     for row in loop:
         figures = openloop.get(row["point"], {})
@@ -509,36 +755,46 @@ def margin_section(sizing, openloop, limits, openloop_note):
                 raise ReportError(f"the openloop bench has no {key} at {row['point']}")
         bench.append({"point": row["point"], "pm_reset_deg": figures["pm_reset_deg"],
                       "pm_normal_deg": figures["pm_normal_deg"]})
-    limit = {"reset": limits["reset_margin_deg"], "normal": limits["normal_margin_deg"]}
+    sized_reset, sized_normal = lowest(sized_bench, "pm_reset_deg"), lowest(sized_bench, "pm_normal_deg")
+    sized_worst = (f"{sized_reset['pm_reset_deg']:.1f} degrees in reset ({sized_reset['point']}) and "
+                   f"{sized_normal['pm_normal_deg']:.1f} in normal operation ({sized_normal['point']})")
 
     out = []
     add = out.append
     add("## Phase margin in normal operation and in reset\n")
-    rz = groups["rz"]
-    add(f"Cc is in series with Rz, a native {rz['device']} of W {rz['width']:g} um and L {rz['length']:g} um "
-        "between the first stage's output and Cc. Its gate comes from a diode-connected native replica, whose "
-        "current is one bias unit (`replica_sink`) shared between the `level` and `feed` pfets.\n")
-    add(table(["Group", "Device", "W (um)", "L (um)", "Fingers"],
-              [[name, group["device"], f"{group['width']:g}", f"{group['length']:g}", group["fingers"]]
-               for name, group in groups.items()]) + "\n")
-    add(f"The native widths were chosen on the `openloop` bench, run by `make size` at sf, -20 C, 1.08 V and at "
-        f"three other points where a first search over every corner found the worst margins. Of {len(search)} "
-        f"pairs, the one with the largest worst reset margin among those whose normal margin stays at "
-        f"{limit['normal']:g} degrees or more is Rz W {chosen['rz_width']:g} um and replica W "
-        f"{chosen['replica_width']:g} um, with a worst reset margin of {chosen['worst_reset_deg']:.1f} degrees "
-        f"({chosen['worst_reset_at']}) and a worst normal margin of {chosen['worst_normal_deg']:.1f}. The loop "
-        "model ranks the pairs first, but it takes Rz from the native table at zero body bias and reads the "
-        "reset margin high, so it does not choose.\n")
-    add(table(["Rz W (um)", "Replica W (um)", "Worst reset", "At", "Worst normal"],
-              [[f"{r['rz_width']:g}", f"{r['replica_width']:g}", f"{r['worst_reset_deg']:.1f}"
-                + (" (chosen)" if r.get("chosen") else ""), r["worst_reset_at"], f"{r['worst_normal_deg']:.1f}"]
-               for r in search]) + "\n")
+    if nulling is None:
+        add("Cc runs straight from the first stage's output to `out`, with no nulling resistor. Rz is kept only "
+            f"where the `openloop` bench needs it for {limit['reset']:g} degrees in reset and {limit['normal']:g} "
+            f"in normal operation, and the sizing's run of that bench without Rz ({len(sized_bench)} points) gave "
+            f"at least {sized_worst}.\n")
+    else:
+        rz = groups["rz"]
+        search_points = ", ".join(point_name(*point) for point in BENCH_POINTS)
+        add(f"Cc is in series with Rz, a native {rz['device']} of W {rz['width']:g} um and L {rz['length']:g} um "
+            "between the first stage's output and Cc. Rz is kept because the sizing's `openloop` bench without it "
+            f"missed {limit['reset']:g} degrees in reset or {limit['normal']:g} in normal operation at some point. "
+            f"With the chosen Rz the same bench ({len(sized_bench)} points) gave at least {sized_worst}. Rz's gate "
+            "comes from a diode-connected native replica, whose current is one bias unit (`replica_sink`) shared "
+            "between the `level` and `feed` pfets.\n")
+        add(table(["Group", "Device", "W (um)", "L (um)", "Fingers"],
+                  [[name, group["device"], f"{group['width']:g}", f"{group['length']:g}", group["fingers"]]
+                   for name, group in groups.items()]) + "\n")
+        add(f"The native widths were chosen on the `openloop` bench of `make size` at {search_points}. Of "
+            f"{len(search)} pairs, the one with the largest worst reset margin among those whose normal margin "
+            f"stays at {limit['normal']:g} degrees or more is Rz W {chosen['rz_width']:g} um and replica W "
+            f"{chosen['replica_width']:g} um, with a worst reset margin of {chosen['worst_reset_deg']:.1f} degrees "
+            f"({chosen['worst_reset_at']}) and a worst normal margin of {chosen['worst_normal_deg']:.1f}.\n")
+        add(table(["Rz W (um)", "Replica W (um)", "Worst reset", "At", "Worst normal"],
+                  [[f"{r['rz_width']:g}", f"{r['replica_width']:g}", f"{r['worst_reset_deg']:.1f}"
+                    + (" (chosen)" if r.get("chosen") else ""), r["worst_reset_at"], f"{r['worst_normal_deg']:.1f}"]
+                   for r in search]) + "\n")
 
-    add("The loop gain is taken in reset (switch closed, unity feedback with C1 on the inverting input) and in "
-        "normal operation (switch open, feedback through C2), from the tables' small-signal model and from the "
-        "`openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic "
-        f"({openloop_note}). The specification asks for {limit['reset']:g} degrees in reset and "
-        f"{limit['normal']:g} in normal operation. Margins are in degrees.\n")
+    add("The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the "
+        "inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' "
+        "small-signal model and from the `openloop` bench (double injection at the inverting input) run with "
+        f"`signoff sim` on the schematic ({openloop_note}). The reset column is the chain's resistance in the "
+        f"model. The specification asks for {limit['reset']:g} degrees in reset and {limit['normal']:g} in "
+        "normal operation. Margins are in degrees.\n")
     rows, under = [], {(mode, source): [] for mode in limit for source in ("model", "bench")}
     for row, sim in zip(loop, bench):
         marks = []
@@ -549,11 +805,13 @@ def margin_section(sizing, openloop, limits, openloop_note):
                 under[mode, source].append(row["point"])
             if sources:
                 marks.append(f"{mode}, {' and '.join(sources)}")
-        rows.append([row["point"], si(row["rz_ohm"], "ohm"), f"{row['rz_gm2']:.2f}", si(row["switch_on_ohm"], "ohm"),
-                     f"{row['pm_reset_deg']:.1f}", f"{sim['pm_reset_deg']:.1f}", f"{row['pm_normal_deg']:.1f}",
-                     f"{sim['pm_normal_deg']:.1f}", "; ".join(marks) or "none"])
-    add(table(["Point", "Rz", "Rz gm2", "Switch on", "Reset, model", "Reset, bench", "Normal, model",
-               "Normal, bench", "Under the limit"], rows) + "\n")
+        nulled = [si(row["rz_ohm"], "ohm"), f"{row['rz_gm2']:.2f}"] if nulling is not None else []
+        rows.append([row["point"], si(row["reset_ohm"], "ohm"), *nulled, f"{row['pm_reset_deg']:.1f}",
+                     f"{sim['pm_reset_deg']:.1f}", f"{row['pm_normal_deg']:.1f}", f"{sim['pm_normal_deg']:.1f}",
+                     "; ".join(marks) or "none"])
+    nulled = ["Rz", "Rz gm2"] if nulling is not None else []
+    add(table(["Point", "Reset R", *nulled, "Reset, model", "Reset, bench", "Normal, model", "Normal, bench",
+               "Under the limit"], rows) + "\n")
 
     worst_rows = []
     for mode in limit:
@@ -561,10 +819,17 @@ def margin_section(sizing, openloop, limits, openloop_note):
         worst_rows.append([mode, f"{model[f'pm_{mode}_deg']:.1f}", model["point"], f"{sim[f'pm_{mode}_deg']:.1f}",
                            sim["point"]])
     add(table(["Loop", "Worst, model", "At", "Worst, bench", "At"], worst_rows) + "\n")
-    gm2 = [row["rz_gm2"] for row in loop]
-    low_gm2, high_gm2 = limits["rz_gm2"]
-    add(f"Rz gm2 runs from {min(gm2):.2f} to {max(gm2):.2f}, against the {low_gm2:g} to {high_gm2:g} that the "
-        "specification chooses.\n")
+    zero = lowest(loop, "miller_zero_hz")
+    fastest = max(max(row["ugf_reset_hz"], row["ugf_normal_hz"]) for row in loop)
+    miller = "Miller zero gm2/Cc" if nulling is None else "Miller zero"
+    add(f"In the model the {miller} lies at {si(zero['miller_zero_hz'], 'Hz')} or more (the least at "
+        f"{zero['point']}), and the loop crosses unity at {si(fastest, 'Hz')} at most, in reset or in normal "
+        "operation.\n")
+    if nulling is not None:
+        gm2 = [row["rz_gm2"] for row in loop]
+        low_gm2, high_gm2 = limits["rz_gm2"]
+        add(f"Rz gm2 runs from {min(gm2):.2f} to {max(gm2):.2f}, against the {low_gm2:g} to {high_gm2:g} that the "
+            "specification chooses.\n")
     for mode in limit:
         model, sim = under[mode, "model"], under[mode, "bench"]
         if not model and not sim:
@@ -577,17 +842,163 @@ def margin_section(sizing, openloop, limits, openloop_note):
         if sim:
             text += f" On the bench: {listed(sim, len(loop))}."
         add(text + "\n")
+    return "\n".join(out)
 
-    add("To raise the worst reset margin in the model, these changes were tried, with Rz searched again for "
-        "each. The first row is the design as sized.\n")
-    add(table(["Design", "Worst reset margin", "Worst normal margin"],
-              [[row["attempt"], f"{row['worst_reset_deg']:.1f}", f"{row['worst_normal_deg']:.1f}"]
-               for row in attempts]) + "\n")
-    reaching = [row["attempt"] for row in attempts[1:] if row["worst_reset_deg"] >= limit["reset"]]
-    if reaching:
-        add(f"{len(reaching)} of them reach {limit['reset']:g} degrees: {', '.join(reaching)}.\n")
+
+HEADROOM_POINTS = 5
+
+
+def headroom_rows(sizing, points):
+    """The headroom rows, each with its least margin checked against the sizing's worst device."""
+    rows = need_rows(sizing, ("figures", "headroom"), ("worst_margin_v",), ("point", "worst_device"))
+    same_points(rows, points, "figures.headroom", "figures.loop")
+    groups = None
+    for index, row in enumerate(rows):
+        margins = row.get("margins_v")
+        if not isinstance(margins, dict) or not margins or not all(is_number(value) for value in margins.values()):
+            raise ReportError(f"sizing's figures.headroom[{index}] has no margins_v of numbers")
+        if groups is None:
+            groups = list(margins)
+        elif set(margins) != set(groups):
+            raise ReportError(f"sizing's figures.headroom[{index}] has other devices than the first row")
+        least = min(margins, key=margins.get)
+        if margins.get(row["worst_device"]) != margins[least] or row["worst_margin_v"] != margins[least]:
+            raise ReportError(f"sizing's figures.headroom[{index}] names {row['worst_device']} at "
+                              f"{row['worst_margin_v']:g} V as the least, but {least} has {margins[least]:g} V")
+    return rows, groups
+
+
+def rejection_section(sizing, rejection, limits, rejection_note):
+    loop = need_rows(sizing, ("figures", "loop"), (), ("point",))
+    points = by_name(loop, "figures.loop")
+    predicted = need_rows(sizing, ("figures", "rejection"), ("psrr_db", "cmrr_db"), ("point",))
+    same_points(predicted, points, "figures.rejection", "figures.loop")
+    headroom, groups = headroom_rows(sizing, points)
+    bench = []
+    for row in predicted:
+        found = {}
+        for name in REJECTION_FIGURES:
+            if row["point"] not in rejection.get(name, {}):
+                raise ReportError(f"the {name} bench has no figures at {row['point']}")
+            found.update(rejection[name][row["point"]])
+        bench.append({"point": row["point"], **found})
+    psrr_row, psrr_target, cmrr_row = limits["psrr_row_db"], limits["psrr_target_db"], limits["cmrr_row_db"]
+    # each limit with the limit below it, so that a figure is marked against the highest limit it misses
+    checks = (("PSRR", "psrr_db", psrr_row, -math.inf, "row"),
+              ("PSRR", "psrr_db", psrr_target, psrr_row, "design target"),
+              ("CMRR", "cmrr_db", cmrr_row, -math.inf, "stretch row"))
+
+    out = []
+    add = out.append
+    add("## Supply and common-mode rejection\n")
+    add("The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every "
+        "binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` "
+        "on the schematic without mismatch "
+        f"({rejection_note}). The PSRR row asks for {psrr_row:g} dB at every point, and the design aims at "
+        f"{psrr_target:g} dB. CMRR has a stretch row of {cmrr_row:g} dB, which sign-off notes only. The `op` "
+        "bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells "
+        "on `vref` and the reset cell.\n")
+    rows = []
+    for model, sim in zip(predicted, bench):
+        marks = []
+        for name, key, limit, below, what in checks:
+            sources = [source for source, figure in (("model", model), ("bench", sim))
+                       if below <= figure[key] < limit]
+            if sources:
+                marks.append(f"{name} {what}, {' and '.join(sources)}")
+        rows.append([model["point"], f"{model['psrr_db']:.1f}", f"{sim['psrr_db']:.1f}", f"{model['cmrr_db']:.1f}",
+                     f"{sim['cmrr_db']:.1f}", f"{sim['ivref_na']:.3g}", "; ".join(marks) or "none"])
+    add(table(["Point", "PSRR, model (dB)", "PSRR, bench (dB)", "CMRR, model (dB)", "CMRR, bench (dB)",
+               "Drawn from vref (nA)", "Under"], rows) + "\n")
+    worst_rows = []
+    for name, key in (("PSRR", "psrr_db"), ("CMRR", "cmrr_db")):
+        model, sim = lowest(predicted, key), lowest(bench, key)
+        worst_rows.append([name, f"{model[key]:.1f}", model["point"], f"{sim[key]:.1f}", sim["point"]])
+    add(table(["Figure", "Worst, model (dB)", "At", "Worst, bench (dB)", "At"], worst_rows) + "\n")
+
+    sentences = []
+    for name, key, limit, _, what in checks:
+        model = [row for row in predicted if row[key] < limit]
+        sim = [row for row in bench if row[key] < limit]
+        if not model and not sim:
+            sentences.append(f"{name} holds the {limit:g} dB {what} at every point, in the model and on the bench.")
+            continue
+        text = (f"{name} is under the {limit:g} dB {what} at {len(model)} of {len(predicted)} points in the model "
+                f"and at {len(sim)} of {len(bench)} on the bench.")
+        if model:
+            text += f" In the model: {named(model, key, 'dB')}."
+        if sim:
+            text += f" On the bench: {named(sim, key, 'dB')}."
+        sentences.append(text)
+    low, high = lowest(bench, "ivref_na"), highest(bench, "ivref_na")
+    sentences.append(f"The current drawn from `vref` runs from {low['ivref_na']:.3g} nA at {low['point']} to "
+                     f"{high['ivref_na']:.3g} nA at {high['point']}.")
+    add("\n\n".join(sentences) + "\n")
+
+    # headroom
+    tight = sorted(headroom, key=lambda row: row["worst_margin_v"])[:HEADROOM_POINTS]
+    add("### Headroom\n")
+    add("The sizing takes VDS - VDSAT of every device from the tables at every point. These are the "
+        f"{len(tight)} points with the least headroom, least first, in mV:\n")
+    add(table(["Point", *groups, "Least"],
+              [[row["point"], *(f"{row['margins_v'][group] * 1e3:.0f}" for group in groups), row["worst_device"]]
+               for row in tight]) + "\n")
+    saturated_out = [row for row in headroom if row["worst_margin_v"] < 0]
+    if saturated_out:
+        add(f"A device leaves saturation at {len(saturated_out)} of {len(headroom)} points: "
+            + ", ".join(f"{row['point']} ({row['worst_device']}, {row['worst_margin_v'] * 1e3:.0f} mV)"
+                        for row in saturated_out) + ".\n")
     else:
-        add(f"None of them reaches {limit['reset']:g} degrees.\n")
+        add(f"Every device keeps VDS above VDSAT at every point, by {tight[0]['worst_margin_v'] * 1e3:.0f} mV at "
+            f"least ({tight[0]['worst_device']} at {tight[0]['point']}).\n")
+    return "\n".join(out)
+
+
+def gain_section(sizing, limits):
+    network_units = need_number(sizing, "gain_centring", "network_units")
+    units = need_number(sizing, "capacitors", "c1_units")
+    trials = need_rows(sizing, ("gain_centring", "trials"), ("units", "low_db", "high_db", "centre_db"))
+    chosen = chosen_row(trials, "gain_centring.trials")
+    if chosen["units"] != units:
+        raise ReportError(f"sizing's gain_centring chooses {chosen['units']:g} units, but C1 has {units:g}")
+    rerun = need(sizing, "gain_centring").get("rerun_units")
+    if rerun is not None and not is_number(rerun):
+        raise ReportError(f"sizing's gain_centring.rerun_units is {rerun!r}, not a number")
+    low_limit, high_limit = limits["gain_low_db"] + GAIN_INSIDE_DB, limits["gain_high_db"] - GAIN_INSIDE_DB
+    inside = {}
+    for index, trial in enumerate(trials):
+        if not isinstance(trial.get("inside"), bool):
+            raise ReportError(f"sizing's gain_centring.trials[{index}] has no inside")
+        if abs(trial["centre_db"] - (trial["low_db"] + trial["high_db"]) / 2) > 1e-6:
+            raise ReportError(f"sizing's gain_centring.trials[{index}] has a middle of {trial['centre_db']:g} dB, "
+                              f"not between {trial['low_db']:g} and {trial['high_db']:g} dB")
+        inside[index] = trial["low_db"] >= low_limit and trial["high_db"] <= high_limit
+        if trial["inside"] != inside[index]:
+            raise ReportError(f"sizing's gain_centring.trials[{index}] marks {trial['low_db']:g} to "
+                              f"{trial['high_db']:g} dB as {'inside' if trial['inside'] else 'outside'}")
+
+    out = []
+    add = out.append
+    add("## Closed-loop gain and the C1 count\n")
+    add("The midband gain is set by the count ratio of the C1 and C2 arrays. For each count of C1 units the "
+        f"sizing takes the feedback network's gain from its ngspice run at {network_units:g} units, scales it to "
+        "that count, and takes off the loop's gain error with the OTA's open-loop gain from the tables, at every "
+        f"binding point. The count whose middle lies nearest {GAIN_TARGET_DB:g} dB is taken, and both ends must "
+        f"lie at least {GAIN_INSIDE_DB:g} dB inside the {limits['gain_low_db']:g} to {limits['gain_high_db']:g} dB "
+        f"row, that is within {low_limit:g} to {high_limit:g} dB.\n")
+    add(table(["C1 units", "Lowest (dB)", "Highest (dB)", "Middle (dB)", f"Within {low_limit:g} to {high_limit:g} dB"],
+              [[f"{trial['units']:g}" + (" (chosen)" if trial is chosen else ""), f"{trial['low_db']:.2f}",
+                f"{trial['high_db']:.2f}", f"{trial['centre_db']:.2f}", "yes" if inside[index] else "no"]
+               for index, trial in enumerate(trials)]) + "\n")
+    text = (f"C1 has {units:g} units, which puts the predicted gain at {chosen['low_db']:.2f} to "
+            f"{chosen['high_db']:.2f} dB, ")
+    text += (f"at least {GAIN_INSIDE_DB:g} dB inside the row." if chosen["inside"]
+             else f"less than {GAIN_INSIDE_DB:g} dB inside the row.")
+    if rerun is not None:
+        text += (f" A second network run at {units:g} units picks the same count." if rerun == units else
+                 f" A second network run at {units:g} units would pick {rerun:g} units, and the sizing keeps "
+                 f"{units:g}.")
+    add(text + "\n")
     return "\n".join(out)
 
 
@@ -613,10 +1024,15 @@ def powerup_section(sizing, powerup, powerup_note):
         "until `out` stays within 1 mV of its final value, and \"inside 1 mV\" means that it never left. The "
         f"bench ran at every corner, at {' and '.join(f'{vdd:g}' for vdd in POWERUP_SUPPLIES)} V and "
         f"{' and '.join(f'{temp:g}' for temp in POWERUP_TEMPS)} C, with `signoff sim` on the schematic "
-        f"({powerup_note}).\n")
-    add(table(["Point", "Settling, fast (ms)", "Settling, slow (ms)", "Ringing, fast (mV)", "Ringing, slow (mV)"],
+        f"({powerup_note}). The step is what the release of `rst` puts on `out`, that is `out` at the end of "
+        "the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project "
+        f"asks for settling in under {SETTLE_MAX_MS:g} ms after release at every point.\n")
+    add(table(["Point", "Settling, fast (ms)", "Settling, slow (ms)", "Ringing, fast (mV)", "Ringing, slow (mV)",
+               "Step, fast (mV)", "Step, slow (mV)", "Offset, fast (mV)", "Offset, slow (mV)"],
               [[row["point"], settle(row["settle_fast_ms"]), settle(row["settle_slow_ms"]),
-                f"{row['ring_fast_mv']:.3g}", f"{row['ring_slow_mv']:.3g}"] for row in rows]) + "\n")
+                f"{row['ring_fast_mv']:.3g}", f"{row['ring_slow_mv']:.3g}", f"{row['step_fast_mv']:.3g}",
+                f"{row['step_slow_mv']:.3g}", f"{row['offset_fast_mv']:.3g}", f"{row['offset_slow_mv']:.3g}"]
+               for row in rows]) + "\n")
     sentences = []
     for ramp in ("fast", "slow"):
         longest = highest(rows, f"settle_{ramp}_ms")
@@ -625,14 +1041,26 @@ def powerup_section(sizing, powerup, powerup_note):
         else:
             sentences.append(f"The longest settling after the {ramp} ramp is {longest[f'settle_{ramp}_ms']:.3g} ms, "
                              f"at {longest['point']}.")
+    misses = [f"{row['point']} after the {ramp} ramp ({row[f'settle_{ramp}_ms']:.4g} ms)"
+              for row in rows for ramp in ("fast", "slow") if row[f"settle_{ramp}_ms"] >= SETTLE_MAX_MS]
+    if misses:
+        sentences.append(f"Settling misses the {SETTLE_MAX_MS:g} ms limit at {len(misses)} of {2 * len(rows)} runs: "
+                         f"{', '.join(misses)}.")
+    else:
+        sentences.append(f"Settling stays under {SETTLE_MAX_MS:g} ms in every run.")
     fast, slow = highest(rows, "ring_fast_mv"), highest(rows, "ring_slow_mv")
     sentences.append(f"The largest ringing in reset is {fast['ring_fast_mv']:.3g} mV with the fast ramp, at "
                      f"{fast['point']}, and {slow['ring_slow_mv']:.3g} mV with the slow one, at {slow['point']}.")
+    for figure, what in (("step", "step"), ("offset", "offset")):
+        runs = [(abs(row[f"{figure}_{ramp}_mv"]), row[f"{figure}_{ramp}_mv"], row["point"], ramp)
+                for row in rows for ramp in ("fast", "slow")]
+        _, value, point, ramp = max(runs, key=lambda run: run[0])
+        sentences.append(f"The largest {what} is {value:.3g} mV, at {point} with the {ramp} ramp.")
     add(" ".join(sentences) + "\n")
     return "\n".join(out)
 
 
-def write(sizing, rows, fit, notes, openloop, powerup, limits):
+def write(sizing, rows, fit, notes, openloop, powerup, rejection, limits):
     design = sizing["groups"]
     caps = sizing["capacitors"]
     figures = sizing["figures"]
@@ -643,17 +1071,23 @@ def write(sizing, rows, fit, notes, openloop, powerup, limits):
     add("This report is written by `make report` from the sizing (`rockbed.sizing.preamp`), the device "
         "tables and the ngspice runs named below. Do not edit it by hand.\n")
     add("## The OTA\n")
+    if sizing.get("nulling"):
+        compensation = ("Cc, in series with a native nulling resistor Rz, runs from the first stage's output to "
+                        "`out`. The reference current into `ibias` is mirrored to the tail, the sink, Rz's "
+                        "replica and the reset cell's sink.")
+    else:
+        compensation = ("Cc runs from the first stage's output to `out`, with no nulling resistor. The reference "
+                        "current into `ibias` is mirrored to the tail, the sink and the reset cell's sink.")
     add("The OTA is a two-stage Miller amplifier. An nfet_01v8_lvt pair in weak inversion feeds a "
         "pfet_01v8_lvt mirror, and a pfet_01v8_lvt common-source stage with an nfet current sink drives "
-        "`out`. Cc, in series with a native nulling resistor Rz, runs from the first stage's output to `out`. The "
-        "reference current into `ibias` is mirrored to the tail, the sink and Rz's replica.\n")
+        f"`out`. {compensation}\n")
     group_rows = []
     for name, group in design.items():
         group_rows.append([name, group["device"], f"{group['width']:g}", f"{group['length']:g}", group["fingers"]])
     add(table(["Group", "Device", "W per finger (um)", "L (um)", "Fingers"], group_rows) + "\n")
     add("The pair's fingers count one side, and both sides are drawn A B B A with a dummy at each end. "
-        "The switch is the reset switch across each pseudoresistor, which sits in the feedback network and "
-        "not in the OTA cell.\n")
+        "The switch is the reference side's reset switch from `inp` to `vref`, which sits in that side's "
+        "pseudoresistor cell and not in the OTA cell.\n")
     add(table(["Capacitor", "Units", "Unit side (um)", "Typical value"], [
         ["C1", caps["c1_units"], caps["unit_um"], si(caps["c1_f"], "F")],
         ["C2", caps["c2_units"], caps["unit_um"], si(caps["c2_f"], "F")],
@@ -670,12 +1104,11 @@ def write(sizing, rows, fit, notes, openloop, powerup, limits):
     worst_row = worst(rows)
     add(f"The worst figure is {worst_row.name} at {100 * worst_row.error:.1f} %. The gains and currents are "
         "summed over each group's fingers. Poles and zeros are in Hz, and a positive zero lies in the "
-        "right half plane. With the nulling resistor the poles after the dominant one are a complex pair "
-        "and a real pole close to it, so the second pole is taken as one over the sum of their time "
-        "constants, which sets the phase that the loop sees. The simulated figures come from a least-squares "
-        "fit of one pole, one pole pair, one more pole and one zero to the simulated open-loop response up "
-        "to 1 MHz, "
-        f"which stays within "
+        "right half plane. The second pole is taken as one over the sum of the time constants of the poles "
+        "after the dominant one, less those of the left-half-plane zeros after the first zero, which sets the "
+        "phase that the loop sees. The simulated "
+        "figures come from a least-squares fit of one pole, one pole pair, one more pole and one zero to the "
+        "simulated open-loop response up to 1 MHz, which stays within "
         f"{fit['worst_db']:.2f} dB and {fit['worst_degrees']:.1f} degrees of it. The gain-bandwidth "
         f"is the gain at {GBW_FREQUENCY:g} Hz times that frequency, in the prediction and the run alike.\n")
 
@@ -730,16 +1163,32 @@ def write(sizing, rows, fit, notes, openloop, powerup, limits):
                 f"{r['load_flicker_uv']:.2f}", f"{r['pseudoresistor_uv']:.2f}", f"{r['total_uv']:.2f}",
                 f"{r['load_factor']:.2f}"] for r in figures["noise"]]) + "\n")
     search = sizing["search"]["pair"]
-    add("The pair and its load were chosen from these candidates, smallest gate area first. A candidate "
-        "must reach the typical open-loop gain target, keep 1 dB over the 66 dB target at every point, "
-        f"and have a window. The total noise budget is {limits['noise_uvrms']:g} uVrms. When no candidate meets "
-        "that too, the quietest of the rest is taken.\n")
+    add("The pair and its load were chosen from these candidates, smallest gate area first. For each pair "
+        "the loads that hold the noise factor are tried at the centre of the window, quietest first, and "
+        "the second stage takes the load's W and L. A load must keep the predicted PSRR at the design "
+        "target of 60 dB or more at every point, reach the typical open-loop gain target, keep 1 dB over "
+        "the 66 dB target at every point and leave a window. Only where no load holds the PSRR target at "
+        "the centre does `vref` move down, into the part of the window where it holds. Of the loads within "
+        "0.05 uVrms of the quietest that holds, the smallest that also reaches the 60 dB CMRR aim is taken. "
+        f"The total noise budget is {limits['noise_uvrms']:g} uVrms. When no pair meets that too, the "
+        "quietest of the rest is taken.\n")
     add(table(["Fingers per side", "L (um)", "Load", "Thermal", "Flicker", "Total (uVrms)", "Typical gain (dB)",
-               "Worst gain (dB)", "Misses"],
+               "Worst gain (dB)", "Worst PSRR (dB)", "Worst CMRR (dB)", "Misses"],
               [[r["fingers"], f"{r['length_um']:g}", r.get("load", ""), fmt(r.get("thermal_uv")),
                 fmt(r.get("flicker_uv")), fmt(r.get("total_uv")), fmt(r.get("gain_db")),
-                fmt(r.get("worst_gain_db")), (r.get("why") or "none") + (" (chosen)" if r.get("chosen") else "")]
+                fmt(r.get("worst_gain_db")), fmt(r.get("worst_psrr_db")), fmt(r.get("worst_cmrr_db")),
+                (r.get("why") or "none") + (" (chosen)" if r.get("chosen") else "")]
                for r in search]) + "\n")
+    loads = sizing["search"].get("load") or []
+    if loads:
+        add("The loads tried for the chosen pair, with the noise factor at 85 C and their worst predicted "
+            "figures over every point:\n")
+        add(table(["Load W (um)", "L (um)", "Noise factor", "Total (uVrms)", "Worst gain (dB)", "Worst PSRR (dB)",
+                   "Worst CMRR (dB)", "vref (V)", "Misses"],
+                  [[f"{r['width_um']:g}", f"{r['length_um']:g}", fmt(r.get("noise_factor")), fmt(r.get("total_uv")),
+                    fmt(r.get("worst_gain_db")), fmt(r.get("worst_psrr_db")), fmt(r.get("worst_cmrr_db")),
+                    fmt(r.get("vref")), (r.get("misses") or "none") + (" (chosen)" if r.get("chosen") else "")]
+                   for r in loads]) + "\n")
 
     add("## Open-loop gain, f_H and supply current\n")
     add("Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench "
@@ -760,17 +1209,32 @@ def write(sizing, rows, fit, notes, openloop, powerup, limits):
         f"geometrically near {math.sqrt(min(spread) * max(spread)):.0f} Hz.\n")
 
     add(pseudoresistor_section(sizing, limits, notes["size"]))
+    add(reset_section(sizing))
     add(switch_section(sizing))
     add(cpar_section(sizing, limits["cpar_fraction"], notes["size"]))
+    add(gain_section(sizing, limits))
     add(margin_section(sizing, openloop, limits, notes["openloop"]))
+    add(rejection_section(sizing, rejection, limits, notes["rejection"]))
     add(powerup_section(sizing, powerup, notes["powerup"]))
     return "\n".join(out)
 
 
-def spec_limits(path):
+def row_limit(rows, name, key):
+    """The min or max of one row of the locked sign-off table."""
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or not is_number(found[0].get(key)):
+        raise ReportError(f"the sign-off limits have no {key} for the row {name}")
+    return found[0][key]
+
+
+def spec_limits(path, limits_path=LIMITS):
     spec = load_spec(path)
     targets, choices = spec["targets"], spec["choices"]
-    return {"noise_uvrms": targets["noise_uvrms"]["total"],
+    rows = tomllib.loads(Path(limits_path).read_text()).get("spec", [])
+    return {"psrr_row_db": row_limit(rows, "psrr", "min"), "psrr_target_db": targets["psrr_db"],
+            "cmrr_row_db": row_limit(rows, "cmrr", "min"), "gain_low_db": row_limit(rows, "gain", "min"),
+            "gain_high_db": row_limit(rows, "gain", "max"),
+            "noise_uvrms": targets["noise_uvrms"]["total"],
             "reset_margin_deg": targets["phase_margin_deg"]["reset"],
             "normal_margin_deg": targets["phase_margin_deg"]["normal"],
             "cpar_fraction": choices["capacitors"]["parasitic_max_fraction"],
@@ -787,10 +1251,11 @@ def main(argv=None):
     parser.add_argument("--predicted", default=str(ROOT / "build" / "preamp" / "predicted.json"))
     parser.add_argument("--openloop", help="output of signoff sim for the openloop bench")
     parser.add_argument("--powerup", help="output of signoff sim for the powerup bench")
+    parser.add_argument("--rejection", help="output of signoff sim for the psrr, cmrr and op benches")
     parser.add_argument("--out", help="the report to write")
     args = parser.parse_args(argv)
-    if args.out and not (args.openloop and args.powerup):
-        parser.error("--out needs --openloop and --powerup")
+    if args.out and not (args.openloop and args.powerup and args.rejection):
+        parser.error("--out needs --openloop, --powerup and --rejection")
     sizing = json.loads(Path(args.sizing).read_text())
     try:
         figures, (freqs, gain) = run_typical(sizing, args.cells, args.run)
@@ -820,11 +1285,13 @@ def main(argv=None):
         "openloop": f"{len(openloop)} points, run by `make report` on {stamp}",
         "size": f" that wrote the sizing on {sized}",
     }
-    limits = spec_limits(ROOT / "specs" / "preamp.yaml")
     try:
+        limits = spec_limits(ROOT / "specs" / "preamp.yaml")
         powerup = read_powerup(args.powerup)
         notes["powerup"] = f"{len(powerup)} points, run by `make report` on {stamp}"
-        text = write(sizing, rows, fit, notes, openloop, powerup, limits)
+        rejection = read_rejection(args.rejection)
+        notes["rejection"] = f"{len(rejection['psrr'])} points, run by `make report` on {stamp}"
+        text = write(sizing, rows, fit, notes, openloop, powerup, rejection, limits)
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

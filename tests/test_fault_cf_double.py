@@ -8,13 +8,15 @@ import pytest
 
 from rockbed.netlist import render_benches, render_cells
 from rockbed.sizing import feedback, preamp
+from rockbed.sizing.ota import Group
 from test_openloop_bench import kit_library, printed_figures
 from test_preamp_benches import WELL_DIODE, corner_params
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "preamp" / "sizing.json"
 PATCH = ROOT / "tests" / "faults" / "cf_double.patch"
-CELLS = ("preamp_pair", "preamp_c1", "preamp_ota", "preamp_c2", "preamp_pseudo", "preamp")
+CELLS = ("preamp_pair", "preamp_c1", "preamp_ota", "preamp_c2", "preamp_pseudo", "preamp_pseudo_ref",
+         "preamp_reset", "preamp")
 
 
 class Side:
@@ -25,7 +27,9 @@ class Side:
         self.pseudo = feedback.Pseudo(pseudo["elements"], pseudo["width"], pseudo["length"])
         self.switch = preamp.design_from(sizing).switch
         self.nulling = preamp.nulling_from(sizing)
-        self.nulling_rows = self.nulling_bench = self.pseudo_rows = self.switch_rows = self.attempts = []
+        self.reset = feedback.Reset(**{name: Group(**group) for name, group in sizing["reset"]["groups"].items()})
+        self.reset_rows, self.reset_search = sizing["reset"]["rows"], sizing["reset"]["search"]
+        self.nulling_rows = self.nulling_bench = self.pseudo_rows = self.switch_rows = []
 
 
 def patched_module(tmp_path):

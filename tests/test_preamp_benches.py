@@ -22,10 +22,11 @@ LIMITS = ROOT / "signoff" / "preamp.limits.toml"
 FIGURES = {
     "ac": ("gain_db", "fl_hz", "fh_hz"),
     "noise": ("vin_rms_uv",),
-    "op": ("idd_ua", "vout_offset_mv"),
+    "op": ("idd_ua", "vout_offset_mv", "ivref_na"),
     "psrr": ("psrr_db",),
     "cmrr": ("cmrr_db",),
-    "powerup": ("ring_fast_mv", "settle_fast_ms", "ring_slow_mv", "settle_slow_ms"),
+    "powerup": ("ring_fast_mv", "settle_fast_ms", "step_fast_mv", "offset_fast_mv",
+                "ring_slow_mv", "settle_slow_ms", "step_slow_mv", "offset_slow_mv"),
 }
 VDD = 1.2
 TEMP = 27
@@ -169,14 +170,15 @@ def test_decks_follow_the_bench_rules():
         assert "\ncload out 0 1e-12\n" in text
         wells = re.findall(r"(?m)^d\w+ vss (\w+) sky130_fd_pr__model__parasitic__diode_ps2nw area=(\S+) pj=(\S+)$",
                            text)
-        assert wells == [("out", "240", "64"), ("vref", "240", "64")]
+        assert wells == [("out", "240", "64"), ("vref", "240", "64"), ("vref", "120", "44")]
 
 
 def test_figure_names_match_the_locked_table():
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     named = {row["figure"] for row in rows if row["figure"].split(".")[0] in FIGURES}
+    # the power-up figures and the vref current are the project's own
     ours = {f"{bench}.{figure}" for bench, figures in FIGURES.items() if bench != "powerup" for figure in figures}
-    assert named == ours
+    assert named == ours - {"op.ivref_na"}
 
 
 def test_powerup_deck_runs_both_ramps():
@@ -258,6 +260,11 @@ def test_op_includes_the_reference_current(runs):
     assert figures["vout_offset_mv"] == pytest.approx(offset * 1e3, rel=1e-4)
 
 
+def test_op_gives_the_current_drawn_from_vref(runs):
+    # by hand: only the planted resistor loads vref at DC
+    assert runs["op"]["ivref_na"] == pytest.approx(sizing()["vref"] / stand_in_values()["rvref"] * 1e9, rel=1e-4)
+
+
 def test_psrr_matches_the_supply_coupling(runs):
     values = stand_in_values()
     ratio = abs(differential(values, 100.0) / output(values, 100.0, vdd=1.0))
@@ -280,6 +287,18 @@ def test_powerup_matches_the_planted_ringing_and_kick(runs):
         assert figures[f"ring_{run}_mv"] == pytest.approx(expected_ring_mv(values, run), rel=0.01), run
         assert figures[f"settle_{run}_ms"] == pytest.approx(expected_settle_ms(values, run), rel=0.01), run
     assert figures["ring_fast_mv"] > 2 * figures["ring_slow_mv"]
+
+
+def test_powerup_step_and_offset_by_hand(runs):
+    """The kick has died out by the end of each run, so out then sits at the op bench's offset from
+    vref; at release it carries the faded ripple, which the step takes away again."""
+    values = stand_in_values()
+    figures = runs["powerup"]
+    for run in RAMPS:
+        release = release_time(run)
+        ripple = values["ring"] * np.exp(-release / values["fade"]) * np.sin(2 * np.pi * values["fring"] * release)
+        assert figures[f"offset_{run}_mv"] == pytest.approx(runs["op"]["vout_offset_mv"], abs=0.002), run
+        assert figures[f"step_{run}_mv"] == pytest.approx(-ripple * 1e3, abs=0.002), run
 
 
 def test_quiet_release_settles_at_once(tmp_path):

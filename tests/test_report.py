@@ -7,13 +7,15 @@ import numpy as np
 import pytest
 
 from rockbed.checks.prediction import compare, read_simulated
-from rockbed.report import (FIT_DB_MAX, ReportError, cpar_section, fit_response, listed, main, margin_section,
-                            op_groups, powerup_section, pseudoresistor_section, rational, read_open_loop,
-                            read_openloop_sims, read_powerup, simulated_figures, spec_limits, switch_section)
+from rockbed.report import (FIT_DB_MAX, ReportError, cpar_section, fit_response, gain_section, listed, main,
+                            margin_section, op_groups, powerup_section, pseudoresistor_section, rational,
+                            read_open_loop, read_openloop_sims, read_powerup, read_rejection, rejection_section,
+                            reset_section, simulated_figures, spec_limits, switch_section)
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "build" / "preamp" / "sizing.json"
 FEEDBACK = ROOT / "tests" / "cases" / "report_feedback"
+RESET = ROOT / "tests" / "cases" / "report_reset"
 LIMITS = spec_limits(ROOT / "specs" / "preamp.yaml")
 FREQS = np.logspace(-2, math.log10(3e6), 340)
 POLES = [95, 1.7e6, 2.4e6]
@@ -148,7 +150,7 @@ def openloop_case():
 def render(sizing, openloop=None, powerup=None):
     openloop = openloop_case() if openloop is None else openloop
     powerup = read_powerup(FEEDBACK / "powerup.txt") if powerup is None else powerup
-    return "\n".join([pseudoresistor_section(sizing, LIMITS, " (case)"), switch_section(sizing),
+    return "\n".join([pseudoresistor_section(sizing, LIMITS, " (case)"),
                       cpar_section(sizing, LIMITS["cpar_fraction"], " (case)"),
                       margin_section(sizing, openloop, LIMITS, "case"), powerup_section(sizing, powerup, "case")])
 
@@ -166,26 +168,29 @@ def test_feedback_sections_render(case):
     text = render(case)
     assert "chain of 2 pfet_01v8_lvt elements, W 0.42 um and L 4 um" in text
     assert "the offset is 0.540 V, above the 0.3 V" in text
-    assert table_row(text, "feedback")[:3] == ["feedback", "inn to out", "`out`"]
-    assert table_row(text, "reference")[:3] == ["reference", "inp to vref", "`vref`"]
+    assert table_row(text, "feedback")[:3] == ["feedback", "chain from inn to out", "`out`"]
+    assert table_row(text, "reference")[:3] == ["reference", "chain and switch from inp to vref", "`vref`"]
+    assert table_row(text, "reset replica")[:4] == ["reset replica", "diode-connected copies on vref", "`vref`",
+                                                    "30.4"]
+    assert "reset switch across" not in text and "closes both switches" not in text
     assert "| 2 | 0.42 | 4 | 3.36 | 195 Gohm | 4.09 | yes (chosen) |" in text
     # the element table at 1.08 V holds both sections at both temperatures, with both f_L
     assert table_row(text, "fs")[:3] == ["fs", "85", "0.540"]
     assert sum(line.startswith(("| tt | 85 |", "| tt | 125 |", "| fs | 85 |", "| fs | 125 |"))
                for line in text.splitlines()) == 4
-    assert "| 1 | 1 | 510 Gohm | 4.45 Mohm | 0.60 | 0.30 % | yes (chosen) |" in text
-    assert "| 10 | 1 | 320 Gohm | 1.01 Mohm | 5.56 | 2.78 % | no |" in text
     assert table_row(text, "reset")[1:] == ["40.7", "sf 1.08 V -20 C", "31.5", "sf 1.08 V -20 C"]
-    assert table_row(text, "sf 1.08 V -20 C")[1:] == ["230 kohm", "5.18", "4.53 Mohm", "40.7", "31.5", "98.6",
+    assert table_row(text, "sf 1.08 V -20 C")[1:] == ["730 Mohm", "230 kohm", "5.18", "40.7", "31.5", "98.6",
                                                      "90.5", "reset, model and bench"]
-    assert "| switch W 10 L 1 um, Rz searched again | 41.3 | 93.0 |" in text
-    assert "None of them reaches 45 degrees." in text
+    assert "Rz is kept because the sizing's `openloop` bench without it missed 45 degrees" in text
+    assert "gave at least 32.0 degrees in reset (sf 1.08 V -20 C) and 88.4 in normal operation" in text
+    assert "Switch on" not in text and "attempt" not in text
     assert ("under 45 degrees at 1 of 2 points in the model and at 1 of 2 on the bench. In the model: sf at -20 C "
             "(1.08 V). On the bench: sf at -20 C (1.08 V).") in text
     assert "nan" not in text
     powerup = powerup_section(case, read_powerup(FEEDBACK / "powerup.txt"), "case")
-    assert table_row(powerup, "tt 1.08 V -20 C")[1:] == ["inside 1 mV", "inside 1 mV", "0.0006", "0"]
-    assert table_row(powerup, "sf 1.32 V -20 C")[1:] == ["0.25", "0.3", "1.9", "0.6"]
+    assert table_row(powerup, "tt 1.08 V -20 C")[1:] == ["inside 1 mV", "inside 1 mV", "0.0006", "0", "-0.5", "-0.4",
+                                                        "0.2", "0.19"]
+    assert table_row(powerup, "sf 1.32 V -20 C")[1:5] == ["0.25", "0.3", "1.9", "0.6"]
     assert sum(line.startswith(("| tt ", "| sf ")) for line in powerup.splitlines()) == 8
 
 
@@ -198,8 +203,8 @@ def test_network_f_low_sits_beside_table_f_low(case):
 
 @pytest.mark.parametrize("keys", [
     ("pseudoresistor", "table"), ("pseudoresistor", "search"), ("pseudoresistor", "vpr"), ("network", "rows"),
-    ("network", "attempts"), ("switch_search",), ("groups", "switch"), ("nulling", "groups", "replica"),
-    ("nulling", "bench_search"), ("reset_attempts",), ("wells",), ("figures", "loop"), ("capacitors", "c2_f"),
+    ("network", "attempts"), ("nulling", "groups", "replica"),
+    ("nulling", "search"), ("nulling",), ("nulling_bench",), ("wells",), ("figures", "loop"), ("capacitors", "c2_f"),
 ])
 def test_missing_key_fails(case, keys):
     holder = case
@@ -215,10 +220,9 @@ def test_missing_key_fails(case, keys):
     (("network", "rows", 3, "f_low_hz"), "n/a", "not a number"),
     (("pseudoresistor", "table", 0, "r_total_ohm"), float("nan"), "not a number"),
     (("figures", "loop", 1, "pm_reset_deg"), True, "not a number"),
-    (("switch_search",), [], "holds no rows"),
-    (("reset_attempts", 0, "attempt"), "", "has no attempt"),
-    (("switch_search", 0, "chosen"), True, "marks 2 rows as chosen"),
-    (("wells", 1, "node"), "inn", "not out and vref"),
+    (("nulling", "search", 0, "worst_reset_at"), "", "has no worst_reset_at"),
+    (("wells", 1, "node"), "inn", "not out, vref and vref"),
+    (("wells", 2, "node"), "out", "not out, vref and vref"),
 ])
 def test_garbled_input_fails(case, keys, value, message):
     holder = case
@@ -227,6 +231,36 @@ def test_garbled_input_fails(case, keys, value, message):
     holder[keys[-1]] = value
     with pytest.raises(ReportError, match=message):
         render(case)
+
+
+# The switch section waits on its own rework: the sizing's switch table has changed shape, and
+# feedback.py no longer has the SWITCH_OFF_MIN and SWITCH_CPAR_SHARE that the section still reads.
+
+
+def test_switch_section_renders(case):
+    text = switch_section(case)
+    assert "| 5 | 0.7 | 17.5 | 0.651 | 1.2 Mohm | 110 Gohm | 77.7 Gohm | 3.29 | yes (chosen) |" in text
+    assert "| 10 | 0.5 | 15.6 | 0.21 | 400 kohm | 20 Gohm | 18 Gohm | 6.40 | no |" in text
+    # C1 + C2 + Cin of 25.4 pF at a share of 2e-4 gives the cap limit by hand
+    assert "(25.4 pF with C1, C2 and the pair's gate)" in text and "5.08 fF" in text
+
+
+@pytest.mark.parametrize("keys, value, message", [
+    (("switch_search",), None, "sizing has no switch_search"),
+    (("groups", "switch"), None, "sizing has no groups.switch"),
+    (("switch_search",), [], "holds no rows"),
+    (("switch_search", 0, "chosen"), True, "marks 2 rows as chosen"),
+])
+def test_switch_section_refuses_bad_input(case, keys, value, message):
+    holder = case
+    for key in keys[:-1]:
+        holder = holder[key]
+    if value is None:
+        del holder[keys[-1]]
+    else:
+        holder[keys[-1]] = value
+    with pytest.raises(ReportError, match=message):
+        switch_section(case)
 
 
 def test_network_without_a_point_fails(case):
@@ -246,7 +280,8 @@ def test_read_powerup_names_points():
     results = read_powerup(FEEDBACK / "powerup.txt")
     assert len(results) == 8
     assert results["tt 1.08 V 85 C"] == {"settle_fast_ms": 0.000742, "settle_slow_ms": 0.00074,
-                                         "ring_fast_mv": 0.0001, "ring_slow_mv": 0.0}
+                                         "ring_fast_mv": 0.0001, "ring_slow_mv": 0.0, "step_fast_mv": -0.6,
+                                         "offset_fast_mv": 0.21, "step_slow_mv": -0.5, "offset_slow_mv": 0.2}
 
 
 @pytest.mark.parametrize("line, message", [
@@ -256,8 +291,12 @@ def test_read_powerup_names_points():
      "settle_fast_ms is nan"),
     ("powerup ss vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=0.2, ring_slow_mv=0.1, settle_slow_ms=0.2",
      "unparsed power-up line"),
-    ("powerup tt temp=-20.0 vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=0.2, ring_slow_mv=0.1, settle_slow_ms=0.2",
-     "tt 1.08 V -20 C a second time"),
+    ("powerup ss temp=85.0 vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=0.2, ring_slow_mv=0.1, settle_slow_ms=0.2, "
+     "step_fast_mv=-1, offset_fast_mv=0.2, step_slow_mv=-1", "no offset_slow_mv"),
+    ("powerup ss temp=85.0 vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=0.2, ring_slow_mv=0.1, settle_slow_ms=0.2, "
+     "step_fast_mv=none, offset_fast_mv=0.2, step_slow_mv=-1, offset_slow_mv=0.2", "no step_fast_mv"),
+    ("powerup tt temp=-20.0 vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=0.2, ring_slow_mv=0.1, settle_slow_ms=0.2, "
+     "step_fast_mv=-1, offset_fast_mv=0.2, step_slow_mv=-1, offset_slow_mv=0.2", "tt 1.08 V -20 C a second time"),
 ])
 def test_unparsed_powerup_line_fails(tmp_path, line, message):
     path = tmp_path / "powerup.txt"
@@ -378,3 +417,371 @@ def test_second_pole_is_one_over_the_sum_of_time_constants():
     assert float(figures["pole2_hz"]) == pytest.approx(expected, rel=0.01)
     # neither the pair's natural frequency nor the fourth pole alone
     assert abs(float(figures["pole2_hz"]) / PAIR - 1) > 0.2
+
+
+# the replica-biased reset, gain centring, margins without Rz, rejection and power-up
+
+BOLTZMANN, CHARGE = 1.380649e-23, 1.602176634e-19
+
+
+@pytest.fixture
+def reset_case():
+    return json.loads((RESET / "sizing.json").read_text())
+
+
+def reset_bench(name):
+    return {"openloop": read_openloop_sims, "rejection": read_rejection, "powerup": read_powerup}[name](
+        RESET / f"{name}.txt")
+
+
+def render_reset(sizing, openloop=None, rejection=None, powerup=None):
+    openloop = reset_bench("openloop") if openloop is None else openloop
+    rejection = reset_bench("rejection") if rejection is None else rejection
+    powerup = reset_bench("powerup") if powerup is None else powerup
+    return "\n".join([reset_section(sizing), gain_section(sizing, LIMITS),
+                      margin_section(sizing, openloop, LIMITS, "case"),
+                      rejection_section(sizing, rejection, LIMITS, "case"), powerup_section(sizing, powerup, "case")])
+
+
+def reset_row(sizing, corner, vdd, temp):
+    return next(row for row in sizing["reset"]["rows"]
+                if (row["corner"], row["vdd"], row["temp"]) == (corner, vdd, temp))
+
+
+def point_row(rows, point):
+    return next(row for row in rows if row["point"] == point)
+
+
+def test_reset_sections_against_hand_figures(reset_case):
+    text = render_reset(reset_case)
+
+    # one element of the replica-biased chain in weak inversion: UT k / I, with k = 10 and I = 1 nA at tt, 27 C
+    thermal = BOLTZMANN * 300.15 / CHARGE
+    element = thermal * 10 / 1e-9
+    assert f"{element:.4g}" == "2.586e+08"
+    rc2_ms = 2 * element * 0.2e-12 * 1e3
+    assert f"{rc2_ms:.3g}" == "0.103"
+    assert table_row(text, "tt 1.2 V 27 C")[1:] == ["1", "0.250", "259 Mohm", "517 Mohm", "0.103", "0.248", "0.070",
+                                                    "178", "1.000", "inside"]
+    assert "R C2 reaches 2 ms" in text
+    assert table_row(text, "fs 1.08 V 125 C")[-1] == "reported only"
+
+    # the check row: tables over ngspice, 517 Mohm against 493 Mohm
+    check = [line for line in text.splitlines() if line.startswith("| tt 1.2 V 27 C | 517 Mohm | 493 Mohm")]
+    assert check == ["| tt 1.2 V 27 C | 517 Mohm | 493 Mohm | 1.050 | 0.250 | 0.254 |"]
+
+    # C1 scaled from the network's 200 units: 39.45 dB + 20 log(201/200)
+    assert f"{39.45 + 20 * math.log10(201 / 200):.2f}" == "39.49"
+    assert "| 201 (chosen) | 39.49 | 40.49 | 39.99 | yes |" in text
+    assert "C1 has 201 units, which puts the predicted gain at 39.49 to 40.49 dB, at least 0.3 dB inside" in text
+    assert "A second network run at 201 units picks the same count." in text
+
+    # margins without Rz: no Rz columns, the reset resistance from the model
+    assert "Cc runs straight from the first stage's output to `out`, with no nulling resistor." in text
+    assert "| Point | Reset R | Reset, model | Reset, bench | Normal, model | Normal, bench | Under the limit |" in text
+    margins = text.split("## Phase margin")[1]
+    assert table_row(margins, "sf 1.08 V -20 C")[:6] == ["sf 1.08 V -20 C", "715 Mohm", "77.9", "75.7", "88.5",
+                                                        "87.2"]
+    assert "at least 75.4 degrees in reset (sf 1.08 V -20 C) and 87.0 in normal operation (sf 1.08 V -20 C)" in text
+
+    rejection = rejection_section(reset_case, reset_bench("rejection"), LIMITS, "case")
+    assert table_row(rejection, "sf 1.08 V -20 C")[1:] == ["62.1", "61.5", "58.1", "57.8", "1.19",
+                                                          "CMRR stretch row, model and bench"]
+    assert ("CMRR is under the 60 dB stretch row at 1 of 18 points in the model and at 1 of 18 on the bench."
+            in rejection)
+    headroom = rejection.split("### Headroom")[1]
+    assert table_row(headroom, "sf 1.08 V 27 C")[1:] == ["130", "165", "310", "360", "340", "pair"]
+
+    powerup = powerup_section(reset_case, reset_bench("powerup"), "case")
+    assert table_row(powerup, "sf 1.08 V -20 C")[1:] == ["2.1", "1.89", "0.324", "0.018", "-1.64", "-1.54", "0.39",
+                                                        "-0.38"]
+    assert "Settling stays under 10 ms in every run." in powerup
+    assert "nan" not in text
+
+
+def test_reset_search_is_optional(reset_case):
+    assert "| copies | stack | least_headroom_v | fits | chosen |" in reset_section(reset_case)
+    del reset_case["reset"]["search"]
+    assert "candidates" not in reset_section(reset_case)
+    reset_case["reset"]["search"] = "k 10, M 4"
+    with pytest.raises(ReportError, match="reset.search holds no rows"):
+        reset_section(reset_case)
+
+
+@pytest.mark.parametrize("keys", [
+    ("reset", "groups", "tie"), ("reset", "groups", "sink", "fingers"), ("reset", "rows"), ("reset", "check"),
+    ("nulling_bench",), ("figures", "rejection"), ("figures", "headroom"), ("gain_centring",),
+    ("gain_centring", "network_units"), ("capacitors", "c1_units"),
+])
+def test_reset_case_without_a_key_fails(reset_case, keys):
+    holder = reset_case
+    for key in keys[:-1]:
+        holder = holder[key]
+    del holder[keys[-1]]
+    with pytest.raises(ReportError, match="sizing has no " + ".".join(keys)):
+        render_reset(reset_case)
+
+
+@pytest.mark.parametrize("keys, value, message", [
+    (("reset", "rows", 7, "r_chain_ohm"), "n/a", "not a number"),
+    (("reset", "rows", 7, "r_shift"), 0, "r_shift of 0"),
+    (("reset", "rows", 7, "corner"), "sff", "reset.rows lacks tt 1.2 V 125 C"),
+    (("reset", "groups", "replica", "fingers"), None, "not a number"),
+    (("reset", "check", 0, "ratio"), 1 / 1.05, "gives a ratio of 0.9524, but the tables over ngspice give 1.05"),
+    (("reset", "check", 1, "point"), "sf 1.08 V -40 C", "which reset.rows lacks"),
+    (("figures", "rejection", 2, "psrr_db"), float("inf"), "not a number"),
+    (("figures", "headroom", 0, "worst_device"), "pair", "names pair at 0.14 V as the least, but tail has 0.14 V"),
+    (("figures", "headroom", 0, "worst_margin_v"), 0.2, "names tail at 0.2 V as the least, but tail has 0.14 V"),
+    (("figures", "headroom", 1, "margins_v"), {"pair": 0.2}, "other devices than the first row"),
+    (("figures", "loop", 3, "rz_ohm"), 2e5, "keeps no Rz, yet figures.loop has an Rz at tt 1.2 V -20 C"),
+    (("gain_centring", "trials", 0, "chosen"), True, "marks 2 rows as chosen"),
+    (("gain_centring", "trials", 1, "inside"), None, "trials\\[1\\] has no inside"),
+    (("gain_centring", "trials", 1, "centre_db"), 40.0, "not between"),
+    (("capacitors", "c1_units"), 200, "chooses 201 units, but C1 has 200"),
+    (("gain_centring", "rerun_units"), "201", "rerun_units is '201'"),
+])
+def test_reset_case_garbled_fails(reset_case, keys, value, message):
+    holder = reset_case
+    for key in keys[:-1]:
+        holder = holder[key]
+    holder[keys[-1]] = value
+    with pytest.raises(ReportError, match=message):
+        render_reset(reset_case)
+
+
+@pytest.mark.parametrize("keys, index, message", [
+    (("reset", "rows"), -1, "reset.rows lacks fs 1.32 V 125 C"),
+    (("nulling_bench",), 4, "nulling_bench and figures.loop cover different points"),
+    (("figures", "rejection"), 4, "figures.rejection and figures.loop cover different points"),
+    (("figures", "headroom"), 4, "figures.headroom and figures.loop cover different points"),
+])
+def test_reset_case_without_a_point_fails(reset_case, keys, index, message):
+    holder = reset_case
+    for key in keys:
+        holder = holder[key]
+    del holder[index]
+    with pytest.raises(ReportError, match=message):
+        render_reset(reset_case)
+
+
+@pytest.mark.parametrize("bench", ["psrr", "cmrr", "op"])
+def test_bench_without_a_point_fails(reset_case, bench):
+    rejection = reset_bench("rejection")
+    del rejection[bench]["sf 1.2 V 85 C"]
+    with pytest.raises(ReportError, match=f"the {bench} bench has no figures at sf 1.2 V 85 C"):
+        rejection_section(reset_case, rejection, LIMITS, "case")
+    openloop = reset_bench("openloop")
+    del openloop["sf 1.2 V 85 C"]
+    with pytest.raises(ReportError, match="the openloop bench has no pm_reset_deg at sf 1.2 V 85 C"):
+        margin_section(reset_case, openloop, LIMITS, "case")
+
+
+def test_read_rejection_names_points():
+    results = read_rejection(RESET / "rejection.txt")
+    assert {bench: len(points) for bench, points in results.items()} == {"psrr": 18, "cmrr": 18, "op": 18}
+    # the mismatch line of tt 1.2 V 27 C is left out
+    assert results["psrr"]["tt 1.2 V 27 C"] == {"psrr_db": 74.44}
+    assert results["op"]["sf 1.08 V -20 C"] == {"idd_ua": 9.4, "vout_offset_mv": 0.3, "ivref_na": 1.19}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("psrr ss temp=85.0 vdd=1.08: 1 of 1 runs failed: no psrr_db; see run.log", "no psrr_db"),
+    ("psrr ss temp=85.0 vdd=1.08: psrr_db=none", "no psrr_db"),
+    ("cmrr ss temp=85.0 vdd=1.08: cmrr_db=nan", "cmrr_db is nan"),
+    ("op ss temp=85.0 vdd=1.08: idd_ua=9.4, vout_offset_mv=0.2", "no ivref_na"),
+    ("psrr ss vdd=1.08: psrr_db=70", "unparsed psrr line"),
+    ("cmrr ss temp=85.0 vdd=1.08 cmrr_db=70", "unparsed cmrr line"),
+    ("psrr sf temp=-20.0 vdd=1.08: psrr_db=70", "psrr at sf 1.08 V -20 C a second time"),
+])
+def test_garbled_rejection_line_fails(tmp_path, line, message):
+    path = tmp_path / "rejection.txt"
+    path.write_text((RESET / "rejection.txt").read_text() + line + "\n")
+    with pytest.raises(ReportError, match=message):
+        read_rejection(path)
+
+
+def test_rejection_without_results_fails(tmp_path):
+    with pytest.raises(ReportError, match="no rejection results"):
+        read_rejection(tmp_path / "missing.txt")
+    lines = (RESET / "rejection.txt").read_text().splitlines()
+    (tmp_path / "no_op.txt").write_text("\n".join(line for line in lines if not line.startswith("op ")) + "\n")
+    with pytest.raises(ReportError, match="no op results"):
+        read_rejection(tmp_path / "no_op.txt")
+    (tmp_path / "empty.txt").write_text("Not a sign-off.\n")
+    with pytest.raises(ReportError, match="no psrr or cmrr or op results"):
+        read_rejection(tmp_path / "empty.txt")
+
+
+def test_report_needs_the_rejection_output(tmp_path):
+    with pytest.raises(SystemExit):
+        main([str(SIZING), str(tmp_path), "--openloop", str(RESET / "openloop.txt"), "--powerup",
+              str(RESET / "powerup.txt"), "--out", str(tmp_path / "report.md")])
+
+
+# worst picks of the new sections, in either order
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_reset_worst_either_order(reset_case, turned):
+    if turned:
+        reset_case = reversed_rows(reset_case, ("reset", "rows"))
+    text = reset_section(reset_case)
+    assert "the chain's R runs from 335 Mohm at fs 1.08 V 85 C to 715 Mohm at sf 1.08 V -20 C" in text
+    assert "At 125 C it runs from 286 Mohm at fs 1.08 V 125 C to 393 Mohm at sf 1.08 V 125 C." in text
+    assert "between 300 Mohm and 10 Gohm from -20 to 85 C" in text and "rows at 125 C are reported only" in text
+    assert "between 0.027 V at sf 1.08 V -20 C and 0.529 V at fs 1.32 V 125 C" in text
+    assert "the least headroom at sf 1.08 V -20 C, -45 mV (VDS 0.025 V against VDSAT 0.070 V)" in text
+    assert "R shift differs from 1 at 3 of 60 points, the most at sf 1.08 V -20 C, where it is 1.090." in text
+    rows = [line.split(" | ")[0].strip("| ") for line in text.splitlines() if line.startswith("| ")]
+    assert rows[rows.index("Point") + 1:][:2] == ["tt 1.08 V -20 C", "tt 1.08 V 27 C"]
+
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_rejection_worst_either_order(reset_case, turned):
+    rejection = reset_bench("rejection")
+    if turned:
+        reset_case = reversed_rows(reset_case, ("figures", "loop"), ("figures", "rejection"), ("figures", "headroom"))
+        rejection = {bench: dict(reversed(points.items())) for bench, points in rejection.items()}
+    text = rejection_section(reset_case, rejection, LIMITS, "case")
+    assert table_row(text, "PSRR")[1:] == ["62.1", "sf 1.08 V -20 C", "61.5", "sf 1.08 V -20 C"]
+    assert table_row(text, "CMRR")[1:] == ["58.1", "sf 1.08 V -20 C", "57.8", "sf 1.08 V -20 C"]
+    assert "runs from 1.1 nA at tt 1.08 V -20 C to 3.27 nA at sf 1.32 V 85 C" in text
+    least = [line.split(" | ")[0].strip("| ") for line in text.split("### Headroom")[1].splitlines()
+             if line.startswith("| ") and not line.startswith("| Point")]
+    assert least == ["sf 1.08 V -20 C", "sf 1.08 V 27 C", "tt 1.08 V -20 C", "tt 1.2 V -20 C", "tt 1.08 V 27 C"]
+    assert "by 99 mV at least (pair at sf 1.08 V -20 C)" in text
+
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_margin_and_gain_worst_either_order(reset_case, turned):
+    if turned:
+        reset_case = reversed_rows(reset_case, ("figures", "loop"), ("nulling_bench",), ("gain_centring", "trials"))
+    text = margin_section(reset_case, reset_bench("openloop"), LIMITS, "case")
+    assert table_row(text, "reset")[1:] == ["77.9", "sf 1.08 V -20 C", "75.7", "sf 1.08 V -20 C"]
+    assert table_row(text, "normal")[1:] == ["88.5", "sf 1.08 V -20 C", "87.2", "sf 1.08 V -20 C"]
+    assert "Miller zero gm2/Cc lies at 241 kHz or more (the least at sf 1.08 V -20 C)" in text
+    assert "crosses unity at 8.35 kHz at most" in text
+    assert "C1 has 201 units" in gain_section(reset_case, LIMITS)
+
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_powerup_worst_either_order(tmp_path, reset_case, turned):
+    lines = (RESET / "powerup.txt").read_text().splitlines()
+    path = tmp_path / "powerup.txt"
+    path.write_text("\n".join(lines[::-1] if turned else lines) + "\n")
+    text = powerup_section(reset_case, read_powerup(path), "case")
+    assert "The longest settling after the fast ramp is 2.2 ms, at sf 1.32 V -20 C." in text
+    assert "The longest settling after the slow ramp is 1.91 ms, at sf 1.32 V -20 C." in text
+    assert "The largest step is -1.65 mV, at sf 1.08 V 85 C with the fast ramp." in text
+    assert "The largest offset is 0.41 mV, at sf 1.32 V -20 C with the fast ramp." in text
+
+
+# the new limits, just past and just inside
+
+@pytest.mark.parametrize("psrr, row_mark", [(49.9, "PSRR row, model and bench"),
+                                            (50.0, "PSRR design target, model and bench"),
+                                            (59.9, "PSRR design target, model and bench"), (60.0, "none")])
+def test_psrr_near_the_limits(reset_case, psrr, row_mark):
+    point = "tt 1.2 V 85 C"
+    point_row(reset_case["figures"]["rejection"], point)["psrr_db"] = psrr
+    rejection = reset_bench("rejection")
+    rejection["psrr"][point]["psrr_db"] = psrr
+    text = rejection_section(reset_case, rejection, LIMITS, "case")
+    assert table_row(text, point)[-1] == row_mark
+    if psrr < 50:
+        assert ("PSRR is under the 50 dB row at 1 of 18 points in the model and at 1 of 18 on the bench. In the "
+                "model: tt 1.2 V 85 C (49.9 dB). On the bench: tt 1.2 V 85 C (49.9 dB).") in text
+    else:
+        assert "PSRR holds the 50 dB row at every point, in the model and on the bench." in text
+    if psrr < 60:
+        assert f"In the model: tt 1.2 V 85 C ({psrr:.1f} dB)." in text.split("design target at")[1]
+    else:
+        assert "PSRR holds the 60 dB design target at every point" in text
+
+
+@pytest.mark.parametrize("cmrr, flagged", [(59.9, True), (60.0, False)])
+def test_cmrr_near_the_stretch_row(reset_case, cmrr, flagged):
+    point = "tt 1.2 V 85 C"
+    rejection = reset_bench("rejection")
+    rejection["cmrr"][point]["cmrr_db"] = cmrr
+    text = rejection_section(reset_case, rejection, LIMITS, "case")
+    assert (table_row(text, point)[-1] == "CMRR stretch row, bench") == flagged
+    assert ("at 2 of 18 on the bench" in text) == flagged
+
+
+@pytest.mark.parametrize("settle, missed", [(10.01, True), (10.0, True), (9.99, False)])
+def test_settling_near_the_limit(reset_case, settle, missed):
+    powerup = reset_bench("powerup")
+    powerup["tt 1.32 V 85 C"]["settle_slow_ms"] = settle
+    text = powerup_section(reset_case, powerup, "case")
+    if missed:
+        assert (f"Settling misses the 10 ms limit at 1 of 16 runs: tt 1.32 V 85 C after the slow ramp "
+                f"({settle:g} ms).") in text
+    else:
+        assert "Settling stays under 10 ms in every run." in text
+
+
+@pytest.mark.parametrize("low, high, inside", [(39.29, 40.0, False), (39.3, 40.0, True), (39.5, 40.71, False),
+                                               (39.5, 40.7, True)])
+def test_gain_trial_near_the_row(reset_case, low, high, inside):
+    trial = reset_case["gain_centring"]["trials"][0]
+    trial.update(low_db=low, high_db=high, centre_db=(low + high) / 2, inside=inside)
+    text = gain_section(reset_case, LIMITS)
+    assert table_row(text, "196")[-1] == ("yes" if inside else "no")
+    trial["inside"] = not inside
+    with pytest.raises(ReportError, match="trials\\[0\\] marks"):
+        gain_section(reset_case, LIMITS)
+
+
+@pytest.mark.parametrize("chain, temp, verdict, shown", [
+    (0.299e9, 27, "under", "299 Mohm"), (0.3e9, 27, "inside", "300 Mohm"), (10e9, 27, "inside", "10 Gohm"),
+    (10.01e9, 27, "over", "10 Gohm"), (0.2e9, 125, "reported only", "200 Mohm")])
+def test_reset_resistance_near_the_target(reset_case, chain, temp, verdict, shown):
+    reset_row(reset_case, "ss", 1.2, temp)["r_chain_ohm"] = chain
+    text = reset_section(reset_case)
+    assert table_row(text, f"ss 1.2 V {temp} C")[4] == shown
+    assert table_row(text, f"ss 1.2 V {temp} C")[-1] == verdict
+    if verdict in ("under", "over"):
+        assert f"outside the target at 1 of 45 points: ss 1.2 V 27 C ({shown})." in text
+    else:
+        assert "inside the target at every point" in text
+
+
+@pytest.mark.parametrize("margin, flagged", [(59.9, True), (60.0, False)])
+def test_normal_margin_near_the_limit(reset_case, margin, flagged):
+    openloop = reset_bench("openloop")
+    openloop["tt 1.2 V 27 C"]["pm_normal_deg"] = margin
+    text = margin_section(reset_case, openloop, LIMITS, "case")
+    assert (table_row(text, "tt 1.2 V 27 C")[-1] == "normal, bench") == flagged
+    if flagged:
+        assert ("The normal margin is under 60 degrees at 0 of 18 points in the model and at 1 of 18 on the bench. "
+                "On the bench: tt at 27 C (1.2 V).") in text
+    else:
+        assert "The normal margin holds 60 degrees at every point" in text
+
+
+@pytest.mark.parametrize("mode, margin, refused", [("reset", 44.9, True), ("reset", 45.0, False),
+                                                   ("normal", 59.9, True), ("normal", 60.0, False)])
+def test_no_rz_needs_the_sized_bench_to_hold(reset_case, mode, margin, refused):
+    point_row(reset_case["nulling_bench"], "tt 1.32 V 85 C")[f"pm_{mode}_deg"] = margin
+    if refused:
+        with pytest.raises(ReportError, match=f"keeps no Rz, yet its openloop bench gives {margin:g} degrees in "
+                                              f"{mode} at tt 1.32 V 85 C"):
+            margin_section(reset_case, reset_bench("openloop"), LIMITS, "case")
+    else:
+        assert "with no nulling resistor" in margin_section(reset_case, reset_bench("openloop"), LIMITS, "case")
+
+
+@pytest.mark.parametrize("margin, named", [(-0.001, True), (0.0, False)])
+def test_headroom_near_saturation(reset_case, margin, named):
+    row = point_row(reset_case["figures"]["headroom"], "tt 1.2 V 85 C")
+    row["margins_v"]["load"] = margin
+    row.update(worst_device="load", worst_margin_v=margin)
+    text = rejection_section(reset_case, reset_bench("rejection"), LIMITS, "case")
+    assert table_row(text, "tt 1.2 V 85 C")[-1] == "none"
+    headroom = text.split("### Headroom")[1]
+    assert table_row(headroom, "tt 1.2 V 85 C")[-1] == "load"
+    if named:
+        assert "A device leaves saturation at 1 of 18 points: tt 1.2 V 85 C (load, -1 mV)." in headroom
+    else:
+        assert ("Every device keeps VDS above VDSAT at every point, by 0 mV at least (load at tt 1.2 V 85 C)."
+                in headroom)

@@ -1,8 +1,9 @@
-"""Feedback network of the preamplifier: pseudoresistors, reset switches and the nulling resistor.
+"""Feedback network of the preamplifier: pseudoresistors, their reset and the nulling resistor.
 
-The switch and the pseudoresistor come from the element table, which is also the switch's off
-and on table. The nulling resistor is ranked by the OTA's loop model and chosen on the openloop
-bench. f_L and Cpar come from ngspice runs of the feedback network with the kit's models.
+The chains and the reference side's switch come from the element table, which is also the switch's
+off and on table. The reset bias of the feedback chain comes from the device tables and is checked
+against a direct ngspice run. The nulling resistor is ranked by the OTA's loop model and chosen on
+the openloop bench. f_L and Cpar come from ngspice runs of the feedback network with the kit's models.
 """
 
 import itertools
@@ -21,14 +22,28 @@ from .ota import NFET, PFET, Group
 NATIVE = "nfet_03v3_nvt"
 ELEMENT = "pfet_01v8_lvt"
 
-# the open switch at the lowest supply, where its gate is least above its channel
+# reference side's reset switch: closed at sf, -20 C, where the pfet is slowest and its VSG is
+# only vref, and open at the lowest supply, fs and ff, 85 C, where it leaks most
 SWITCH_OFF_POINTS = (("fs", 85), ("ff", 85))
 SWITCH_ON_POINT = ("sf", -20)
-# the open switch's own R, and its input diffusion's share of the 2 % Cpar budget
-SWITCH_OFF_MIN = 3e11
-SWITCH_CPAR_SHARE = 0.01
-SWITCH_WIDTHS = (1.0, 2.0, 5.0, 10.0)
+SWITCH_WIDTHS = (0.42, 0.7, 1.0, 2.0, 5.0, 10.0)
 SWITCH_LENGTHS = (0.5, 0.7, 1.0, 1.5, 2.0, 4.0)
+# inp comes from 0 V to within 1 mV of vref in half of the 2 ms for which the powerup bench holds
+# rst, and out, which follows inp in reset, has the rest
+SWITCH_SETTLE_MAX = 1e-3
+SWITCH_SETTLE_V = 1e-3
+# the element table's widest voltage, where the closed switch is saturated
+SLEW_VOLTS = -0.3
+# The switch's capacitance sits on inp and has no twin on inn. A mismatch dC of the two inputs'
+# total capacitance Ctot gives a common-mode gain of (C1/C2) dC/Ctot against a differential gain
+# of C1/C2, so the CMRR is Ctot/dC, and the 60 dB row allows Ctot/1000. The switch gets a fifth
+# of that (74 dB on its own) and leaves the rest to the arrays, the routing and the OTA's mismatch.
+SWITCH_CAP_SHARE = 2e-4
+SWITCH_CAP_TEMPS = (-20, 27, 85)
+# Both checks of the switch sit in weak inversion, where a small device's current moves by a
+# factor of several over its threshold spread, so the threshold is taken this many sigma weak
+# when closed and strong when open.
+SWITCH_SIGMA = 3.0
 
 # pseudoresistor elements: narrowest width, lengths of the table, and 2 to 4 in series
 ELEMENT_WIDTH = 0.42
@@ -94,30 +109,324 @@ class Elements:
         return self(corner).lookup(quantity, width, length, volts, offset, temp)
 
 
-def switch_diffusion_cap(elements, width, length, corner="tt", temp=27, offset=0.6):
-    return elements.look("c_well", corner, width, length, offset, temp)
+def switch_input_cap(elements, switch, offset):
+    """Largest capacitance of the open switch's input diffusion to its well and gate, over the
+    sections and the CMRR row's temperatures."""
+    return max(elements.look("c_well", corner, switch.width, switch.length, offset, temp, volts=0.0)
+               + elements.look("c_gate", corner, switch.width, switch.length, offset, temp, volts=0.0)
+               for corner in PROCESS_CORNERS for temp in SWITCH_CAP_TEMPS)
 
 
-def choose_switch(elements, vref, c2, low_vdd):
-    """The switch of lowest on-resistance at sf, -20 C that is off enough at 1.08 V when hot."""
+def settle_time(elements, switch, vref, capacitance, weak=0.0):
+    """Time for inp to come from 0 V to within SWITCH_SETTLE_V of vref through the closed switch,
+    its threshold weak volts high: slewing at the saturated current down to the knee, where that
+    current meets the on-resistance, then exponential through the on-resistance."""
+    corner, temp = SWITCH_ON_POINT
+    offset = -vref + weak
+    look = lambda quantity, volts: elements.look(quantity, corner, switch.width, switch.length, offset, temp, volts)
+    current, r_on = abs(look("current", SLEW_VOLTS)), look("r_inc", -SMALL_VOLTS)
+    if not (current > 0 and math.isfinite(current) and r_on > 0 and math.isfinite(r_on)):
+        raise FeedbackError(f"switch W {switch.width:g} L {switch.length:g} um at {corner}, {temp} C: "
+                            f"current {current!r} A and on-resistance {r_on!r} ohm from the element table")
+    knee = min(current * r_on, vref)
+    if knee <= SWITCH_SETTLE_V:
+        return capacitance * (vref - SWITCH_SETTLE_V) / current, current, r_on
+    slew = capacitance * (vref - knee) / current
+    return slew + r_on * capacitance * math.log(knee / SWITCH_SETTLE_V), current, r_on
+
+
+def choose_switch(elements, vref, chain, capacitance, low_vdd, r_min=R_NOISE_MIN, sigma=SWITCH_SIGMA):
+    """The reference side's switch of least gate area, of those that settle inp within the limit at
+    sf, -20 C, keep the side's R at r_min or more when open and stay within their share of the
+    CMRR. Both are read with the switch's threshold sigma standard deviations off, to its
+    disadvantage. The least gate area carries the least channel charge, which the release of
+    rst puts onto inp and so onto out; equal areas go to the faster.
+
+    capacitance is what inp carries (C1 + C2 + Cin), and chain the reference side's pseudoresistor.
+    """
     rows = []
-    off_offset = low_vdd - vref
+    offset = low_vdd - vref
+    cap_max = SWITCH_CAP_SHARE * capacitance
+    coefficient = devices.vth_mismatch(PFET)
     for width, length in itertools.product(SWITCH_WIDTHS, SWITCH_LENGTHS):
-        off = min(elements.look("r_inc", corner, width, length, off_offset, temp)
+        switch = Group(PFET, width, length, 1)
+        spread = sigma * coefficient / math.sqrt(width * length)
+        settle, current, r_on = settle_time(elements, switch, vref, capacitance, spread)
+
+        # open: the switch's own R, and the side's R with the chain and the input junction
+        off = min(elements.look("r_inc", corner, width, length, offset - spread, temp)
                   for corner, temp in SWITCH_OFF_POINTS)
-        corner, temp = SWITCH_ON_POINT
-        on = elements.look("r_inc", corner, width, length, -vref, temp)
-        cap = switch_diffusion_cap(elements, width, length)
-        fits = bool(off >= SWITCH_OFF_MIN and cap <= SWITCH_CPAR_SHARE * c2)
-        rows.append({"width": width, "length": length, "off_ohm": off, "on_ohm": on, "c_well_f": cap,
-                     "fits": fits})
+        side = [table_f_low(elements, corner, temp, chain, switch, offset, capacitance, offset - spread)
+                for corner, temp in SWITCH_OFF_POINTS]
+        r_side, f_side = min(r for r, _ in side), max(f for _, f in side)
+
+        cap = switch_input_cap(elements, switch, offset)
+        c_well = elements.look("c_well", "tt", width, length, offset, 27, volts=0.0)
+        fits = bool(settle <= SWITCH_SETTLE_MAX and r_side >= r_min and cap <= cap_max)
+        rows.append({"width": width, "length": length, "threshold_shift_v": spread, "settle_s": settle,
+                     "slew_current_a": current, "on_ohm": r_on, "off_ohm": off, "r_reference_ohm": r_side,
+                     "f_low_reference_hz": f_side, "c_well_f": c_well, "c_input_f": cap, "fits": fits})
     fitting = [row for row in rows if row["fits"]]
     if not fitting:
-        raise FeedbackError(f"no reset switch is off by {SWITCH_OFF_MIN:.0e} ohm at {low_vdd} V, fs and ff, "
-                            f"85 C, within {SWITCH_CPAR_SHARE:.0%} of C2")
-    best = min(fitting, key=lambda row: (row["on_ohm"], row["width"] * row["length"]))
+        raise FeedbackError(f"no reference switch settles inp in {SWITCH_SETTLE_MAX * 1e3:g} ms at sf, -20 C "
+                            f"while the reference side keeps {r_min:.0e} ohm at {low_vdd} V, fs and ff, 85 C, "
+                            f"with at most {cap_max * 1e15:.2f} fF at inp")
+    best = min(fitting, key=lambda row: (row["width"] * row["length"], row["settle_s"]))
     best["chosen"] = True
     return Group(PFET, best["width"], best["length"], 1), rows
+
+
+# Reset of the feedback chain
+
+RESET_GROUPS = ("replica", "sink", "sink_switch", "pass_device", "hold", "tie")
+
+
+@dataclass(frozen=True)
+class Reset:
+    """The reset cell. The replica's fingers are its copies of the element, and the sink's are
+    devices in series."""
+    replica: Group
+    sink: Group
+    sink_switch: Group
+    pass_device: Group
+    hold: Group
+    tie: Group
+
+    def groups(self):
+        return {name: getattr(self, name) for name in RESET_GROUPS}
+
+
+# candidates: copies of the element in the replica, and nfets in the sink's stack
+REPLICA_COPIES = (4, 6, 8, 10, 12, 16, 20)
+SINK_STACKS = (1, 2, 3, 4, 6, 8)
+SINK_WIDTH, SINK_LENGTH = 0.42, 20.0
+# The hold pfet is off in reset, and its leakage then flows into the replica's gate beside the
+# replica's own current. At L 4 um it took most of the sink's current at fs, 85 C and lifted the
+# gate above vref at 125 C, so it is made long.
+RESET_DEVICES = {"sink_switch": Group(NFET, 0.42, 1.0, 1), "pass_device": Group(NFET, 0.42, 1.0, 1),
+                 "hold": Group(PFET, 0.42, 20.0, 1), "tie": Group(NFET, 0.42, 1.0, 1)}
+# the chain's R in reset, held from -20 to 85 C: from 0.3 Gohm up the pole and zero that R puts
+# into the feedback factor stay well below the loop's crossing, and at 10 Gohm R C2 reaches 2 ms
+RESET_R_MIN = 3e8
+RESET_R_MAX = 1e10
+RESET_TEMP_MAX = 85
+# the sink counts as short where its VDS is more than this many UT under its VDSAT
+SINK_SLACK_UT = 3.0
+BALANCE_STEPS = 24
+# the element table's most negative gate offset, which bounds the replica's VSG with a saturated sink
+REPLICA_VSG_MAX = 0.7
+
+
+def reset_cell(pseudo, copies, stack):
+    return Reset(replica=Group(ELEMENT, pseudo.width, pseudo.length, copies),
+                 sink=Group(NFET, SINK_WIDTH, SINK_LENGTH, stack), **RESET_DEVICES)
+
+
+def balance(excess, low, high, where):
+    """The gate voltage from low to high (vref) at which excess(gate), the current that the replica
+    and the hold pfet feed into the gate less what the sink draws, is zero. It falls with the gate."""
+    at_low, at_high = excess(low), excess(high)
+    if not (math.isfinite(at_low) and math.isfinite(at_high)):
+        raise FeedbackError(f"reset balance at {where}: the tables give {at_low!r} and {at_high!r} A")
+    if at_high >= 0:
+        raise FeedbackError(f"reset balance at {where}: the sink draws less than the hold pfet leaks, so the "
+                            "replica's gate would rise above vref")
+    if at_low <= 0:
+        raise FeedbackError(f"reset balance at {where}: the replica carries {-at_low:g} A less than the sink "
+                            f"draws with its gate at {low:g} V")
+    for _ in range(BALANCE_STEPS):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def reset_point(elements, tables, reset, pseudo, vref, corner, vdd, temp, vgs):
+    """The replica's gate, the sink's headroom and the chain's R in reset at one point, with the
+    sink's gates at the bias diode's vgs."""
+    n, p = tables(NFET, corner), tables(PFET, corner)
+    replica, sink, hold = reset.replica, reset.sink, reset.hold
+    where = f"{corner} {vdd:g} V {temp:g} C"
+
+    # A weak-inversion stack with one gate voltage and one body is one device of M times the
+    # length, so it carries a single device's current over M at the same VDS. The sink switch
+    # drops microvolts at these currents, so the sink's VDS is the gate voltage.
+    def sink_current(vds):
+        return n.lookup("id", sink.length, sink.width, vgs, ota.clamp(n, vds), temp) / sink.fingers
+
+    def replica_current(gate):
+        vsg = vref - gate
+        return replica.fingers * p.lookup("id", replica.length, replica.width, vsg, vsg, temp)
+
+    # the hold pfet is off with its gate and source on vdd; the tie's leakage is left out, because
+    # its gate is on vss and its source on the replica's gate, so its VGS is below zero
+    def hold_current(gate):
+        return p.lookup("id", hold.length, hold.width, 0.0, ota.clamp(p, vdd - gate), temp)
+
+    saturated = ota.clamp(n, vref)
+    vdsat = 2 * (n.lookup("id", sink.length, sink.width, vgs, saturated, temp)
+                 / n.lookup("gm", sink.length, sink.width, vgs, saturated, temp))
+    gate = balance(lambda g: replica_current(g) + hold_current(g) - sink_current(g), 0.0, vref, where)
+    r_element = elements.look("r_inc", corner, pseudo.width, pseudo.length, gate - vref, temp)
+    if not (r_element > 0 and math.isfinite(r_element) and vdsat > 0 and math.isfinite(vdsat)):
+        raise FeedbackError(f"reset at {where}: element R {r_element!r} ohm, sink VDSAT {vdsat!r} V")
+    shift = 1.0
+    if gate < vdsat:
+        # The same balance with the sink's current held at its value at VDSAT. The replica may then
+        # need more VSG than vref, so its gate is let below 0 V.
+        free = balance(lambda g: replica_current(g) + hold_current(g) - sink_current(max(g, vdsat)),
+                       vref - REPLICA_VSG_MAX, vref, where + " with a saturated sink")
+        shift = r_element / elements.look("r_inc", corner, pseudo.width, pseudo.length, free - vref, temp)
+    return {"gate_v": gate, "replica_current_a": replica_current(gate), "hold_current_a": hold_current(gate),
+            "sink_vds_v": gate, "sink_vdsat_v": vdsat, "sink_headroom_v": gate - vdsat,
+            "sink_headroom_ut": (gate - vdsat) / devices.thermal_voltage(temp),
+            "r_element_ohm": r_element, "r_shift": shift}
+
+
+def reset_rows(elements, tables, design, reset, pseudo, vref, c2, corners, supplies, temps):
+    """The reset figures at every corner, supply and temperature, with the sink's gates on the
+    bias diode of design."""
+    rows = []
+    for corner, temp in itertools.product(corners, temps):
+        vgs = ota.diode_vgs(tables(NFET, corner), design.bias, design.reference, temp)
+        for vdd in supplies:
+            point = reset_point(elements, tables, reset, pseudo, vref, corner, vdd, temp, vgs)
+            r_chain = pseudo.elements * point["r_element_ohm"]
+            rows.append({"corner": corner, "vdd": vdd, "temp": temp, "bias_vgs_v": vgs, **point,
+                         "r_chain_ohm": r_chain, "rc2_s": r_chain * c2})
+    return rows
+
+
+def reset_summary(rows):
+    """Extremes of a candidate's rows: R over the held temperatures, the sink's headroom and R shift
+    over all."""
+    held = [row for row in rows if row["temp"] <= RESET_TEMP_MAX]
+    if not held:
+        raise FeedbackError(f"no reset rows at {RESET_TEMP_MAX} C or below")
+    name = lambda row: f"{row['corner']} {row['vdd']:g} V {row['temp']:g} C"
+    low = min(held, key=lambda row: row["r_chain_ohm"])
+    high = max(held, key=lambda row: row["r_chain_ohm"])
+    tight = min(rows, key=lambda row: row["sink_headroom_ut"])
+    shifted = max(rows, key=lambda row: row["r_shift"])
+    return {"r_low_ohm": low["r_chain_ohm"], "r_low_at": name(low),
+            "r_high_ohm": high["r_chain_ohm"], "r_high_at": name(high), "rc2_high_s": high["rc2_s"],
+            "least_headroom_ut": tight["sink_headroom_ut"], "least_headroom_at": name(tight),
+            "largest_r_shift": shifted["r_shift"], "largest_r_shift_at": name(shifted),
+            "fits": bool(low["r_chain_ohm"] >= RESET_R_MIN and high["r_chain_ohm"] <= RESET_R_MAX),
+            "sink_held": bool(tight["sink_headroom_ut"] >= -SINK_SLACK_UT)}
+
+
+def pick_reset(search):
+    """Of the candidates whose R fits and whose sink stays within SINK_SLACK_UT of saturation, the
+    least product of copies and stack, or else the fitting one with the most headroom.
+
+    The product sets R, and with it the time that out takes to slew back to vref in reset, which
+    grows as I_rep/k falls. Equal products go to the fewer devices, then to the shorter stack,
+    whose larger current leaves the hold pfet's leakage a smaller share.
+    """
+    fitting = [row for row in search if row.get("fits")]
+    if not fitting:
+        raise FeedbackError(f"no replica and sink keep the chain's reset R within {RESET_R_MIN:.0e} to "
+                            f"{RESET_R_MAX:.0e} ohm from -20 to {RESET_TEMP_MAX} C")
+    held = [row for row in fitting if row["sink_held"]]
+    if held:
+        return min(held, key=lambda row: (row["copies"] * row["stack"], row["copies"] + row["stack"], row["stack"]))
+    return max(fitting, key=lambda row: (row["least_headroom_ut"], -row["r_high_ohm"]))
+
+
+def choose_reset(elements, tables, design, vref, pseudo, c2, corners, supplies, temps):
+    """Copies of the replica and devices of the sink's stack for the chain's R in reset; every
+    point must balance, and R is held at RESET_TEMP_MAX and below."""
+    search = []
+    for copies, stack in itertools.product(REPLICA_COPIES, SINK_STACKS):
+        row = {"copies": copies, "stack": stack}
+        try:
+            rows = reset_rows(elements, tables, design, reset_cell(pseudo, copies, stack), pseudo, vref, c2,
+                              corners, supplies, temps)
+        except FeedbackError as error:
+            row.update(fits=False, sink_held=False, problem=str(error))
+        else:
+            row.update(reset_summary(rows), problem=None,
+                       replica_current_low_a=min(r["replica_current_a"] for r in rows),
+                       replica_current_high_a=max(r["replica_current_a"] for r in rows))
+        search.append(row)
+    best = pick_reset(search)
+    best["chosen"] = True
+    return reset_cell(pseudo, best["copies"], best["stack"]), search
+
+
+def reset_resistance(rows, corner, vdd, temp):
+    """The chain's R in reset at one point of reset_rows."""
+    found = [row for row in rows if (row["corner"], row["vdd"], row["temp"]) == (corner, vdd, temp)]
+    if len(found) != 1:
+        raise FeedbackError(f"the reset rows hold {len(found)} rows at {corner} {vdd:g} V {temp:g} C")
+    return found[0]["r_chain_ohm"]
+
+
+RESET_VALUE = re.compile(r"^(gate_v|replica_current_a|conductance) = (\S+)\s*$", re.M)
+
+
+def reset_deck(reset, pseudo, vref, library, corner, vdd, temp, design):
+    """The reset cell in reset with the chain between two nodes at vref, fed from the bias diode."""
+    def device(group, name, nodes, diffusion=False):
+        line = f"{name} {nodes} {devices.KIT_PREFIX}{group.device} W={group.width} L={group.length} nf=1"
+        if diffusion:
+            area, perimeter = devices.junction_geometry(group.width)
+            line += f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+        return line
+
+    bias, sink = design.bias, reset.sink
+    stack = ["sk"] + [f"s{k}" for k in range(1, sink.fingers)] + ["0"]
+    chain = ["input"] + [f"n{k}" for k in range(1, pseudo.elements)] + ["vref"]
+    element = Group(ELEMENT, pseudo.width, pseudo.length, 1)
+    lines = [f"* rockbed reset bias, {corner}, {vdd} V, {temp} C", f".lib {library} {corner}",
+             ".option gmin=1e-15 abstol=1e-18", f".temp {temp}",
+             f"vdd vdd 0 {vdd}", f"vref vref 0 {vref}", f"vrst rst 0 {vdd}", "vswg swg 0 0",
+             f"iref vdd ibias {design.reference}"]
+    lines += [device(bias, f"xb{k}", "ibias ibias 0 0") for k in range(bias.fingers)]
+
+    # the replica's sources reach vref through a sense source
+    lines += ["vsense vref rs 0"]
+    lines += [device(reset.replica, f"xr{k}", "g g rs rs", True) for k in range(reset.replica.fingers)]
+    lines += [device(sink, f"xk{k}", f"{stack[k]} ibias {stack[k + 1]} 0") for k in range(sink.fingers)]
+    lines += [device(reset.sink_switch, "xks", "g rst sk 0"), device(reset.pass_device, "xp", "vpr rst g 0"),
+              device(reset.hold, "xh", "vpr rst vdd vdd"), device(reset.tie, "xt", "g swg vref 0")]
+
+    # the chain, its well on its driven end
+    lines += [f"vin input 0 dc {vref} ac 1"]
+    lines += [device(element, f"xe{k}", f"{chain[k]} vpr {chain[k + 1]} vref", True) for k in range(pseudo.elements)]
+    lines += [".control", "set num_threads=1", "op", "let gate = v(g)", "let replica = i(vsense)",
+              "echo gate_v = $&gate", "echo replica_current_a = $&replica", "ac lin 1 1 1",
+              "let conductance = real(i(vin))", "echo conductance = $&conductance", "echo reset done",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulated_reset(reset, pseudo, vref, library, corner, vdd, temp, folder, design):
+    """The replica's gate and current and the chain's R between its ends at vref, from a direct
+    ngspice run of the reset cell in reset."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "reset.sp"
+    deck.write_text(reset_deck(reset, pseudo, vref, library, corner, vdd, temp, design))
+    text = run_ngspice(deck, folder, mark="reset done")
+    values = {}
+    for name, value in RESET_VALUE.findall(text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise FeedbackError(f"reset run at {corner} {vdd:g} V {temp:g} C: unparsed {name} = {value}") from None
+    missing = [name for name in ("gate_v", "replica_current_a", "conductance") if name not in values]
+    if missing:
+        raise FeedbackError(f"reset run at {corner} {vdd:g} V {temp:g} C: no {', '.join(missing)} printed")
+    # ngspice's current of a source is positive into its positive node, so the chain takes -i(vin)
+    conductance = -values["conductance"]
+    if not conductance > 0:
+        raise FeedbackError(f"reset run at {corner} {vdd:g} V {temp:g} C: chain conductance {conductance:g} S")
+    return {"gate_v": values["gate_v"], "replica_current_a": values["replica_current_a"],
+            "r_chain_ohm": 1 / conductance}
 
 
 # Nulling resistor
@@ -168,35 +477,6 @@ def candidate_nullings(design):
                       level=level, feed=level, replica_sink=sink)
 
 
-def loop_margins(design, nulling, op, caps, tables):
-    point = nulling_point(design, nulling, op, tables)
-    reset = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "reset", caps, FREQS, rz=point["rz_ohm"]))
-    normal = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "normal", caps, FREQS, rz=point["rz_ohm"]))
-    return point, reset, normal
-
-
-def choose_nulling(design, ops, capacitors, tables):
-    """The native pair whose worst reset margin over every point is largest, normal margin held."""
-    rows = []
-    for nulling in candidate_nullings(design):
-        worst_reset, worst_normal, problems = math.inf, math.inf, []
-        for op in ops:
-            point, reset, normal = loop_margins(design, nulling, op, capacitors(op), tables)
-            worst_reset = min(worst_reset, reset[1] if reset[1] is not None else -180.0)
-            worst_normal = min(worst_normal, normal[1] if normal[1] is not None else -180.0)
-            problems += point["problems"]
-        rows.append({"rz_width": nulling.rz.width, "replica_width": nulling.replica.width,
-                     "worst_reset_deg": worst_reset, "worst_normal_deg": worst_normal,
-                     "problems": len(problems), "nulling": nulling})
-    usable = [row for row in rows if row["worst_normal_deg"] >= NORMAL_MARGIN_MIN and not row["problems"]]
-    if not usable:
-        raise FeedbackError("no nulling resistor keeps the normal-mode margin and the replica's headroom")
-    best = max(usable, key=lambda row: row["worst_reset_deg"])
-    best["best_in_model"] = True
-    table = [{k: v for k, v in row.items() if k != "nulling"} for row in rows]
-    return best["nulling"], table
-
-
 # Pseudoresistor
 
 def chain_resistance(elements, corner, temp, pseudo, offset):
@@ -206,10 +486,18 @@ def chain_resistance(elements, corner, temp, pseudo, offset):
     return pseudo.elements * elements.look("r_inc", corner, pseudo.width, pseudo.length, offset, temp)
 
 
-def table_f_low(elements, corner, temp, pseudo, switch, offset, c2):
+def table_f_low(elements, corner, temp, pseudo, switch, offset, c2, switch_offset=None):
+    """R of the chain, the open switch and the switch's junction in parallel, and f_L through c2.
+    Without a switch, as on the feedback side, the first element's own input diffusion carries
+    the junction. switch_offset, where given, is the switch's own gate offset."""
     r_chain = chain_resistance(elements, corner, temp, pseudo, offset)
-    r_switch = elements.look("r_inc", corner, switch.width, switch.length, offset, temp)
-    switch_junction = elements.look("g_junction", corner, switch.width, switch.length, offset, temp)
+    if switch is None:
+        junction = elements.look("g_junction", corner, pseudo.width, pseudo.length, offset, temp)
+        conductance = 1 / r_chain + junction
+        return 1 / conductance, conductance / (2 * math.pi * c2)
+    switch_offset = offset if switch_offset is None else switch_offset
+    r_switch = elements.look("r_inc", corner, switch.width, switch.length, switch_offset, temp)
+    switch_junction = elements.look("g_junction", corner, switch.width, switch.length, switch_offset, temp)
     conductance = 1 / r_chain + 1 / r_switch + switch_junction
     return 1 / conductance, conductance / (2 * math.pi * c2)
 
@@ -236,12 +524,26 @@ def choose_pseudo(elements, vref, switch, c2, supplies, corners, hot=85, counts=
     return Pseudo(best["elements"], best["width"], best["length"]), rows
 
 
-def well_geometry(pseudo, switch):
-    """Area (um2) and perimeter (um) of one pseudoresistor's planned n-well."""
-    along = (pseudo.elements * pseudo.length + switch.length
-             + (pseudo.elements + 2) * CONTACTED_DIFFUSION + 2 * WELL_ENCLOSURE)
-    across = max(pseudo.width, switch.width) + 2 * WELL_ENCLOSURE + TAP_STRIP
+def row_well(gates, gate_length, width):
+    """Area (um2) and perimeter (um) of a planned n-well around one row of gates that share their
+    diffusions, with the tap strip along one side."""
+    along = gate_length + (gates + 1) * CONTACTED_DIFFUSION + 2 * WELL_ENCLOSURE
+    across = width + 2 * WELL_ENCLOSURE + TAP_STRIP
     return along * across, 2 * (along + across)
+
+
+def well_geometry(pseudo, switch=None):
+    """Planned n-well of a chain, with the reference side's switch in the row where it has one."""
+    if switch is None:
+        return row_well(pseudo.elements, pseudo.elements * pseudo.length, pseudo.width)
+    return row_well(pseudo.elements + 1, pseudo.elements * pseudo.length + switch.length,
+                    max(pseudo.width, switch.width))
+
+
+def reset_well_geometry(reset):
+    """Planned n-well of the reset cell's replica, its copies in one row."""
+    replica = reset.replica
+    return row_well(replica.fingers, replica.fingers * replica.length, replica.width)
 
 
 # ngspice runs of the feedback network
@@ -261,7 +563,7 @@ def network_deck(cells, library, section, temps, supplies, vref):
               "vin vin 0 dc 0 ac 1", "vheldin heldin 0 dc " + f"{vref}",
               "xc1 heldin vin vss preamp_c1",
               f"vdrive drive 0 dc {vref} ac 1", f"vheld held 0 dc {vref}",
-              "xc2 held drive vss preamp_c2", "xpr held drive vdd vdd preamp_pseudo",
+              "xc2 held drive vss preamp_c2", "xpr held drive vdd preamp_pseudo",
               f"vlone lone 0 dc {vref}", "xc2l lone drive vss preamp_c2",
               ".control", "set num_threads=1"]
     for temp in temps:
@@ -336,27 +638,40 @@ class Feedback:
     nulling_bench: list = field(default_factory=list)
     # element table, vref, C2, supplies and temperatures, for the chosen chain's table
     context: tuple = ()
+    reset: Reset = None
+    reset_search: list = field(default_factory=list)
+    reset_rows: list = field(default_factory=list)
 
     def element_table(self, pseudo):
         elements, vref, c2, supplies, temps = self.context
         return element_rows(elements, pseudo, self.switch, vref, c2, supplies, temps)
 
+    def resize_reset(self, sizer, design, vref):
+        """The reset again, for a chain that the network runs changed."""
+        elements, _, c2, supplies, temps = self.context
+        self.reset, self.reset_search = choose_reset(elements, sizer.tables, design, vref, self.pseudo, c2,
+                                                     PROCESS_CORNERS, supplies, temps)
+        self.reset_rows = reset_rows(elements, sizer.tables, design, self.reset, self.pseudo, vref, c2,
+                                     PROCESS_CORNERS, supplies, temps)
+
 
 def size_feedback(sizer, design, vref, binding, elements):
-    """Switch from its table, a first Rz from the loop model at every binding point, chain from the table."""
-    c2 = sizer.capacitors(design, binding[0], "nom")["c2"]
+    """The feedback chain from the table, the reset that biases its gates, and the reference side's
+    switch. Rz is left to the openloop bench."""
+    caps = sizer.capacitors(design, binding[0], "nom")
+    c2 = caps["c2"]
     low_vdd, high_vdd = min(sizer.supplies), max(sizer.supplies)
-    switch, switch_rows = choose_switch(elements, vref, c2, low_vdd)
-    design = replace(design, switch=switch)
-    ops = sizer.ops(design, vref, temps=sizer.temps)
-    nulling, nulling_rows = choose_nulling(
-        design, ops, lambda op: sizer.capacitors(design, op, cap_corner(op.corner)), sizer.tables)
     choices = sizer.spec["choices"]["pseudoresistor"]
-    pseudo, pseudo_rows = choose_pseudo(elements, vref, switch, c2, (low_vdd, high_vdd), PROCESS_CORNERS,
+    pseudo, pseudo_rows = choose_pseudo(elements, vref, None, c2, (low_vdd, high_vdd), PROCESS_CORNERS,
                                         counts=choices["elements"], lengths=choices["length_um"],
                                         r_min=sizer.targets["pseudoresistor_min_ohm"])
-    return Feedback(switch, nulling, pseudo, switch_rows, nulling_rows, pseudo_rows,
+    switch, switch_rows = choose_switch(elements, vref, pseudo, caps["c1"] + caps["c2"] + caps["cin"], low_vdd,
+                                        r_min=sizer.targets["pseudoresistor_min_ohm"],
+                                        sigma=sizer.targets["window_margin_sigma"])
+    side = Feedback(switch, None, pseudo, switch_rows, [], pseudo_rows,
                     context=(elements, vref, c2, sizer.supplies, sizer.all_temps))
+    side.resize_reset(sizer, design, vref)
+    return side
 
 
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -410,12 +725,13 @@ def settle_pseudo(sizing, work, library):
 
 
 def element_rows(elements, pseudo, switch, vref, c2, supplies, temps):
-    """Element figures, R and the table's f_L at every process section, supply and temperature."""
+    """Element figures, the feedback side's R and the table's f_L at every process section, supply and
+    temperature, with the reference side's open switch beside them."""
     rows = []
     for corner, vdd, temp in itertools.product(PROCESS_CORNERS, supplies, temps):
         offset = vdd - vref
         look = lambda quantity, width, length: elements.look(quantity, corner, width, length, offset, temp)
-        r, f_low = table_f_low(elements, corner, temp, pseudo, switch, offset, c2)
+        r, f_low = table_f_low(elements, corner, temp, pseudo, None, offset, c2)
         rows.append({"corner": corner, "vdd": vdd, "temp": temp, "offset_v": offset,
                      "r_element_ohm": look("r_inc", pseudo.width, pseudo.length),
                      "c_well_f": look("c_well", pseudo.width, pseudo.length),
@@ -456,6 +772,9 @@ def run_openloop(work, library, section, vdd, temp, cells, bench):
     return values
 
 
+OPENLOOP_CELLS = ("preamp_pair", "preamp_ota", "preamp_pseudo", "preamp_reset")
+
+
 def bench_nulling(sizing, candidates, work, library, jobs=None):
     """Worst reset and normal margins of each candidate on the openloop bench at BENCH_POINTS."""
     import os
@@ -470,7 +789,7 @@ def bench_nulling(sizing, candidates, work, library, jobs=None):
         folder = Path(work) / f"nulling_{index}"
         folder.mkdir(parents=True, exist_ok=True)
         cells = render_cells(trial)
-        (folder / "cells.spice").write_text(cells["preamp_pair"] + cells["preamp_ota"])
+        (folder / "cells.spice").write_text("".join(cells[name] for name in OPENLOOP_CELLS))
         bench = render_benches(trial)["openloop"]
         tasks += [(index, folder, point, bench) for point in BENCH_POINTS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:

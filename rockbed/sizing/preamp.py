@@ -32,7 +32,11 @@ VREF_STEP = 0.005
 GAIN_MARGIN_DB = 1.0
 
 PAIR_CHOICES = [(fingers, length) for length in (2.0, 3.0, 4.0) for fingers in (8, 12, 16)]
-LOAD_CHOICES = [(width, length) for length in (4.0, 8.0, 12.0) for width in (2.0, 3.0, 5.0)]
+# widths per finger on the pfet table's own nodes; the wide ones bring the mirror's VSG down
+# into weak inversion, which gives the pair its VDS back at sf and cold
+LOAD_CHOICES = [(width, length) for length in (4.0, 8.0, 12.0, 20.0) for width in (5.0, 10.0, 20.0, 50.0, 100.0)]
+# loads whose noise totals differ by less than this count as equally quiet, and the smaller goes first
+NOISE_STEP_UV = 0.05
 # the nfet unit of the bias mirrors; L 12 um gives the sink the output resistance that
 # the second stage's gain needs
 UNIT_LENGTH = 12.0
@@ -87,6 +91,12 @@ class Sizer:
         self.corners, self.supplies, self.temps = lock_points()
         self.all_temps = list(lock_temps())
         self.sections = [c for c in self.corners if c in ("tt", "ss", "ff", "sf", "fs")]
+        # the CMRR row is a stretch row, so the search aims at its limit without refusing a design
+        rows = tomllib.loads(Path(LIMITS).read_text()).get("spec", [])
+        limits = [row.get("min") for row in rows if row.get("name") == "cmrr"]
+        if len(limits) != 1 or not isinstance(limits[0], (int, float)):
+            raise SizingError(f"{LIMITS} has no single cmrr row with a min")
+        self.cmrr_aim = float(limits[0])
 
     # design from choices
 
@@ -145,7 +155,8 @@ class Sizer:
         return [ota.operating_point(design, self.tables, corner, vdd, temp, vref)
                 for corner, vdd, temp in self.grid(**where)]
 
-    def choose_vref(self, design, start=0.55, supplies=None):
+    def choose_vref(self, design, start=0.55, supplies=None, move=True):
+        """vref in the common window: its centre, or lower where the rejection needs it and move is set."""
         margin = self.margin(design)
         vref = start
         for _ in range(4):
@@ -161,7 +172,58 @@ class Sizer:
             if abs(updated - vref) < VREF_STEP / 2:
                 break
             vref = updated
-        return vref, rows
+        return (self.rejection_vref(design, vref, low) if move else vref), rows
+
+    # rejection
+
+    def rejection(self, design, ops):
+        """Predicted PSRR and CMRR at each operating point, with each corner's own capacitors.
+
+        The search runs before the feedback network is sized, so it leaves out the supply's
+        coupling through the held-off gates, about 0.1 fF on inp and less on inn.
+        """
+        rows = []
+        for op in ops:
+            found = ota.rejection(op, design, self.capacitors(design, op, cap_corner(op.corner)))
+            rows.append({"point": point_name(op), "psrr_db": found["psrr_db"], "cmrr_db": found["cmrr_db"]})
+        return rows
+
+    def psrr_holds(self, design, vref):
+        """Whether the predicted PSRR holds its target at every binding point of the lowest supply."""
+        ops = self.ops(design, vref, temps=self.temps, supplies=[min(self.supplies)])
+        if any("no operating" in problem for op in ops for problem in op.problems):
+            return False
+        return min(row["psrr_db"] for row in self.rejection(design, ops)) >= self.targets["psrr_db"]
+
+    def rejection_vref(self, design, centre, low):
+        """The window's centre where PSRR holds there; otherwise the middle of the window's lower
+        part where it holds, since a lower vref gives the pair more VDS. The lowest supply is the
+        one that squeezes the pair. Where PSRR holds nowhere the centre stays, and the search
+        refuses the design."""
+        if self.psrr_holds(design, centre):
+            return centre
+        bottom = math.ceil(low / VREF_STEP - 1e-9) * VREF_STEP
+        if bottom >= centre or not self.psrr_holds(design, bottom):
+            return centre
+
+        # PSRR falls as vref rises, so the highest vref that holds lies between the two
+        holds, misses = bottom, centre
+        while misses - holds > 1.5 * VREF_STEP:
+            middle = round((holds + misses) / 2 / VREF_STEP) * VREF_STEP
+            if not holds < middle < misses:
+                break
+            if self.psrr_holds(design, middle):
+                holds = middle
+            else:
+                misses = middle
+        return round((bottom + holds) / 2 / VREF_STEP) * VREF_STEP
+
+    def supply_coupling(self, side):
+        """Capacitance from vdd to each OTA input in normal operation: the overlap of each chain's
+        first element, whose gate is held on vdd, and on inp also that of the reference switch,
+        whose gate sits on vdd while it is open."""
+        element = ota.overlap(Group(PFET, side.pseudo.width, side.pseudo.length, 1))
+        return {"supply_inn": element, "supply_inp": element + ota.overlap(side.switch)}
 
     # noise
 
@@ -174,7 +236,8 @@ class Sizer:
     # choices
 
     def load_choice(self, pair):
-        """The load with the lowest worst VSG whose noise factor holds at the budget temperature."""
+        """Every load with its worst noise factor at the budget temperature and worst VSG; those that
+        hold the noise factor, in the order of the choices."""
         limit = self.targets["load_noise_factor_max"]
         budget_temp = self.targets["budget_temp_c"]
         side = self.targets["current_ua"]["tail"] / 2 * 1e-6
@@ -195,12 +258,11 @@ class Sizer:
                 worst_vsg = max(worst_vsg, max(ota.diode_vgs(table_p, load, side, t) for t in self.temps))
             rows.append({"width_um": width, "length_um": length, "noise_factor": worst_factor,
                          "worst_vsg_v": worst_vsg, "ok": worst_factor <= limit})
-        fitting = [r for r in rows if r["ok"]]
+        fitting = [(r["width_um"], r["length_um"]) for r in rows if r["ok"]]
         if not fitting:
             raise SizingError(f"no load holds the noise factor at {limit}: " + ", ".join(
                 f"W {r['width_um']:g} L {r['length_um']:g}: {r['noise_factor']:.2f}" for r in rows))
-        best = min(fitting, key=lambda r: (r["worst_vsg_v"], r["length_um"] * r["width_um"]))
-        return (best["width_um"], best["length_um"]), rows
+        return fitting, rows
 
     def c_ratio(self, design, cin):
         c1 = design.c1_units * devices.mim_capacitance(design.unit_um)
@@ -219,9 +281,81 @@ class Sizer:
         flicker = math.hypot(worst["pair_flicker"], worst["load_flicker"])
         return thermal, flicker, worst
 
+    def assess(self, design, move=True):
+        """Gains, vref and the worst predicted PSRR and CMRR of a candidate, with what it misses;
+        vref moves down from the window's centre for the rejection only where move is set."""
+        typical = ota.operating_point(design, self.tables, "tt", 1.2, 27, 0.55)
+        found = {"gain_db": typical.gain_db(), "worst_gain_db": None, "vref": None, "worst_psrr_db": None,
+                 "worst_cmrr_db": None, "misses": []}
+        if typical.gain_db() < self.targets["open_loop_gain_db"]:
+            found["misses"].append("typical gain")
+            return found
+
+        # the upper end of the window is lowest at the lowest supply
+        vref, _ = self.choose_vref(design, supplies=[min(self.supplies)], move=move)
+        if vref is None:
+            found["misses"].append("window")
+            return found
+        found["vref"] = vref
+        ops = self.ops(design, vref, temps=self.temps)
+        if any("no operating" in problem for op in ops for problem in op.problems):
+            found["misses"].append("operating point")
+            return found
+        found["worst_gain_db"] = min(op.gain_db() for op in ops)
+        if found["worst_gain_db"] < self.targets["open_loop_gain_min_db"] + GAIN_MARGIN_DB:
+            found["misses"].append("worst gain")
+        rejection = self.rejection(design, ops)
+        found["worst_psrr_db"] = min(row["psrr_db"] for row in rejection)
+        found["worst_cmrr_db"] = min(row["cmrr_db"] for row in rejection)
+        if found["worst_psrr_db"] < self.targets["psrr_db"]:
+            found["misses"].append("psrr")
+        return found
+
+    def pick_load(self, pair, loads, unit_length, capacitors):
+        """The load for this pair, and one row a load.
+
+        The remedies for the rejection come in two rounds. First the loads within the noise budget,
+        with vref at the window's centre, so that a wider load is the first remedy. Where none
+        holds, every load again with vref free to move down inside the window. Loads are tried
+        quietest first, and of those that hold the PSRR target, the gains and a window and lie
+        within NOISE_STEP_UV of the quietest such load, the smallest that reaches the CMRR aim is
+        taken, or else the smallest. No design comes back where no load holds.
+        """
+        pseudo = self.targets["noise_uvrms"]["pseudoresistor"] * 1e-6
+        trials = []
+        for width, length in loads:
+            design = replace(self.design((pair.fingers, pair.length), (width, length), unit_length), **capacitors)
+            thermal, flicker, _ = self.pair_noise_at_budget(design, 0.55)
+            total = math.sqrt(thermal ** 2 + flicker ** 2 + pseudo ** 2)
+            row = {"width_um": width, "length_um": length, "thermal_uv": thermal * 1e6, "flicker_uv": flicker * 1e6,
+                   "total_uv": total * 1e6, "gate_area_um2": design.load.gate_area * 2 + design.second.gate_area}
+            trials.append((design, row))
+        trials.sort(key=lambda trial: trial[1]["total_uv"])
+        rows = [row for _, row in trials]
+
+        budget = self.targets["noise_uvrms"]["total"]
+        for move in (False, True):
+            holding = []
+            for design, row in trials:
+                if not move and row["total_uv"] > budget:
+                    break
+                if holding and row["total_uv"] > holding[0][1]["total_uv"] + NOISE_STEP_UV:
+                    break
+                found = self.assess(design, move)
+                row.update(found, misses=", ".join(found["misses"]), vref_moved=move)
+                if not found["misses"]:
+                    holding.append((design, row))
+            if holding:
+                aimed = [trial for trial in holding if trial[1]["worst_cmrr_db"] >= self.cmrr_aim]
+                design, row = min(aimed or holding, key=lambda trial: trial[1]["gate_area_um2"])
+                if not aimed:
+                    row["misses"] = "cmrr aim"
+                return design, row, rows
+        return None, None, rows
+
     def search(self, unit_length, capacitors):
-        """The smallest pair, with its load, that meets the gain targets, has a window and fits
-        the noise budget; failing the budget, the quietest that meets the rest."""
+        """The smallest pair, with its load, that holds the PSRR target, meets the gain targets, has a
+        window and fits the noise budget; failing the budget, the quietest that holds the rest."""
         noise_budget = self.targets["noise_uvrms"]
         rows = []
         candidates = []
@@ -233,32 +367,27 @@ class Sizer:
             row = {"fingers": fingers, "length_um": length, "gate_area_um2": pair.gate_area * 2}
             rows.append(row)
             try:
-                load, load_rows = self.load_choice(pair)
+                loads, factor_rows = self.load_choice(pair)
             except SizingError as error:
                 row.update(ok=False, why=str(error))
                 continue
-            design = replace(self.design((fingers, length), load, unit_length), **capacitors)
-            thermal, flicker, _ = self.pair_noise_at_budget(design, 0.55)
-            total = math.sqrt(thermal ** 2 + flicker ** 2 + (noise_budget["pseudoresistor"] * 1e-6) ** 2)
-            typical = ota.operating_point(design, self.tables, "tt", 1.2, 27, 0.55)
-            row.update(load=f"W {load[0]:g} L {load[1]:g}", thermal_uv=thermal * 1e6, flicker_uv=flicker * 1e6,
-                       total_uv=total * 1e6, gain_db=typical.gain_db(), worst_gain_db=None)
-            reasons = []
-            if typical.gain_db() < self.targets["open_loop_gain_db"]:
-                reasons.append("typical gain")
-            else:
-                # the upper end of the window is lowest at the lowest supply
-                vref, _ = self.choose_vref(design, supplies=[min(self.supplies)])
-                if vref is None:
-                    reasons.append("window")
-                else:
-                    worst = min(op.gain_db() for op in self.ops(design, vref, temps=self.temps))
-                    row["worst_gain_db"] = worst
-                    if worst < self.targets["open_loop_gain_min_db"] + GAIN_MARGIN_DB:
-                        reasons.append("worst gain")
-            if not reasons:
-                candidates.append((design, load_rows, row))
-            if total * 1e6 > noise_budget["total"]:
+            design, chosen, load_rows = self.pick_load(pair, loads, unit_length, capacitors)
+            factors = {(r["width_um"], r["length_um"]): r for r in factor_rows}
+            for load_row in load_rows:
+                load_row.update(factors.pop((load_row["width_um"], load_row["length_um"])))
+            load_rows += [{**r, "misses": "noise factor"} for r in factors.values()]
+            if design is None:
+                misses = sorted({miss for r in load_rows if r.get("misses") for miss in r["misses"].split(", ")})
+                row.update(ok=False, why="every load misses one of " + ", ".join(misses))
+                continue
+            chosen["chosen"] = True
+            row.update(load=f"W {chosen['width_um']:g} L {chosen['length_um']:g}",
+                       **{key: chosen[key] for key in ("thermal_uv", "flicker_uv", "total_uv", "gain_db",
+                                                       "worst_gain_db", "vref", "vref_moved", "worst_psrr_db",
+                                                       "worst_cmrr_db")})
+            reasons = [chosen["misses"]] if chosen["misses"] else []
+            candidates.append((design, load_rows, row))
+            if chosen["total_uv"] > noise_budget["total"]:
                 reasons.append("noise budget")
             row["ok"] = not reasons
             row["why"] = ", ".join(reasons)
@@ -266,9 +395,9 @@ class Sizer:
                 return design, load_rows, rows
         if candidates:
             design, load_rows, row = min(candidates, key=lambda c: c[2]["total_uv"])
-            row["chosen"] = "over the noise budget, the quietest that meets the gain and window"
+            row["chosen"] = "over the noise budget or under the CMRR aim, the quietest that holds the rest"
             return design, load_rows, rows
-        raise SizingError("no pair and load meet the gain and window targets: " + "; ".join(
+        raise SizingError("no pair and load hold the PSRR target, the gain targets and a window: " + "; ".join(
             f"{r['fingers']} x L {r['length_um']:g}: {r['why']}" for r in rows))
 
     # the other polarity
@@ -402,6 +531,12 @@ class Result:
             return 0.0
         return feedback.nulling_point(self.design, self.nulling, op, self.sizer.tables)["rz_ohm"]
 
+    def reset_ohm(self, op):
+        """The feedback chain's resistance in reset at the point of op, from the reset table. The
+        passive corners ll and hh share tt's transistors, so they read tt's row."""
+        section = op.corner if op.corner in feedback.PROCESS_CORNERS else "tt"
+        return feedback.reset_resistance(self.side.reset_rows, section, op.vdd, op.temp)
+
     def supply_current(self, op):
         extra = 0.0
         if self.nulling:
@@ -424,7 +559,9 @@ def point_name(op):
 def figures(result):
     sizer, design, vref = result.sizer, result.design, result.vref
     margin = sizer.margin(design)
-    rows = {"window": [], "gain": [], "f_high": [], "current": [], "loop": [], "noise": []}
+    rows = {"window": [], "gain": [], "f_high": [], "current": [], "loop": [], "noise": [], "rejection": [],
+            "headroom": []}
+    coupling = sizer.supply_coupling(result.side)
     for op in sizer.ops(design, vref):
         low, high = sizer.window(op, margin)
         rows["window"].append({"point": point_name(op), "low_v": low, "high_v": high,
@@ -439,14 +576,21 @@ def figures(result):
                                 "tail_ua": op.points["tail"].current * 1e6,
                                 "second_ua": op.points["sink"].current * 1e6})
         caps = sizer.capacitors(design, op, cap_corner(op.corner))
-        rz = result.rz(op)
-        reset = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "reset", caps, FREQS, rz=rz))
+        rz, reset_ohm = result.rz(op), result.reset_ohm(op)
+        reset = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "reset", caps, FREQS, rz=rz, reset_ohm=reset_ohm))
         normal = ota.unity_crossing(FREQS, ota.loop_gain(op, design, "normal", caps, FREQS, rz=rz))
-        rows["loop"].append({"point": point_name(op), "switch_on_ohm": op.switch_on, "rz_ohm": rz,
+        rows["loop"].append({"point": point_name(op), "reset_ohm": reset_ohm, "rz_ohm": rz,
                              "rz_gm2": rz * op.points["second"].gm,
                              "ugf_reset_hz": reset[0], "pm_reset_deg": reset[1],
                              "ugf_normal_hz": normal[0], "pm_normal_deg": normal[1],
                              "miller_zero_hz": op.points["second"].gm / (2 * math.pi * caps["cc"])})
+        rejection = ota.rejection(op, design, {**caps, **coupling}, rz)
+        rows["rejection"].append({"point": point_name(op), "psrr_db": rejection["psrr_db"],
+                                  "cmrr_db": rejection["cmrr_db"]})
+        margins = ota.headroom(op)
+        worst = ota.least(margins)
+        rows["headroom"].append({"point": point_name(op), "worst_device": worst, "worst_margin_v": margins[worst],
+                                 "margins_v": margins})
     budget_temp = sizer.targets["budget_temp_c"]
     for corner in sizer.sections:
         op = ota.operating_point(design, sizer.tables, corner, 1.2, budget_temp, vref)
@@ -485,10 +629,18 @@ def predictions(result):
     items["pole1_hz"] = abs(poles[0].real)
     items["gbw_hz"] = abs(gain[0]) * GBW_FREQUENCY
     # With Rz the next two poles form a complex pair close to a fourth pole, which a fit to the
-    # response cannot part. Their sum of time constants is what the loop's phase sees, and both
-    # the model and the fit give it well, so the second pole is taken as one over that sum.
+    # response cannot part; without it the mirror's pole sits close above the second with its
+    # left-half-plane zero just beyond. Their sum of time constants, less that of such zeros past
+    # the first, is what the loop's phase sees, and both the model and the fit give it well, so
+    # the second pole is taken as one over that sum.
+    if len(poles) < 3:
+        raise SizingError(f"the open-loop model has {len(poles)} poles, not three or more")
     pair_hz = math.sqrt(abs(poles[1] * poles[2]))
-    items["pole2_hz"] = 1 / sum((-1 / pole).real for pole in poles[1:])
+    # the fit's fourth pole starts far out where the model has none
+    fourth_hz = abs(poles[3].real) if len(poles) > 3 else 100 * abs(poles[2])
+    lagging = sum((-1 / pole).real for pole in poles[1:])
+    leading = sum((-1 / zero).real for zero in zeros[1:] if zero.real < 0)
+    items["pole2_hz"] = 1 / (lagging - leading)
     # a positive zero lies in the right half plane
     items["zero1_hz"] = zeros[0].real
     items["gain_db"] = op.gain_db()
@@ -499,7 +651,7 @@ def predictions(result):
     items["noise_uv"] = math.sqrt(sum(value ** 2 for value in parts.values())) * 1e6
     roots = {"poles_hz": [abs(p.real) for p in poles[:3]], "zeros_hz": [z.real for z in zeros[:2]],
              "pair_hz": pair_hz, "pair_q": pair_hz / abs(poles[1].real + poles[2].real),
-             "fourth_hz": abs(poles[3].real)}
+             "fourth_hz": fourth_hz}
     return op, caps, items, roots
 
 
@@ -536,7 +688,7 @@ def sizing_json(result):
                  "finger_width_um": design.pair.width, "length_um": design.pair.length,
                  "fingers_per_side": design.pair.fingers},
         "c1": {"device": devices.KIT_PREFIX + devices.MIM, "unit_um": design.unit_um,
-               "units": design.c1_units, "rows": 10, "cols": design.c1_units // 10,
+               "units": design.c1_units, **dict(zip(("rows", "cols"), c1_grid(design.c1_units))),
                "unit_pf": devices.mim_capacitance(design.unit_um) * 1e12},
         "c1_pf": c1_pf,
         **feedback_json(result),
@@ -547,28 +699,39 @@ INVERTER = {"pfet": Group(PFET, 1.0, 0.35, 1), "nfet": Group(NFET, 0.42, 0.35, 1
 
 
 def feedback_json(result):
-    """The switch, nulling resistor, pseudoresistor, C2 and inverter sections, as the netlists read them."""
+    """The switch, nulling resistor, pseudoresistor, reset, C2 and inverter sections, as the netlists read them."""
     side, design = result.side, result.design
     if side is None:
         return {}
     pseudo = side.pseudo
-    area, perimeter = feedback.well_geometry(pseudo, side.switch)
-    return {
-        "nulling": {"groups": {name: asdict(group) for name, group in side.nulling.groups().items()},
-                    "search": side.nulling_rows, "bench_search": side.nulling_bench},
+    chain_area, chain_perimeter = feedback.well_geometry(pseudo)
+    ref_area, ref_perimeter = feedback.well_geometry(pseudo, side.switch)
+    reset_area, reset_perimeter = feedback.reset_well_geometry(side.reset)
+    data = {
         "pseudoresistor": {"device": feedback.ELEMENT, "elements": pseudo.elements, "width": pseudo.width,
                            "length": pseudo.length, "vpr": pseudo.vpr, "search": side.pseudo_rows},
         "switch_search": side.switch_rows,
-        "reset_attempts": side.attempts,
+        "reset": {"groups": {name: asdict(group) for name, group in side.reset.groups().items()},
+                  "search": side.reset_search, "rows": side.reset_rows},
+        "nulling": None,
+        "nulling_bench": side.nulling_bench,
         "c2": {"device": devices.KIT_PREFIX + devices.MIM, "unit_um": design.unit_um, "units": design.c2_units,
                "rows": 1, "cols": design.c2_units},
         "inverter": {name: asdict(group) for name, group in INVERTER.items()},
-        # the two pseudoresistor wells, tied to their driven ends; planned size until drawn
-        "wells": [{"node": node, "area_um2": area, "perimeter_um": perimeter} for node in ("out", "vref")],
+        # the pseudoresistor and replica wells, each tied to its driven end; planned size until drawn
+        "wells": [{"node": "out", "area_um2": chain_area, "perimeter_um": chain_perimeter},
+                  {"node": "vref", "area_um2": ref_area, "perimeter_um": ref_perimeter},
+                  {"node": "vref", "area_um2": reset_area, "perimeter_um": reset_perimeter}],
     }
+    if side.nulling:
+        data["nulling"] = {"groups": {name: asdict(group) for name, group in side.nulling.groups().items()},
+                           "search": side.nulling_rows}
+    return data
 
 
 def nulling_from(sizing):
+    if not sizing.get("nulling"):
+        return None
     groups = sizing["nulling"]["groups"]
     return feedback.Nulling(**{name: Group(**values) for name, values in groups.items()})
 
@@ -587,8 +750,9 @@ def predict_again(sizing_path, spec_path=SPEC, tables_folder=TABLES):
     sizing = json.loads(Path(sizing_path).read_text())
     sizer = Sizer(load(spec_path), Tables(tables_folder))
     side = None
-    if "nulling" in sizing:
-        side = feedback.Feedback(design_from(sizing).switch, nulling_from(sizing), None, [], [], [])
+    if "reset" in sizing:
+        side = feedback.Feedback(design_from(sizing).switch, nulling_from(sizing), None, [], [], [],
+                                 reset_rows=sizing["reset"]["rows"])
     result = Result(sizer, design_from(sizing), sizing["vref"], [], [], [], [], side)
     _, _, items, _ = predictions(result)
     return items
@@ -625,19 +789,41 @@ def main(argv=None):
         return 0
     try:
         result = size(args.spec, args.tables)
-        data = sizing_json(result)
         work = ROOT / "build" / "work" / "feedback"
         library = devices.library_path(devices.KIT)
-        nulling, rows = feedback.bench_nulling(data, feedback.bench_candidates(result.design), work / "chosen",
-                                               library)
-        result.side.nulling, result.side.nulling_bench = nulling, rows
-        result.side.attempts = feedback.bench_attempts(data, result.design, work, library)
+
+        # Rz only where the openloop bench needs it
         data = sizing_json(result)
-        rows, attempts = feedback.settle_pseudo(data, work, library)
-        data["network"] = {"rows": rows, "attempts": attempts}
+        margins = result.sizer.targets["phase_margin_deg"]
+        rows = bench_margins(data, result.sizer, work / "no_nulling", library)
+        result.side.nulling_bench = rows
+        if not margins_hold(rows, margins):
+            nulling, table = feedback.bench_nulling(data, feedback.bench_candidates(result.design),
+                                                    work / "nulling", library)
+            result.side.nulling, result.side.nulling_rows = nulling, table
+            data = sizing_json(result)
+            result.side.nulling_bench = bench_margins(data, result.sizer, work / "chosen", library)
+
+        # chain from the network runs, then the count of C1 units that centres the gain
+        data = sizing_json(result)
+        network, attempts = feedback.settle_pseudo(data, work, library)
         chosen = data["pseudoresistor"]
-        data["pseudoresistor"]["table"] = result.side.element_table(
-            feedback.Pseudo(chosen["elements"], chosen["width"], chosen["length"]))
+        settled = feedback.Pseudo(chosen["elements"], chosen["width"], chosen["length"], result.side.pseudo.vpr)
+        if settled != result.side.pseudo:
+            result.side.pseudo = settled
+            result.side.resize_reset(result.sizer, result.design, result.vref)
+        units, centring = centre_gain(result, network)
+        if units != result.design.c1_units:
+            result.design = replace(result.design, c1_units=units)
+            data = sizing_json(result)
+            network = feedback.network_rows(data, work, library)
+            units_after, centring = centre_gain(result, network)
+            centring["rerun_units"] = units_after
+        data = sizing_json(result)
+        data["network"] = {"rows": network, "attempts": attempts}
+        data["gain_centring"] = centring
+        data["pseudoresistor"]["table"] = result.side.element_table(result.side.pseudo)
+        data["reset"]["check"] = reset_check(result, work / "reset_check", library)
     except (SizingError, ota.TableError, feedback.FeedbackError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
@@ -647,8 +833,108 @@ def main(argv=None):
     if args.predicted:
         write_predicted(args.predicted, data["predicted"]["items"])
     print(f"vref {result.vref:.3f} V, Cc {result.design.cc_units} x {CC_UNIT_PF} pF, "
-          f"pair {result.design.pair.fingers} x W {result.design.pair.width:g} L {result.design.pair.length:g}")
+          f"pair {result.design.pair.fingers} x W {result.design.pair.width:g} L {result.design.pair.length:g}, "
+          f"C1 {result.design.c1_units} units, Rz {'kept' if result.nulling else 'none'}")
     return 0
+
+
+# The loop on the openloop bench at every binding point
+
+def bench_margins(sizing, sizer, work, library, jobs=None):
+    """Gain and both phase margins of the rendered OTA on the openloop bench at every binding point."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+
+    from ..netlist import render_benches, render_cells
+
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    cells = render_cells(sizing)
+    path = work / "cells.spice"
+    path.write_text("".join(cells[name] for name in feedback.OPENLOOP_CELLS))
+    bench = render_benches(sizing)["openloop"]
+    points = list(sizer.grid(temps=sizer.temps))
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        futures = [pool.submit(feedback.run_openloop, work, library, corner, vdd, temp, path, bench)
+                   for corner, vdd, temp in points]
+        return [{"point": f"{corner} {vdd:g} V {temp:g} C", **future.result()}
+                for (corner, vdd, temp), future in zip(points, futures)]
+
+
+def margins_hold(rows, margins):
+    if not rows:
+        raise SizingError("the openloop bench gave no points")
+    return all(row["pm_reset_deg"] >= margins["reset"] and row["pm_normal_deg"] >= margins["normal"]
+               for row in rows)
+
+
+# Gain centring
+
+GAIN_TARGET_DB = 40.0
+GAIN_INSIDE_DB = 0.3
+C1_STEPS = 12
+
+
+def c1_grid(units):
+    """Rows and columns of the C1 array: the squarest grid of exactly this many units."""
+    rows = max(k for k in range(1, math.isqrt(units) + 1) if units % k == 0)
+    return rows, units // rows
+
+
+def block_gain_db(network_db, units, network_units, op, design, sizer):
+    """Closed-loop gain at op: the feedback network's gain with an ideal amplifier, scaled to this
+    count of C1 units, less the loop's gain error with the OTA's open-loop gain from the tables."""
+    trial = replace(design, c1_units=units)
+    caps = sizer.capacitors(trial, op)
+    beta = caps["c2"] / (caps["c1"] + caps["c2"] + caps["cin"])
+    loop = op.gain() * beta
+    return network_db + 20 * math.log10(units / network_units) + 20 * math.log10(loop / (1 + loop))
+
+
+def centre_gain(result, network):
+    """The count of C1 units that puts the middle of the predicted gain over every binding point
+    nearest the target, on a grid that an array can take (at least 4 rows)."""
+    sizer, design = result.sizer, result.design
+    by_point = {(row["corner"], row["vdd"], row["temp"]): row["gain_db"] for row in network}
+    ops = sizer.ops(design, result.vref, temps=sizer.temps)
+    trials = []
+    for units in range(design.c1_units - C1_STEPS, design.c1_units + C1_STEPS + 1):
+        if c1_grid(units)[0] < 4:
+            continue
+        gains = []
+        for op in ops:
+            section = op.corner if op.corner in feedback.PROCESS_CORNERS else "tt"
+            try:
+                network_db = by_point[(section, op.vdd, op.temp)]
+            except KeyError:
+                raise SizingError(f"the network run has no gain at {section} {op.vdd:g} V {op.temp:g} C") from None
+            gains.append(block_gain_db(network_db, units, design.c1_units, op, design, sizer))
+        low, high = min(gains), max(gains)
+        trials.append({"units": units, "low_db": low, "high_db": high, "centre_db": (low + high) / 2,
+                       "inside": bool(low >= 39 + GAIN_INSIDE_DB and high <= 41 - GAIN_INSIDE_DB)})
+    if not trials:
+        raise SizingError("no count of C1 units near the ratio fits an array")
+    best = min(trials, key=lambda trial: abs(trial["centre_db"] - GAIN_TARGET_DB))
+    if not best["inside"]:
+        raise SizingError(f"C1 of {best['units']} units puts the gain at {best['low_db']:.2f} to "
+                          f"{best['high_db']:.2f} dB, less than {GAIN_INSIDE_DB} dB inside the row")
+    best["chosen"] = True
+    return best["units"], {"network_units": design.c1_units, "trials": trials}
+
+
+def reset_check(result, folder, library):
+    """The chain's reset resistance from the tables beside a direct ngspice run, at typical and at
+    the point where the replica's sink has the least headroom."""
+    side = result.side
+    rows = []
+    for corner, vdd, temp in (("tt", 1.2, 27), ("sf", 1.08, -20)):
+        table = feedback.reset_resistance(side.reset_rows, corner, vdd, temp)
+        simulated = feedback.simulated_reset(side.reset, side.pseudo, result.vref, library, corner, vdd, temp,
+                                             Path(folder) / f"{corner}_{vdd:g}_{temp:g}", design=result.design)
+        rows.append({"point": f"{corner} {vdd:g} V {temp:g} C", "table_ohm": table,
+                     "simulated_ohm": simulated["r_chain_ohm"], "simulated_gate_v": simulated["gate_v"],
+                     "ratio": table / simulated["r_chain_ohm"]})
+    return rows
 
 
 if __name__ == "__main__":

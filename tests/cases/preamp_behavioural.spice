@@ -1,7 +1,7 @@
 * preamp behavioural stand-in for the bench tests
 .subckt preamp vdd vss vin vinref vref ibias rst out
 .param a0=1e5 pole=8 c1=20e-12 c1ref=20.2e-12 c2=0.2e-12 rpseudo=1e14 vos=2e-3 supply=1e-3
-+ rnoise=100e3 idd=5e-6 rbias=100e3 kick=0.05 rkick=200e3 ckick=1e-9 ring=1.5e-3 fring=10e3 fade=10e-3
++ rnoise=100e3 idd=5e-6 rbias=100e3 rvref=200e6 kick=0.05 rkick=200e3 ckick=1e-9 ring=1.5e-3 fring=10e3 fade=10e-3
 
 * electrode side, reset switch and feedback
 c1 vin inn {c1}
@@ -34,8 +34,9 @@ rkick rst kick {rkick} noisy=0
 ckick kick vss {ckick}
 bout out fb v = exp(-time/{fade})*({kick}/1.2*v(kick, rst) + {ring}/1.2*v(rst, vss)*sin(2*pi*{fring}*time))
 
-* supply current and bias sink
+* supply current, bias sink and a load on vref
 iload vdd vss {idd}
 rbias ibias vss {rbias} noisy=0
+rvref vref vss {rvref} noisy=0
 .model reset_switch sw vt=0.6 vh=0.1 ron=1e3 roff=1e20
 .ends preamp
