@@ -3,8 +3,9 @@ Design review
 
 The rockbed architecture was read by three reviewers before work began, and their
 findings DR-1 to DR-10 are in "Design review of the architecture". A second review of the plan later
-added three cases, R2-1 to R2-3, and a review of the revised pseudoresistor, reset switch and Rz
-added R3-1 to R3-4. This table keeps each finding with the fix that the
+added three cases, R2-1 to R2-3, a review of the revised pseudoresistor, reset switch and Rz
+added R3-1 to R3-4, and a review of the reset through the pseudoresistor gates and the supply
+rejection at 1.08 V added R4-1 to R4-3. This table keeps each finding with the fix that the
 project took and the test or run that covers it. Where that test or run does not
 exist yet, the row says so and names the row of ``signoff/pending`` that holds it.
 
@@ -42,11 +43,11 @@ Findings of the first review
      - The plan sizes the chain length and C2 together at the worst 85 C corner. R2-2
        shows that a long lvt chain does not reach 20 Hz, so the element must change
        (see R2-2).
-     - In part. Two elements of W 0.42 um and L 20 um with their gates on ``vdd`` and a
-       W 1 um, L 1 um switch give f_L of at most 3.1 Hz and noise of at most 4.2 uVrms on
-       the schematic at every corner, supply and temperature of the lock (spec group of
-       ``signoff run``), and the R and f_L tables of "Preamplifier OTA sizing report" give
-       R of 2e11 ohm or more at 85 C. The rows wait on the layout
+     - In part. Two elements of W 0.42 um and L 20 um with their gates on ``vdd`` in normal
+       operation, and no switch on the feedback side, give f_L of at most 1.07 Hz and noise of
+       at most 3.74 uVrms on the schematic at every corner, supply and temperature of the lock
+       (spec group of ``signoff run``), and the R and f_L tables of "Preamplifier OTA sizing
+       report" give R of 7.9e11 ohm or more at 85 C. The rows wait on the layout
        (``preamp:spec:f_low``, ``preamp:spec:noise``).
    * - DR-3
      - Without a reset, the reference-side OTA input takes minutes to hours to reach
@@ -54,15 +55,15 @@ Findings of the first review
      - serious
      - A reset switch across each pseudoresistor, driven by ``rst``, with off leakage
        under 1 % of the chain's conductance at fs 85 C. R2-1 and R2-3 add to it.
-     - In part. The switches, the inverter from ``rst`` and the nulling resistor are in the
-       schematic. The ``powerup`` bench ramps ``vdd`` in 1 us and in 10 ms with ``rst`` high
-       and releases it, and ``make report`` runs it at every corner at 1.08 and 1.32 V,
-       -20 and 85 C. ``out`` settles within 1 mV of its final value in 0.01 ms or less
-       after release, and at half the points it never leaves that band; the ringing left at
-       the end of reset is under 0.002 mV (the power-up table of "Preamplifier OTA sizing
-       report"). The reset loop still lacks margin: the ``openloop`` bench gives reset
-       margins down to 7.6 degrees at sf, -20 C, 1.08 V, against the 45 degrees asked
-       (``rockbed:miss:r2_reset_stability``).
+     - In part. The reset is in the schematic: the feedback chain's gates take a replica-biased
+       level while ``rst`` is high, and a switch brings ``inp`` to ``vref`` (R4-1, R4-2). The
+       ``powerup`` bench starts both OTA inputs at 0 V, ramps ``vdd`` in 1 us and in 10 ms with
+       ``rst`` high and releases it 2 ms later, and ``make report`` runs it at every corner at 1.08
+       and 1.32 V, -20 and 85 C. ``out`` settles within 1 mV of its final value in 0.042 ms or
+       less after release, the step that the release puts on ``out`` is 7.7 mV at most (fs, 85 C)
+       and the ringing at the end of reset is 4.1 mV at most (the power-up table of "Preamplifier
+       OTA sizing report"). The bench has no row of the specification, and the project's own
+       limit of 10 ms holds at all 28 points.
    * - DR-4
      - Tables swept at one width miss the width bins, and a narrow pseudoresistor
        element comes out 3.1 times too resistive.
@@ -95,14 +96,15 @@ Findings of the first review
      - serious
      - Every element is gated on the diffusion away from the OTA input, and Cpar is
        derived from a small-signal run of the feedback network.
-     - In part. Every element's gate is on ``vdd``, never on an OTA input
-       (``tests/test_cells.py``, ``test_block_netlist_holds_both_sides_and_the_inverter``).
-       The feedback-network run of ``make size`` derives Cpar from the kit's models on the
+     - In part. Every element's gate is on ``vpr`` (``vdd`` in normal operation), never on an
+       OTA input (``tests/test_cells.py``,
+       ``test_block_netlist_holds_both_sides_the_reset_and_the_inverter``). The
+       feedback-network run of ``make size`` derives Cpar from the kit's models on the
        schematic with the element voltage held at +1 and -1 mV, and takes the worse: at
-       most 1.04 fF, 0.5 % of C2, at every section, supply and temperature (the Cpar table
+       most 0.84 fF, 0.4 % of C2, at every section, supply and temperature (the Cpar table
        of "Preamplifier OTA sizing report"; ``tests/test_feedback.py``,
        ``test_network_cpar_is_the_planted_capacitance``). The gain rows hold on the
-       schematic (39.07 dB at worst) and wait on the layout (``preamp:spec:gain``); Cpar on
+       schematic (39.95 to 40.05 dB) and wait on the layout (``preamp:spec:gain``); Cpar on
        the extracted netlist and the planted case of the layout check wait on the layout
        (``rockbed:check:well_tie``).
    * - DR-7
@@ -121,21 +123,21 @@ Findings of the first review
        check-prediction`` holds every predicted gm, current and OTA pole within 15 % of
        ngspice at typical, and the fault ``zeta_dropped`` in ``signoff/preamp.toml``
        makes it fail (15 of 24 figures off, in a run by hand and in the ``signoff
-       run`` of CI). f_H is centred with the kit's low and high MIM values (6.4 to 9.5 kHz
-       over every point in the sizing report). The f_high rows wait on the whole
+       run`` of CI). f_H is centred with the kit's low and high MIM values (6.0 to 9.6 kHz
+       over every point and MIM value in the sizing report). The f_high rows wait on the whole
        schematic (``preamp:spec:f_high``).
    * - DR-8
      - Noise budgeted honestly at 85 C exceeds 6 uVrms with a load noise factor of 2.2.
      - serious
-     - Noise is budgeted at 85 C on every section with the load factor held at 1.4 or
-       less. The input pair is drawn at W 160 um and L 2 um a side, which a probe puts
+     - Noise is budgeted at 85 C on every section with the load factor held at 1.7 or
+       less, which R4-3 needs for a wide mirror load. The input pair is drawn at W 160 um and L 2 um a side, which a probe puts
        at 2.6 uVrms for the pair at tt, 27 C.
      - In part. The sizing budgets the pair and load noise at 85 C on every process
-       section with table gm and noise, holds the load factor at 1.4 or less and prints
-       the breakdown by device in "Preamplifier OTA sizing report". The chosen design
-       comes to 4.5 uVrms with the pseudoresistors' 2 uVrms budget, over the 4.2 uVrms
-       budget and under the 6 uVrms row, because no candidate that keeps the gain and
-       the window also meets the budget. The flicker integral is compared with a
+       section with table gm and noise, holds the load factor at 1.7 or less (1.63 at
+       worst) and prints the breakdown by device in "Preamplifier OTA sizing report". The
+       chosen design comes to 4.16 uVrms at worst with the pseudoresistors' 2 uVrms budget,
+       inside the 4.2 uVrms budget, and the noise rows give 3.74 uVrms at most on the
+       schematic. The flicker integral is compared with a
        numerical integral in ``tests/test_sizing.py``. The noise rows wait on the whole
        schematic (``preamp:spec:noise``).
    * - DR-9
@@ -147,16 +149,17 @@ Findings of the first review
      - In part. The sizing computes the window from the tables at every corner, supply
        and temperature of the lock, 125 C included, with the pair's body effect and a
        3-sigma margin from the kit's threshold mismatch, and refuses an empty one
-       (``test_window_refuses_a_load_with_a_huge_vsg``). The common window is 31 mV wide
-       (fs, -20 C sets the bottom and sf, -20 C, 1.08 V the top) and ``vref`` is 0.540 V.
-       The ``openloop`` bench puts the open-loop gain at 68.3 dB or more at sf and fs at
-       every supply and temperature. The gain rows wait on the whole schematic
+       (``test_window_refuses_a_load_with_a_huge_vsg``). The common window is 0.540 to
+       0.700 V (fs, -20 C, 1.08 V sets the bottom and sf, -20 C, 1.08 V the top) and ``vref``
+       is its centre, 0.620 V. The ``openloop`` bench puts the open-loop gain at 75.5 dB or
+       more at every corner, supply and temperature. The gain rows wait on the whole schematic
        (``preamp:spec:gain``).
    * - DR-10
      - Resistance extraction of some 1570 MIM units would take most of the CI time.
      - minor
-     - ``parasitics = "c"``, and C1 is 200 units of 0.1 pF, the largest unit that keeps
-       C2 = 0.2 pF at two units. Each CI step prints its time.
+     - ``parasitics = "c"``, and C1 is about 200 units of 0.1 pF (204 after the gain
+       centring), the largest unit that keeps C2 = 0.2 pF at two units. Each CI step prints
+       its time.
      - The step times that ``.ci/run`` prints, and the extraction of ``preamp_c1``
        inside ``signoff run signoff/preamp.toml``.
 
@@ -215,14 +218,14 @@ for the part when it is built, with a row in ``signoff/pending``.
      - A nulling resistor in series with Cc, of 2/gm2 to 6/gm2, sized with C1 as the
        reset load (83.3 kohm gave 82.9 and 84.9 degrees at both gm2). Reset-mode phase
        margin is held at every corner.
-     - Not met. A native nulling resistor biased from a replica of the second stage is in
-       the OTA, and its size is chosen on the ``openloop`` bench at four points. The
-       worst reset margin over all 63 points of the lock is 7.6 degrees with the chosen
-       switch (sf, -20 C, 1.08 V), and 12.7, 15.7 and 12.6 degrees at the four search points
-       in three recorded attempts (a W 5 um and a W 10 um switch, and the
-       second stage at twice its current), each with Rz searched again (the reset-loop
-       attempts table of "Preamplifier OTA sizing report"). Normal-mode margin stays above
-       90 degrees. Listed as ``rockbed:miss:r2_reset_stability``.
+     - Met on the schematic by a different fix. The closed switch across the feedback
+       pseudoresistor is gone (R4-1): in reset the feedback chain itself sits at 0.35 to 0.72
+       Gohm, which puts the doublet far below the crossing, and the ``openloop`` bench gives
+       72.0 degrees or more in reset and 87.8 or more in normal operation at all 63 points
+       without a nulling resistor (``make size`` runs the bench at every binding point and keeps
+       Rz only where it is needed; the margin table of "Preamplifier OTA sizing report"). The
+       loop model gives 72.0 and 88.1 degrees at worst (``tests/test_sizing.py``,
+       ``test_openloop_bench_agrees_with_the_model_at_typical``).
 
 Cases of the review of the revised pseudoresistor, reset switch and Rz
 ----------------------------------------------------------------------
@@ -242,40 +245,97 @@ Cases of the review of the revised pseudoresistor, reset switch and Rz
      - serious
      - The switch is sized from its own off table at 1.08 V, fs and ff, 85 C, and its
        channel is counted in R.
-     - The element table doubles as the switch's off and on table (gate offset from -0.7 to
-       0.8 V). The sizing takes the lowest on-resistance among switches off by 3e11 ohm at
-       1.08 V, fs and ff, 85 C, and chooses W 1 um, L 1 um (5.1e11 ohm). The switch's
-       channel is in R in the table and in the network run, and the f_low rows hold on the
-       schematic at 1.08 V, 85 C (3.1 Hz at worst). ``tests/test_feedback.py``:
-       ``test_switch_off_is_read_at_the_low_supply_and_on_at_minus_vref``,
-       ``test_switch_just_under_the_off_limit_is_refused``.
+     - The feedback side has no switch any more. The reference side's switch is sized from the
+       element table, which doubles as its off and on table: open at 1.08 V, fs and ff, 85 C,
+       with its threshold three sigma to its disadvantage, it must leave the reference side at
+       6e10 ohm or more, the noise limit. W 1 um and L 1.5 um is chosen (6.7e10 ohm; the
+       switch table of "Preamplifier OTA sizing report"). The f_low and noise rows hold on the
+       schematic at 1.08 V, 85 C (1.07 Hz and 3.74 uVrms at worst). ``tests/test_feedback.py``:
+       ``test_switch_just_under_the_noise_limit_is_refused``,
+       ``test_reference_side_r_agrees_with_ngspice_when_hot``.
    * - R3-2
      - The reset-loop margin assumed an ideal switch. With a long switch of 575 kohm at
        sf, -20 C the margin falls to 18 to 21 degrees at Rz = 2/gm2.
      - serious
      - The switch and Rz are sized together in a reset-loop AC run with the switch's model
        and C1 on the input, at sf, -20 C and the lowest vref, and held at 45 degrees.
-     - Built, not met. Rz is chosen on the ``openloop`` bench (switch model, C1 on the input)
-       at sf, -20 C, 1.08 V and three other points, and ``make report`` tables both margins
-       at every corner, supply and temperature. The reset margin is under 45 degrees at
-       many points (``rockbed:miss:r2_reset_stability``).
+     - Superseded by R4-1: no switch sits in the loop. The ``openloop`` bench closes the reset
+       loop through the feedback chain with its gates on the replica, C2 beside it and C1 on the
+       input, at every corner, supply and temperature, and holds 45 degrees with 27 to spare
+       (R2-3). ``tests/test_openloop_bench.py``:
+       ``test_kit_reset_chain_matches_its_resistance``.
    * - R3-3
      - Rz with its gate on a rail does not track 1/gm2; its resistance spreads by 80 over
        supply.
      - serious
      - Rz's gate is biased from a diode-connected replica carrying a copy of the
        second-stage current.
-     - Built. Rz is an nfet_03v3_nvt in triode between ``first_out`` and Cc, whose gate
-       comes from a native diode fed from a pfet diode at the second stage's current
-       density. Rz gm2 still spreads with the native's body bias, which follows
-       ``first_out``, and the loop model takes Rz at zero body bias, so it reads Rz up to
-       about a third low at fs. The report tables Rz gm2 at every corner.
+     - Not built in this design. The ``openloop`` bench needs no nulling resistor with the new
+       reset (R2-3), so the sizing leaves Rz and its replica out. The generator still renders
+       them where a sizing keeps Rz (``tests/test_cells.py``,
+       ``test_ota_netlist_has_every_finger_of_the_sizing``).
    * - R3-4
      - At 125 C the junction of the diffusion at the OTA input sits across C2 whatever N
        is, and a large switch diffusion there lifts f_L to 149 to 245 Hz.
      - minor
      - The element at the input and the switch share one minimum diffusion, and the 125 C
        stretch row is reported as missed unless C2 grows.
-     - The first element has no diffusion of its own at the input in ``cells/preamp.spice``
-       and the switch carries it. The stretch row f_low_125c is missed on the schematic,
-       31 to 57 Hz, printed by ``signoff run``.
+     - On the reference side the switch carries the input diffusion, and on the feedback side,
+       which has no switch now, the first element has one minimum diffusion there. The stretch
+       row f_low_125c is missed on the schematic, 19.5 to 25.7 Hz, printed by ``signoff run``.
+
+Cases of the review of the reset through the pseudoresistor gates and the rejection at 1.08 V
+---------------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - With ``rst`` low and ``vpr`` on ``vdd``, a replica with its sources and well on ``vref``
+       forward-biases its drains into ``vref`` and draws microamps from ``vdd``.
+     - serious
+     - An nfet passes the replica's gate to ``vpr`` only in reset, a pfet holds ``vpr`` on
+       ``vdd`` otherwise, and in normal operation the sink is switched off and the replica's
+       gate is tied to ``vref``.
+     - The cell ``preamp_reset`` (``tests/test_cells.py``,
+       ``test_reset_cell_holds_the_replica_sink_and_switches``). The ``op`` bench prints the
+       current drawn from ``vref`` (``ivref_na``): 0.02 nA at most over every corner, supply and
+       temperature on the schematic, and the supply-current rows hold at 8.50 uA at most,
+       1.32 V and 85 C included (spec group of ``signoff run``). In reset the replica's gate
+       stays below ``vref`` up to 85 C and at 125 C (0.61 V against 0.62 V at fs, the reset
+       table of "Preamplifier OTA sizing report").
+   * - R4-2
+     - The reference input ``inp`` has no loop around it, and through a replica-level chain
+       it takes hundreds of milliseconds to reach ``vref`` from 0 V.
+     - serious
+     - A pfet_01v8_lvt switch from ``inp`` to ``vref`` in the reference chain's well, sized
+       to settle 25 pF within 1 ms at sf, -20 C with three sigma of threshold mismatch, to
+       keep the reference side at 6e10 ohm when open at 1.08 V, fs and ff, 85 C, and with the
+       least gate area of those, because its channel charge is what the release of ``rst``
+       puts on ``out``.
+     - W 1 um, L 1.5 um: 0.81 ms predicted (``tests/test_feedback.py``,
+       ``test_switch_settling_agrees_with_an_ngspice_transient``). The ``powerup`` bench starts
+       both inputs at 0 V and settles in 0.042 ms or less after release, with a release step of
+       7.7 mV at most, at all 28 points (DR-3).
+   * - R4-3
+     - The PSRR miss at sf, -20 C, 1.08 V was laid on the tail, while the slow pfet mirror
+       squeezes the input pair; the tail in weak inversion lowers PSRR further.
+     - serious
+     - The sizing predicts PSRR at 100 Hz and CMRR at 1 kHz of the whole block from its
+       small-signal model at every corner, supply and temperature, holds PSRR at 60 dB and
+       aims CMRR at 60 dB, and widens the mirror load first (W 50 um, L 12 um, 6 fingers, with
+       the second stage at the same W and L). The tail keeps L 12 um.
+     - The psrr rows hold on the schematic at every point (63.6 dB at worst, sf, -20 C,
+       1.08 V) and on the 40 samples (76.7 dB at least); the stretch row cmrr is met (70.3 dB at
+       worst). The rejection table of "Preamplifier OTA sizing report" puts the prediction beside
+       both benches at every point. ``tests/test_sizing.py``: ``test_psrr_bench_agrees_with_the_model``
+       (sf, -20 C, 1.08 V), ``test_rejection_matches_the_hand_calculation_on_a_tiny_ota``,
+       ``test_a_leakier_mirror_predicts_less_rejection``,
+       ``test_search_takes_the_load_just_over_the_psrr_target``. The CMRR prediction is 18 dB
+       under to 29 dB over the bench, so it only ranks loads (``rockbed:miss:cmrr_prediction``).

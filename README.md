@@ -9,14 +9,18 @@ power-on reset and brown-out monitor beside it.
 
 Today the device tables are built from ngspice sweeps at every corner of the lock,
 the YAML specifications of both blocks are read and checked, and the whole
-preamplifier (`preamp`) is sized and rendered as a schematic: the OTA with its nulling
-resistor, the pseudoresistors held off from `vdd`, the reset switches and their
-inverter, C1 and C2. Its sizing report, `doc/preamp_sizing.md`, puts every predicted
-gm, current and pole beside ngspice and tables the feedback network and the loop
-margins. The sign-off benches of the specification run on the schematic. The input
-pair (`preamp_pair`) and the input capacitor C1 (`preamp_c1`) are drawn, and the rest
-is not drawn yet. Everything still open is listed, one row
-per item, in `signoff/pending`.
+preamplifier (`preamp`) is sized and rendered as a schematic: the OTA, the feedback
+pseudoresistor with its gates on `vpr`, the reset cell that moves `vpr` to a
+replica-biased level while `rst` is high, the reference-side pseudoresistor with its
+switch from `inp` to `vref`, the inverter, C1 and C2. The sizing holds the predicted
+supply and common-mode rejection at every corner, supply and temperature, keeps a
+nulling resistor only where the `openloop` bench needs one, and chooses the count of
+C1 units that centres the gain. Its sizing report, `doc/preamp_sizing.md`, puts every
+predicted gm, current and pole beside ngspice and tables the feedback network, the
+reset, the loop margins and the rejection beside the benches. The sign-off benches of
+the specification run on the schematic. The input pair (`preamp_pair`) and the input
+capacitor C1 (`preamp_c1`) are drawn, and the rest is not drawn yet. Everything still
+open is listed, one row per item, in `signoff/pending`.
 
 ## Set-up
 
@@ -51,12 +55,12 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 |---|---|---|
 | Specifications | `make spec` | pass or fail for `specs/preamp.yaml` and `specs/por.yaml` |
 | Device tables | `make tables` (`rockbed tables`) | `build/tables/DEVICE_CORNER.npz`, `build/tables/element_CORNER.npz` |
-| Sizing | `make size` | `build/preamp/sizing.json`, `build/preamp/predicted.json`, with ngspice runs of the feedback network and of the `openloop` bench for the nulling resistor |
+| Sizing | `make size` | `build/preamp/sizing.json`, `build/preamp/predicted.json`, with ngspice runs of the feedback network, of the reset's resistance and of the `openloop` bench at every binding point; kept while `build/preamp/size.key` matches its inputs |
 | Netlists | `make netlists` | `build/cells/*.spice` and `build/benches/preamp/*.sp`, compared by sign-off with the committed `cells/*.spice` and `benches/preamp/*.sp` |
 | Own length check | `make check-lengths` | pass or fail, with the places |
 | Layout | `make layout` | `build/gds/*.gds`, `build/preamp/layout.json` |
 | Own layout check | `make check-layout` | pass or fail, with the places |
-| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop` bench at every corner, supply and temperature and the `powerup` bench at the extremes |
+| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop`, `psrr`, `cmrr` and `op` benches at every corner, supply and temperature and the `powerup` bench at the extremes |
 | Prediction check | `make check-prediction` | pass or fail: every predicted gm, current and OTA pole within 15 % of ngspice at tt, 27 C, 1.2 V |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
 
@@ -66,9 +70,11 @@ rewrites the small table in `tests/cases/tables/` that the unit tests read, and
 `make bench-tables` times a full build and compares the tables and a square-law
 estimate with ngspice.
 
-The sizing reads the tables but does not wait on their stamp, so `make tables` must
-come first on a fresh tree, as in `make`. A full sizing takes two to three minutes on
-8 cores, most of it in the `openloop` runs that choose the nulling resistor. After a
+The sizing needs the tables, so `make tables` must come first on a fresh tree, as in
+`make`. A full sizing takes a few minutes on 8 cores. It is kept while its inputs are
+unchanged: the code that it imports, the templates, the specifications, the tables,
+the ngspice version and the kit's path, hashed into `build/preamp/size.key`. So a fault
+build that patches only the layout generator does not repeat the search. After a
 deliberate change to a template or a size, `make cells` copies the rebuilt netlists
 and benches over the committed ones.
 
@@ -76,11 +82,11 @@ and benches over the committed ones.
 
 | Path | Contents |
 |---|---|
-| `rockbed/layout/` | layers and rules, the drawing primitives and the cells |
+| `rockbed/layout/` | layers and rules, the drawing primitives, the cells, and the finger order and dummy counts that the netlists share (`plan.py`) |
 | `rockbed/checks/` | the own layout, length and prediction checks |
 | `rockbed/devices.py`, `rockbed/tables.py`, `rockbed/probe.py` | kit device facts, the device tables and their lookup, direct ngspice operating points |
 | `rockbed/spec.py`, `specs/` | the YAML specification reader and the two block specifications |
-| `rockbed/sizing/` | the OTA's operating point and small-signal model (`ota.py`), its sizing (`preamp.py`), and the pseudoresistors, reset switches and nulling resistor (`feedback.py`) |
+| `rockbed/sizing/` | the OTA's operating point, small-signal model and rejection (`ota.py`), its sizing and the gain centring (`preamp.py`), and the pseudoresistors, the reset, the reference switch and the nulling resistor (`feedback.py`) |
 | `rockbed/report.py` | the sizing report and its typical ngspice run |
 | `templates/`, `cells/` | netlist and table-sweep templates, and the netlists rendered from them |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
