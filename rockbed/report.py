@@ -1140,8 +1140,8 @@ def write(sizing, rows, fit, notes, openloop, powerup, rejection, limits):
             f"evaluated at the same points. Its common window runs from {pfet['common_low_v']:.3f} V up to "
             f"{pfet['common_high_v']:.3f} V, so no fixed `vref` fits it, and {len(empty)} of "
             f"{len(pfet['window'])} points have no window of their own. Its pair and load noise at 85 C reaches "
-            f"{worst_noise:.1f} uVrms, against {nfet_noise:.1f} uVrms for the nfet pair and its load. The nfet pair is therefore built. PSRR of the two was not compared; it waits "
-            "on the `psrr` bench of the whole block.\n")
+            f"{worst_noise:.1f} uVrms, against {nfet_noise:.1f} uVrms for the nfet pair and its load. The nfet "
+            "pair is therefore built. The pfet pair's PSRR was not predicted.\n")
         worst_low = max(pfet["window"], key=lambda r: r["low_v"])
         worst_high = min(pfet["window"], key=lambda r: r["high_v"])
         add(table(["pfet pair", "Point", "Lowest vref (V)", "Highest vref (V)"], [

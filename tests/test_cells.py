@@ -129,7 +129,8 @@ def test_ota_netlist_has_every_finger_of_the_sizing():
     text = render_ota(sizing)
     lines = [line for line in text.splitlines() if line.startswith("X")]
     groups = sizing["groups"]
-    expected = sum(groups[name]["fingers"] for name in ("bias", "tail", "second", "sink")) + 2 * groups["load"]["fingers"]
+    expected = (sum(groups[name]["fingers"] for name in ("bias", "tail", "second", "sink"))
+                + 2 * groups["load"]["fingers"])
     natives = 0
     top_plate = "first_out"
     if sizing["nulling"]:

@@ -129,3 +129,21 @@ def test_sized_design_is_centred_on_its_grid():
     assert len(chosen) == 1 and chosen[0]["units"] == sizing["c1"]["units"] == sizing["capacitors"]["c1_units"]
     assert chosen[0]["inside"]
     assert sizing["c1"]["rows"] * sizing["c1"]["cols"] == sizing["c1"]["units"]
+
+
+def test_predicted_gain_agrees_with_the_ac_bench(tmp_path):
+    """The centring's gain at one point beside the ac bench on the sized schematic."""
+    from test_fault_cf_double import ac_gain
+
+    from rockbed.sizing import ota
+    from rockbed.sizing.ota import Tables
+    from rockbed.spec import load
+
+    sizing = json.loads((ROOT / "build" / "preamp" / "sizing.json").read_text())
+    design = preamp.design_from(sizing)
+    sizer = preamp.Sizer(load(preamp.SPEC), Tables(ROOT / "build" / "tables"))
+    op = ota.operating_point(design, sizer.tables, "tt", 1.2, 27, sizing["vref"])
+    network = next(row for row in sizing["network"]["rows"]
+                   if (row["corner"], row["vdd"], row["temp"]) == ("tt", 1.2, 27))
+    predicted = preamp.block_gain_db(network["gain_db"], design.c1_units, design.c1_units, op, design, sizer)
+    assert ac_gain(tmp_path, sizing) == pytest.approx(predicted, abs=0.05)

@@ -7,8 +7,7 @@ from pathlib import Path
 import pytest
 
 from rockbed.netlist import render_benches, render_cells
-from rockbed.sizing import feedback, preamp
-from rockbed.sizing.ota import Group
+from rockbed.sizing import preamp
 from test_openloop_bench import kit_library, printed_figures
 from test_preamp_benches import WELL_DIODE, corner_params
 
@@ -17,19 +16,6 @@ SIZING = ROOT / "build" / "preamp" / "sizing.json"
 PATCH = ROOT / "tests" / "faults" / "cf_double.patch"
 CELLS = ("preamp_pair", "preamp_c1", "preamp_ota", "preamp_c2", "preamp_pseudo", "preamp_pseudo_ref",
          "preamp_reset", "preamp")
-
-
-class Side:
-    """The parts of the sizing's result that its JSON writer reads, taken from a sizing file."""
-
-    def __init__(self, sizing):
-        pseudo = sizing["pseudoresistor"]
-        self.pseudo = feedback.Pseudo(pseudo["elements"], pseudo["width"], pseudo["length"])
-        self.switch = preamp.design_from(sizing).switch
-        self.nulling = preamp.nulling_from(sizing)
-        self.reset = feedback.Reset(**{name: Group(**group) for name, group in sizing["reset"]["groups"].items()})
-        self.reset_rows, self.reset_search = sizing["reset"]["rows"], sizing["reset"]["search"]
-        self.nulling_rows = self.nulling_bench = self.pseudo_rows = self.switch_rows = []
 
 
 def patched_module(tmp_path):
@@ -61,10 +47,12 @@ def ac_gain(folder, sizing):
 def test_cf_double_halves_the_gain_on_the_schematic(tmp_path):
     sizing = json.loads(SIZING.read_text())
     module = patched_module(tmp_path)
-    design = preamp.design_from(sizing)
-    result = type("Result", (), {"side": Side(sizing), "design": design})()
-    patched = dict(sizing, **module.feedback_json(result))
+    written = tmp_path / "patched" / "sizing.json"
+    module.write_sizing(written, json.loads(SIZING.read_text()))
+    patched = json.loads(written.read_text())
     assert patched["c2"]["units"] == 2 * sizing["c2"]["units"]
+    assert {key: value for key, value in patched.items() if key != "c2"} == \
+        {key: value for key, value in sizing.items() if key != "c2"}
 
     (tmp_path / "clean").mkdir()
     (tmp_path / "fault").mkdir()
@@ -73,3 +61,10 @@ def test_cf_double_halves_the_gain_on_the_schematic(tmp_path):
     assert clean >= 39
     assert fault == pytest.approx(clean - 6.02, abs=0.3)
     assert fault < 39
+
+
+def test_clean_writer_keeps_c2(tmp_path):
+    sizing = json.loads(SIZING.read_text())
+    written = tmp_path / "sizing.json"
+    preamp.write_sizing(written, json.loads(SIZING.read_text()))
+    assert json.loads(written.read_text()) == sizing

@@ -610,8 +610,8 @@ def test_sizer_needs_the_cmrr_row(tmp_path, monkeypatch):
 # the psrr bench against the model, at sf, -20 C, 1.08 V
 
 def pair_cell(group):
-    fingers = [("dummy", "tail", "vss")] + [("a", "dp", "inp")] * (group.fingers // 2) \
-        + [("b", "dn", "inn")] * group.fingers + [("a", "dp", "inp")] * (group.fingers // 2) + [("dummy", "tail", "vss")]
+    half = [("a", "dp", "inp")] * (group.fingers // 2)
+    fingers = [("dummy", "tail", "vss"), *half, *[("b", "dn", "inn")] * group.fingers, *half, ("dummy", "tail", "vss")]
     lines = [f"X{role}{index} {drain} {gate} tail vss {devices.KIT_PREFIX}{group.device} W={group.width} "
              f"L={group.length} nf=1" for index, (role, drain, gate) in enumerate(fingers)]
     return "\n".join([".subckt preamp_pair inp inn dp dn tail vdd vss", *lines, ".ends preamp_pair"])

@@ -758,6 +758,13 @@ def predict_again(sizing_path, spec_path=SPEC, tables_folder=TABLES):
     return items
 
 
+def write_sizing(path, data):
+    """The sizing JSON that the netlists, the layout and the report read."""
+    out = Path(path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1) + "\n")
+
+
 def write_predicted(path, items):
     Path(path).write_text(json.dumps({"generated_by": "rockbed.sizing.preamp", "point": point_name_typical(),
                                       "items": items}, indent=1) + "\n")
@@ -827,9 +834,7 @@ def main(argv=None):
     except (SizingError, ota.TableError, feedback.FeedbackError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(data, indent=1) + "\n")
+    write_sizing(args.out, data)
     if args.predicted:
         write_predicted(args.predicted, data["predicted"]["items"])
     print(f"vref {result.vref:.3f} V, Cc {result.design.cc_units} x {CC_UNIT_PF} pF, "

@@ -29,7 +29,7 @@ The pair's fingers count one side, and both sides are drawn A B B A with a dummy
 
 ## Predicted against simulated at typical
 
-The simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an open-loop `.ac` with the feedback network as load), made by `make report` on 2026-12-24 07:10 UTC.
+The simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an open-loop `.ac` with the feedback network as load), made by `make report` on 2026-12-24 07:29 UTC.
 
 | Figure | Predicted | Simulated | Error | Within 15 % |
 |---|---|---|---|---|
@@ -155,7 +155,7 @@ The common window is 0.540 to 0.700 V, and `vref` is set to its centre on a 5 mV
 
 ### The other polarity
 
-A pfet_01v8_lvt pair of the same size, body on its common source, with a pfet tail of the bias unit's size and the quietest nfet mirror that holds the load factor (W 2 um, L 20 um, 6 fingers, factor 1.48) was evaluated at the same points. Its common window runs from 0.694 V up to 0.302 V, so no fixed `vref` fits it, and 0 of 84 points have no window of their own. Its pair and load noise at 85 C reaches 4.9 uVrms, against 3.6 uVrms for the nfet pair and its load. The nfet pair is therefore built. PSRR of the two was not compared; it waits on the `psrr` bench of the whole block.
+A pfet_01v8_lvt pair of the same size, body on its common source, with a pfet tail of the bias unit's size and the quietest nfet mirror that holds the load factor (W 2 um, L 20 um, 6 fingers, factor 1.48) was evaluated at the same points. Its common window runs from 0.694 V up to 0.302 V, so no fixed `vref` fits it, and 0 of 84 points have no window of their own. Its pair and load noise at 85 C reaches 4.9 uVrms, against 3.6 uVrms for the nfet pair and its load. The nfet pair is therefore built. The pfet pair's PSRR was not predicted.
 
 | pfet pair | Point | Lowest vref (V) | Highest vref (V) |
 |---|---|---|---|
@@ -208,7 +208,7 @@ The loads tried for the chosen pair, with the noise factor at 85 C and their wor
 
 ## Open-loop gain, f_H and supply current
 
-Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 07:10 UTC). f_H is beta gm1/(2 pi Cc) with beta = C2/(C1 + C2 + Cin), at the lock corner's own capacitance and over the kit's low, nominal and high MIM values. The supply current counts the reference, the tail and the second stage.
+Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 07:29 UTC). f_H is beta gm1/(2 pi Cc) with beta = C2/(C1 + C2 + Cin), at the lock corner's own capacitance and over the kit's low, nominal and high MIM values. The supply current counts the reference, the tail and the second stage.
 
 | Point | Gain, tables (dB) | Gain, ngspice (dB) | f_H (Hz) | f_H, low MIM | f_H, high MIM | Supply (uA) |
 |---|---|---|---|---|---|---|
@@ -302,7 +302,7 @@ The chain was picked in two steps. A pre-screen on the element tables takes chai
 | 3 | 0.42 | 20 | 25.20 | 801 Gohm | 0.993 | yes |
 | 4 | 0.42 | 20 | 33.60 | 809 Gohm | 0.984 | yes |
 
-The element figures below are at 1.08 V, where the offset is smallest, at every section and temperature. r is one element's incremental resistance at 1 mV across it, c its capacitance from the input diffusion to the well, and g that diffusion's junction conductance. The switch column is the reference side's open switch. R is the chain, that switch and the junction at the input in parallel, so it is the reference side's R. The feedback side has no switch, and its f_L is the network's. The table's f_L is 1/(2 pi R C2) with C2 at its nominal 200 fF. The network's f_L comes from the feedback-network ngspice run of `make size` that wrote the sizing on 2026-12-24 06:59 UTC. That run holds C2, the feedback chain and C1 with the OTA input kept at `vref`, as an ideal amplifier keeps it, and f_L is the worse of the two signs of the element voltage (1 mV either way).
+The element figures below are at 1.08 V, where the offset is smallest, at every section and temperature. r is one element's incremental resistance at 1 mV across it, c its capacitance from the input diffusion to the well, and g that diffusion's junction conductance. R is the feedback chain and the junction of its input diffusion in parallel, which set f_L. The open switch column is the reference side's switch, which sits beside that side's chain and not in the feedback path. The table's f_L is 1/(2 pi R C2) with C2 at its nominal 200 fF. The network's f_L comes from the feedback-network ngspice run of `make size` that wrote the sizing on 2026-12-24 07:28 UTC. That run holds C2, the feedback chain and C1 with the OTA input kept at `vref`, as an ideal amplifier keeps it, and f_L is the worse of the two signs of the element voltage (1 mV either way).
 
 | Section | Temp (C) | Offset (V) | r, element | c, element (fF) | g, junction | Open switch | R | f_L, table (Hz) | f_L, network (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -515,7 +515,7 @@ The switch from `inp` to `vref` is a pfet_01v8_lvt of W 1 um and L 1.5 um in the
 
 ### Parasitic capacitance at the input
 
-Cpar is the capacitance that the feedback chain adds at the OTA input, in parallel with C2, so it lowers the gain. It comes from the feedback-network run of `make size` that wrote the sizing on 2026-12-24 06:59 UTC, as the input's capacitance with C2 and the chain, less that of a lone C2, at 1 kHz and at either sign of the element voltage. It must stay within 2 % of C2. The table gives the largest value of each sign over every supply and temperature, and the largest share of C2, at each section.
+Cpar is the capacitance that the feedback chain adds at the OTA input, in parallel with C2, so it lowers the gain. It comes from the feedback-network run of `make size` that wrote the sizing on 2026-12-24 07:28 UTC, as the input's capacitance with C2 and the chain, less that of a lone C2, at 1 kHz and at either sign of the element voltage. It must stay within 2 % of C2. The table gives the largest value of each sign over every supply and temperature, and the largest share of C2, at each section.
 
 | Section | Cpar, +1 mV (fF) | At | Cpar, -1 mV (fF) | At | Largest (% of C2) | Against 2 % |
 |---|---|---|---|---|---|---|
@@ -555,7 +555,7 @@ C1 has 204 units, which puts the predicted gain at 39.97 to 40.06 dB, at least 0
 
 Cc runs straight from the first stage's output to `out`, with no nulling resistor. Rz is kept only where the `openloop` bench needs it for 45 degrees in reset and 60 in normal operation, and the sizing's run of that bench without Rz (63 points) gave at least 72.9 degrees in reset (ff 1.32 V 27 C) and 87.8 in normal operation (ll 1.32 V 85 C).
 
-The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' small-signal model and from the `openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 07:10 UTC). The reset column is the chain's resistance in the model. The specification asks for 45 degrees in reset and 60 in normal operation. Margins are in degrees.
+The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' small-signal model and from the `openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 07:29 UTC). The reset column is the chain's resistance in the model. The specification asks for 45 degrees in reset and 60 in normal operation. Margins are in degrees.
 
 | Point | Reset R | Reset, model | Reset, bench | Normal, model | Normal, bench | Under the limit |
 |---|---|---|---|---|---|---|
@@ -636,7 +636,7 @@ The normal margin holds 60 degrees at every point, in the model and on the bench
 
 ## Supply and common-mode rejection
 
-The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` on the schematic without mismatch (63 points, run by `make report` on 2026-12-24 07:10 UTC). The PSRR row asks for 50 dB at every point, and the design aims at 60 dB. CMRR has a stretch row of 60 dB, which sign-off notes only. The `op` bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells on `vref` and the reset cell.
+The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` on the schematic without mismatch (63 points, run by `make report` on 2026-12-24 07:29 UTC). The PSRR row asks for 50 dB at every point, and the design aims at 60 dB. CMRR has a stretch row of 60 dB, which sign-off notes only. The `op` bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells on `vref` and the reset cell.
 
 | Point | PSRR, model (dB) | PSRR, bench (dB) | CMRR, model (dB) | CMRR, bench (dB) | Drawn from vref (nA) | Under |
 |---|---|---|---|---|---|---|
@@ -733,7 +733,7 @@ Every device keeps VDS above VDSAT at every point, by 82 mV at least (tail at fs
 
 ## Power-up
 
-The `powerup` bench ramps vdd, `vref` and the reference current together, holds `rst` high with vdd, and releases it 2 ms after the ramp ends, once for a fast ramp (1 us) and once for a slow one (10 ms). Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. Settling is the time from release until `out` stays within 1 mV of its final value, and "inside 1 mV" means that it never left. The bench ran at every corner, at 1.08 and 1.32 V and -20 and 85 C, with `signoff sim` on the schematic (28 points, run by `make report` on 2026-12-24 07:10 UTC). The step is what the release of `rst` puts on `out`, that is `out` at the end of the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project asks for settling in under 10 ms after release at every point.
+The `powerup` bench ramps vdd, `vref` and the reference current together, holds `rst` high with vdd, and releases it 2 ms after the ramp ends, once for a fast ramp (1 us) and once for a slow one (10 ms). Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. Settling is the time from release until `out` stays within 1 mV of its final value, and "inside 1 mV" means that it never left. The bench ran at every corner, at 1.08 and 1.32 V and -20 and 85 C, with `signoff sim` on the schematic (28 points, run by `make report` on 2026-12-24 07:29 UTC). The step is what the release of `rst` puts on `out`, that is `out` at the end of the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project asks for settling in under 10 ms after release at every point.
 
 | Point | Settling, fast (ms) | Settling, slow (ms) | Ringing, fast (mV) | Ringing, slow (mV) | Step, fast (mV) | Step, slow (mV) | Offset, fast (mV) | Offset, slow (mV) |
 |---|---|---|---|---|---|---|---|---|
