@@ -17,8 +17,9 @@ from . import devices
 from .checks.prediction import PredictionError, compare, read_predicted, read_simulated, worst
 from .netlist import OTA_GROUPS, SIZING_GROUP, environment
 from .sizing.feedback import (BENCH_POINTS, F_LOW_NETWORK_MAX, F_LOW_TABLE_MAX, NETWORK_SUPPLIES, NETWORK_TEMPS,
-                               PROCESS_CORNERS, R_NOISE_MIN, SWITCH_CAP_SHARE, SWITCH_OFF_POINTS, SWITCH_ON_POINT,
-                               SWITCH_SETTLE_MAX, SWITCH_SETTLE_V)
+                               PROCESS_CORNERS, R_NOISE_MIN, RESET_R_MAX, RESET_R_MIN, RESET_TEMP_MAX,
+                               SWITCH_CAP_SHARE, SWITCH_OFF_POINTS, SWITCH_ON_POINT, SWITCH_SETTLE_MAX,
+                               SWITCH_SETTLE_V)
 from .sizing.preamp import GAIN_INSIDE_DB, GAIN_TARGET_DB
 from .spec import load as load_spec
 from .tables import TableError, run_ngspice
@@ -508,10 +509,6 @@ RESET_ROLES = {
 RESET_FIELDS = ("vdd", "temp", "gate_v", "replica_current_a", "sink_vds_v", "sink_vdsat_v", "sink_headroom_v",
                 "r_element_ohm", "r_chain_ohm", "rc2_s", "r_shift")
 CHECK_FIELDS = ("table_ohm", "simulated_ohm", "simulated_gate_v", "ratio")
-# the chain's resistance in reset, held from -20 to 85 C and reported at 125 C
-RESET_R_MIN = 3e8
-RESET_R_MAX = 1e10
-RESET_TARGET_TEMP_MAX = 85
 RATIO_TOLERANCE = 1e-3
 
 
@@ -527,7 +524,7 @@ def need_groups(sizing, keys, names):
 
 
 def reset_verdict(row):
-    if row["temp"] > RESET_TARGET_TEMP_MAX:
+    if row["temp"] > RESET_TEMP_MAX:
         return "reported only"
     if row["r_chain_ohm"] < RESET_R_MIN:
         return "under"
@@ -571,7 +568,7 @@ def reset_section(sizing):
                                or not all(isinstance(row, dict) for row in search)):
         raise ReportError("sizing's reset.search holds no rows")
     copies, stack = groups["replica"]["fingers"], groups["sink"]["fingers"]
-    hot_temps = " and ".join(f"{temp:g}" for temp in NETWORK_TEMPS if temp > RESET_TARGET_TEMP_MAX)
+    hot_temps = " and ".join(f"{temp:g}" for temp in NETWORK_TEMPS if temp > RESET_TEMP_MAX)
 
     out = []
     add = out.append
@@ -588,7 +585,7 @@ def reset_section(sizing):
               [[name, group["device"], f"{group['width']:g}", f"{group['length']:g}", f"{group['fingers']:g}",
                 RESET_ROLES[name]] for name, group in groups.items()]) + "\n")
     add(f"The chain's resistance in reset must lie between {si(RESET_R_MIN, 'ohm')} and {si(RESET_R_MAX, 'ohm')} "
-        f"from -20 to {RESET_TARGET_TEMP_MAX:g} C. Below that range the pole and zero that it puts into the "
+        f"from -20 to {RESET_TEMP_MAX:g} C. Below that range the pole and zero that it puts into the "
         "feedback factor move up towards the crossing of the loop, and at the top of it R C2 reaches "
         f"{RESET_R_MAX * c2 * 1e3:.2g} ms. The rows at {hot_temps} C are reported only. The sink "
         "needs VDS above VDSAT, and where it has less, the replica's current falls and R rises. R shift is R "
@@ -602,11 +599,11 @@ def reset_section(sizing):
                 f"{row['r_shift']:.3f}", reset_verdict(row)] for row in rows]) + "\n")
 
     # worst points
-    held = [row for row in rows if row["temp"] <= RESET_TARGET_TEMP_MAX]
-    hot = [row for row in rows if row["temp"] > RESET_TARGET_TEMP_MAX]
+    held = [row for row in rows if row["temp"] <= RESET_TEMP_MAX]
+    hot = [row for row in rows if row["temp"] > RESET_TEMP_MAX]
     low, high = lowest(held, "r_chain_ohm"), highest(held, "r_chain_ohm")
     outside = [row for row in held if reset_verdict(row) != "inside"]
-    sentences = [f"From -20 to {RESET_TARGET_TEMP_MAX:g} C the chain's R runs from {si(low['r_chain_ohm'], 'ohm')} "
+    sentences = [f"From -20 to {RESET_TEMP_MAX:g} C the chain's R runs from {si(low['r_chain_ohm'], 'ohm')} "
                  f"at {low['point']} to {si(high['r_chain_ohm'], 'ohm')} at {high['point']}"]
     if outside:
         sentences[0] += (f", and it is outside the target at {len(outside)} of {len(held)} points: "

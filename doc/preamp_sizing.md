@@ -29,7 +29,7 @@ The pair's fingers count one side, and both sides are drawn A B B A with a dummy
 
 ## Predicted against simulated at typical
 
-The simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an open-loop `.ac` with the feedback network as load), made by `make report` on 2026-12-24 07:29 UTC.
+The simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an open-loop `.ac` with the feedback network as load), made by `make report` on 2026-12-24 07:56 UTC.
 
 | Figure | Predicted | Simulated | Error | Within 15 % |
 |---|---|---|---|---|
@@ -208,7 +208,7 @@ The loads tried for the chosen pair, with the noise factor at 85 C and their wor
 
 ## Open-loop gain, f_H and supply current
 
-Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 07:29 UTC). f_H is beta gm1/(2 pi Cc) with beta = C2/(C1 + C2 + Cin), at the lock corner's own capacitance and over the kit's low, nominal and high MIM values. The supply current counts the reference, the tail and the second stage.
+Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 07:56 UTC). f_H is beta gm1/(2 pi Cc) with beta = C2/(C1 + C2 + Cin), at the lock corner's own capacitance and over the kit's low, nominal and high MIM values. The supply current counts the reference, the tail and the second stage.
 
 | Point | Gain, tables (dB) | Gain, ngspice (dB) | f_H (Hz) | f_H, low MIM | f_H, high MIM | Supply (uA) |
 |---|---|---|---|---|---|---|
@@ -555,7 +555,7 @@ C1 has 204 units, which puts the predicted gain at 39.97 to 40.06 dB, at least 0
 
 Cc runs straight from the first stage's output to `out`, with no nulling resistor. Rz is kept only where the `openloop` bench needs it for 45 degrees in reset and 60 in normal operation, and the sizing's run of that bench without Rz (63 points) gave at least 72.9 degrees in reset (ff 1.32 V 27 C) and 87.8 in normal operation (ll 1.32 V 85 C).
 
-The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' small-signal model and from the `openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 07:29 UTC). The reset column is the chain's resistance in the model. The specification asks for 45 degrees in reset and 60 in normal operation. Margins are in degrees.
+The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' small-signal model and from the `openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 07:56 UTC). The reset column is the chain's resistance in the model. The specification asks for 45 degrees in reset and 60 in normal operation. Margins are in degrees.
 
 | Point | Reset R | Reset, model | Reset, bench | Normal, model | Normal, bench | Under the limit |
 |---|---|---|---|---|---|---|
@@ -636,7 +636,7 @@ The normal margin holds 60 degrees at every point, in the model and on the bench
 
 ## Supply and common-mode rejection
 
-The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` on the schematic without mismatch (63 points, run by `make report` on 2026-12-24 07:29 UTC). The PSRR row asks for 50 dB at every point, and the design aims at 60 dB. CMRR has a stretch row of 60 dB, which sign-off notes only. The `op` bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells on `vref` and the reset cell.
+The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` on the schematic without mismatch (63 points, run by `make report` on 2026-12-24 07:56 UTC). The PSRR row asks for 50 dB at every point, and the design aims at 60 dB. CMRR has a stretch row of 60 dB, which sign-off notes only. The `op` bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells on `vref` and the reset cell.
 
 | Point | PSRR, model (dB) | PSRR, bench (dB) | CMRR, model (dB) | CMRR, bench (dB) | Drawn from vref (nA) | Under |
 |---|---|---|---|---|---|---|
@@ -733,7 +733,7 @@ Every device keeps VDS above VDSAT at every point, by 82 mV at least (tail at fs
 
 ## Power-up
 
-The `powerup` bench ramps vdd, `vref` and the reference current together, holds `rst` high with vdd, and releases it 2 ms after the ramp ends, once for a fast ramp (1 us) and once for a slow one (10 ms). Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. Settling is the time from release until `out` stays within 1 mV of its final value, and "inside 1 mV" means that it never left. The bench ran at every corner, at 1.08 and 1.32 V and -20 and 85 C, with `signoff sim` on the schematic (28 points, run by `make report` on 2026-12-24 07:29 UTC). The step is what the release of `rst` puts on `out`, that is `out` at the end of the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project asks for settling in under 10 ms after release at every point.
+The `powerup` bench ramps vdd, `vref` and the reference current together, holds `rst` high with vdd, and releases it 2 ms after the ramp ends, once for a fast ramp (1 us) and once for a slow one (10 ms). Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. Settling is the time from release until `out` stays within 1 mV of its final value, and "inside 1 mV" means that it never left. The bench ran at every corner, at 1.08 and 1.32 V and -20 and 85 C, with `signoff sim` on the schematic (28 points, run by `make report` on 2026-12-24 07:56 UTC). The step is what the release of `rst` puts on `out`, that is `out` at the end of the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project asks for settling in under 10 ms after release at every point.
 
 | Point | Settling, fast (ms) | Settling, slow (ms) | Ringing, fast (mV) | Ringing, slow (mV) | Step, fast (mV) | Step, slow (mV) | Offset, fast (mV) | Offset, slow (mV) |
 |---|---|---|---|---|---|---|---|---|
