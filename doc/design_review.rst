@@ -319,8 +319,10 @@ Cases of the review of the reset through the pseudoresistor gates and the reject
        keep the reference side at 6e10 ohm when open at 1.08 V, fs and ff, 85 C, and with the
        least gate area of those, because its channel charge is what the release of ``rst``
        puts on ``out``.
-     - W 1 um, L 1.5 um: 0.81 ms predicted (``tests/test_feedback.py``,
-       ``test_switch_settling_agrees_with_an_ngspice_transient``). The ``powerup`` bench starts
+     - W 1 um, L 1.5 um: 0.81 ms predicted by the settling estimate, which
+       ``tests/test_feedback.py``, ``test_switch_settling_agrees_with_an_ngspice_transient``
+       holds within 20 % of an ngspice transient for a W 5 um, L 0.7 um switch at a ``vref`` of
+       0.54 V (not the chosen switch). The ``powerup`` bench starts
        both inputs at 0 V and settles in 0.042 ms or less after release, with a release step of
        7.7 mV at most, at all 28 points (DR-3).
    * - R4-3
