@@ -375,6 +375,17 @@ def named(rows, key, unit, digits=1):
     return ", ".join(f"{row['point']} ({row[key]:.{digits}f} {unit})" for row in rows)
 
 
+def under_sentence(subject, model, bench, model_total, bench_total, describe):
+    """How many points of the model and of the bench fall under a limit, and which."""
+    text = (f"{subject} at {len(model)} of {model_total} points in the model and at {len(bench)} of "
+            f"{bench_total} on the bench.")
+    if model:
+        text += f" In the model: {describe(model)}."
+    if bench:
+        text += f" On the bench: {describe(bench)}."
+    return text
+
+
 # feedback network
 
 TABLE_FIELDS = ("vdd", "temp", "offset_v", "r_element_ohm", "c_well_f", "g_junction_s", "r_switch_ohm",
@@ -832,13 +843,8 @@ def margin_section(sizing, openloop, limits, openloop_note):
         if not model and not sim:
             add(f"The {mode} margin holds {limit[mode]:g} degrees at every point, in the model and on the bench.\n")
             continue
-        text = (f"The {mode} margin is under {limit[mode]:g} degrees at {len(model)} of {len(loop)} points in the "
-                f"model and at {len(sim)} of {len(loop)} on the bench.")
-        if model:
-            text += f" In the model: {listed(model, len(loop))}."
-        if sim:
-            text += f" On the bench: {listed(sim, len(loop))}."
-        add(text + "\n")
+        add(under_sentence(f"The {mode} margin is under {limit[mode]:g} degrees", model, sim, len(loop), len(loop),
+                           lambda found: listed(found, len(loop))) + "\n")
     return "\n".join(out)
 
 
@@ -920,13 +926,8 @@ def rejection_section(sizing, rejection, limits, rejection_note):
         if not model and not sim:
             sentences.append(f"{name} holds the {limit:g} dB {what} at every point, in the model and on the bench.")
             continue
-        text = (f"{name} is under the {limit:g} dB {what} at {len(model)} of {len(predicted)} points in the model "
-                f"and at {len(sim)} of {len(bench)} on the bench.")
-        if model:
-            text += f" In the model: {named(model, key, 'dB')}."
-        if sim:
-            text += f" On the bench: {named(sim, key, 'dB')}."
-        sentences.append(text)
+        sentences.append(under_sentence(f"{name} is under the {limit:g} dB {what}", model, sim, len(predicted),
+                                        len(bench), lambda found, key=key: named(found, key, "dB")))
     low, high = lowest(bench, "ivref_na"), highest(bench, "ivref_na")
     sentences.append(f"The current drawn from `vref` runs from {low['ivref_na']:.3g} nA at {low['point']} to "
                      f"{high['ivref_na']:.3g} nA at {high['point']}.")
