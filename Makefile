@@ -6,6 +6,7 @@ PREDICTED := $(BUILD)/preamp/predicted.json
 SIMULATED := $(BUILD)/preamp/simulated.txt
 OPENLOOP := $(BUILD)/preamp/openloop.txt
 LAYOUT := $(BUILD)/preamp/layout.json
+GDS := $(BUILD)/gds
 TABLES := $(BUILD)/tables
 
 .PHONY: all spec tables case-table bench-tables size netlists cells check-lengths layout check-layout \
@@ -61,14 +62,14 @@ cells: netlists
 # the open-loop, supply-rejection, common-mode and operating-point benches at every corner,
 # supply and temperature, the power-up bench at the extremes of both, then the typical run
 # and the report
-report: netlists
+report: netlists layout
 	signoff sim signoff/preamp.toml openloop --schematic --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 > $(OPENLOOP)
 	signoff sim signoff/preamp.toml powerup --schematic --at vdd=1.08,1.32 --at temp=-20,85 > $(BUILD)/preamp/powerup.txt
 	signoff sim signoff/preamp.toml psrr cmrr op --schematic --samples 0 --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 \
 		> $(BUILD)/preamp/rejection.txt
 	$(PYTHON) -m rockbed.report $(SIZING) $(BUILD)/cells --simulated $(SIMULATED) --predicted $(PREDICTED) \
 		--openloop $(OPENLOOP) --powerup $(BUILD)/preamp/powerup.txt --rejection $(BUILD)/preamp/rejection.txt \
-		--out doc/preamp_sizing.md
+		--layout $(LAYOUT) --out doc/preamp_sizing.md
 
 # every predicted gm, current and pole within 15 % of the typical run; the figures of the
 # sized design are predicted again with the code as it stands, so a broken gm shows here
@@ -81,10 +82,18 @@ check-lengths: netlists
 	$(PYTHON) -m rockbed.checks.lengths $(BUILD)/cells/*.spice
 
 layout: size
-	$(PYTHON) -m rockbed.layout $(SIZING) $(BUILD)/gds $(LAYOUT)
+	$(PYTHON) -m rockbed.layout $(SIZING) $(GDS) $(LAYOUT)
 
+# the pair first, so that the guard-ring fault stops here; the chain cells' wells sit on their
+# driven port, which the block connects to out and vref as the sizing's wells name them
 check-layout: layout
-	$(PYTHON) -m rockbed.checks.layout --inputs inp,inn $(BUILD)/gds/preamp_pair.gds
+	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --wells vdd $(GDS)/preamp_pair.gds
+	$(PYTHON) -m rockbed.checks.layout --arrays $(GDS)/preamp_c1.gds
+	$(PYTHON) -m rockbed.checks.layout --arrays $(GDS)/preamp_c2.gds
+	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --rows 3 --wells vdd --arrays $(GDS)/preamp_ota.gds
+	$(PYTHON) -m rockbed.checks.layout --pseudo driven --inputs input $(GDS)/preamp_pseudo.gds
+	$(PYTHON) -m rockbed.checks.layout --pseudo driven --inputs input $(GDS)/preamp_pseudo_ref.gds
+	$(PYTHON) -m rockbed.checks.layout --pseudo vref --wells vdd $(GDS)/preamp_reset.gds
 
 signoff-preamp: netlists layout
 	signoff run -v signoff/preamp.toml

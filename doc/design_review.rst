@@ -35,7 +35,14 @@ Findings of the first review
        ``test_op_bench_runs_at_tt_with_the_kit_and_the_well_diodes``,
        ``test_op_bench_needs_the_well_diode_file`` and
        ``test_well_diode_takes_the_corner_multipliers``. The spec group of ``signoff run``
-       runs every bench with the diodes at every corner on the schematic.
+       runs every bench with the diodes at every corner on the schematic. The drawn cells tie
+       each pseudoresistor well to its driven port, and ``make check-layout`` fails a well on any
+       other net, an open tie or a miscount (``tests/test_check_layout.py``,
+       ``test_open_well_tie_fails``, ``test_well_on_vdd_fails``); the fault
+       ``well_to_vdd`` is caught by LVS in the ``signoff run`` of CI. The drawn wells are 26 to
+       44 % smaller in area than the planned ones that the diodes take (the drawn cells section
+       of "Preamplifier OTA sizing report"), so the diodes on the extracted block wait on
+       ``rockbed:report:preamp``.
    * - DR-2
      - A short chain of pseudoresistor elements leaks so much at 85 C that f_L and the
        noise row fail at the fast corners.
@@ -104,9 +111,11 @@ Findings of the first review
        most 0.84 fF, 0.4 % of C2, at every section, supply and temperature (the Cpar table
        of "Preamplifier OTA sizing report"; ``tests/test_feedback.py``,
        ``test_network_cpar_is_the_planted_capacitance``). The gain rows hold on the
-       schematic (39.95 to 40.05 dB) and wait on the layout (``preamp:spec:gain``); Cpar on
-       the extracted netlist and the planted case of the layout check wait on the layout
-       (``rockbed:check:well_tie``).
+       schematic (39.95 to 40.05 dB) and wait on the layout (``preamp:spec:gain``). In the
+       drawn chain cells both gates sit on a poly bar labelled ``vpr``, and ``make check-layout``
+       fails a gate in a pseudoresistor well whose poly is on an OTA input
+       (``tests/test_check_layout.py``, ``test_pseudo_gate_on_input_fails``). Cpar on the
+       extracted netlist waits on the drawn block (``rockbed:layout:preamp``).
    * - DR-7
      - A prediction path that reads gm straight from the tables lets the zeta fault
        pass, and the budgets assumed a gm/ID and MIM spread that the kit does not give.
@@ -160,8 +169,9 @@ Findings of the first review
      - ``parasitics = "c"``, and C1 is about 200 units of 0.1 pF (204 after the gain
        centring), the largest unit that keeps C2 = 0.2 pF at two units. Each CI step prints
        its time.
-     - The step times that ``.ci/run`` prints, and the extraction of ``preamp_c1``
-       inside ``signoff run signoff/preamp.toml``.
+     - The step times that ``.ci/run`` prints, and the extraction of ``preamp_c1`` (204 units
+       and 62 dummies), ``preamp_c2`` and ``preamp_ota`` (Cc of 29 units and 27 dummies) inside
+       ``signoff run signoff/preamp.toml``.
 
 Cases of the second review
 --------------------------
@@ -281,7 +291,11 @@ Cases of the review of the revised pseudoresistor, reset switch and Rz
      - The element at the input and the switch share one minimum diffusion, and the 125 C
        stretch row is reported as missed unless C2 grows.
      - On the reference side the switch carries the input diffusion, and on the feedback side,
-       which has no switch now, the first element has one minimum diffusion there. The stretch
+       which has no switch now, the first element has one minimum diffusion there. The drawn
+       chain ends at ``input`` in a contacted diffusion of 0.265 um by 0.42 um, the least that
+       licon.5a allows, and its inner node is 0.21 um long and uncontacted
+       (``tests/test_feedback_layout.py``,
+       ``test_chain_input_diffusion_is_the_least_a_contact_allows``). The stretch
        row f_low_125c is missed on the schematic, 19.5 to 25.7 Hz, printed by ``signoff run``.
 
 Cases of the review of the reset through the pseudoresistor gates and the rejection at 1.08 V

@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 
 from .devices import DIFFUSION_EXTENSION, KIT_PREFIX, MIM, junction_geometry
-from .layout.plan import c1_dummy_count, pair_fingers
+from .layout.plan import c1_dummy_count, cc_dummy_count, ota_rows, pair_fingers
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -54,8 +54,11 @@ def instances(roles, source_groups):
 
 
 def ota_devices(sizing):
-    groups = {role: sizing["groups"][name] for role, name in SIZING_GROUP.items()}
-    devices = instances(OTA_GROUPS, groups)
+    """The OTA's fingers in the order of its drawn rows, then the nulling branch if it has one."""
+    devices = []
+    for row, body in (("pfet", "vdd"), ("nfet", "vss")):
+        for finger in ota_rows(sizing)[row]:
+            devices.append({**finger, "body": body, "subcircuit": finger["device"]})
     if sizing.get("nulling"):
         devices += instances(NULLING_GROUPS, sizing["nulling"]["groups"])
     return devices
@@ -80,7 +83,8 @@ def render_drawn(sizing):
 def render_ota(sizing):
     return environment().get_template("preamp_ota.spice.j2").render(
         devices=ota_devices(sizing), mim=KIT_PREFIX + MIM, nulling=bool(sizing.get("nulling")),
-        cc_units=sizing["capacitors"]["cc_units"], cc_unit=sizing["capacitors"]["cc_unit_um"])
+        cc_units=sizing["capacitors"]["cc_units"], cc_unit=sizing["capacitors"]["cc_unit_um"],
+        cc_dummies=cc_dummy_count(sizing["capacitors"]["cc_units"]))
 
 
 def diffusion(width, length=DIFFUSION_EXTENSION):

@@ -1058,7 +1058,66 @@ def powerup_section(sizing, powerup, powerup_note):
     return "\n".join(out)
 
 
-def write(sizing, rows, fit, notes, openloop, powerup, rejection, limits):
+def read_layout(path):
+    """The generator's record of the drawn cells, {cell: info}."""
+    if not path or not Path(path).is_file():
+        raise ReportError(f"no layout record at {path}")
+    try:
+        cells = json.loads(Path(path).read_text())["cells"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{path} is not a layout record: {error}") from None
+    for name, info in cells.items():
+        box = info.get("bbox") if isinstance(info, dict) else None
+        if not (isinstance(box, list) and len(box) == 4 and all(is_number(value) for value in box)):
+            raise ReportError(f"the layout record of {name} has no bounding box")
+    return cells
+
+
+def layout_section(sizing, cells):
+    """Each drawn cell's extent, and the drawn n-wells beside the sizing's planned ones."""
+    out = []
+    add = out.append
+    add("## Drawn cells\n")
+    add("`make layout` draws these cells from the sizing. Extent is the bounding box of every drawn shape. "
+        "DRC, LVS and extraction of each cell run in `signoff run`.\n")
+    rows = []
+    for name, info in sorted(cells.items()):
+        x0, y0, x1, y1 = info["bbox"]
+        rows.append([name, f"{x1 - x0:.1f} x {y1 - y0:.1f}", f"{(x1 - x0) * (y1 - y0):.0f}"])
+    add(table(["Cell", "Extent (um)", "Area (um2)"], rows) + "\n")
+
+    wells = [(name, well) for name, info in sorted(cells.items()) for well in info.get("wells", [])]
+    if not wells:
+        raise ReportError("the layout record holds no pseudoresistor well")
+    planned = need_rows(sizing, ("wells",), ("area_um2", "perimeter_um"), ("node",))
+    add("The benches place one n-well diode per pseudoresistor well with the sizing's planned area and "
+        "perimeter. The feedback cells' drawn n-wells are these, each tied to the port that the block "
+        "connects to the node that the sizing names. The hold pfet's well on `vdd` has no diode in the "
+        "benches, because it sits on the supply.\n")
+    well_rows = []
+    for name, well in wells:
+        plan = well.get("planned")
+        if plan is None:
+            plan_cells = ["not planned", "not planned"]
+        else:
+            plan_cells = [f"{plan['area_um2']:.1f}", f"{plan['perimeter_um']:.1f}"]
+        well_rows.append([name, well["net"], well["node"], f"{well['area_um2']:.1f}", plan_cells[0],
+                          f"{well['perimeter_um']:.1f}", plan_cells[1]])
+    add(table(["Cell", "Tied to", "Block node", "Drawn area (um2)", "Planned area (um2)", "Drawn perimeter (um)",
+               "Planned perimeter (um)"], well_rows) + "\n")
+    larger = [f"{name} ({well['net']})" for name, well in wells
+              if well.get("planned") and (well["area_um2"] > well["planned"]["area_um2"]
+                                          or well["perimeter_um"] > well["planned"]["perimeter_um"])]
+    if larger:
+        add(f"The drawn well is larger than planned in {', '.join(larger)}, so the benches' diodes understate "
+            f"its junction there.\n")
+    else:
+        add(f"Every drawn well of the {len(planned)} planned is no larger than planned, so the benches' "
+            "diodes overstate rather than understate the junction leakage.\n")
+    return "\n".join(out)
+
+
+def write(sizing, rows, fit, notes, openloop, powerup, rejection, limits, layout=None):
     design = sizing["groups"]
     caps = sizing["capacitors"]
     figures = sizing["figures"]
@@ -1214,6 +1273,8 @@ def write(sizing, rows, fit, notes, openloop, powerup, rejection, limits):
     add(margin_section(sizing, openloop, limits, notes["openloop"]))
     add(rejection_section(sizing, rejection, limits, notes["rejection"]))
     add(powerup_section(sizing, powerup, notes["powerup"]))
+    if layout is not None:
+        add(layout_section(sizing, layout))
     return "\n".join(out)
 
 
@@ -1250,6 +1311,7 @@ def main(argv=None):
     parser.add_argument("--openloop", help="output of signoff sim for the openloop bench")
     parser.add_argument("--powerup", help="output of signoff sim for the powerup bench")
     parser.add_argument("--rejection", help="output of signoff sim for the psrr, cmrr and op benches")
+    parser.add_argument("--layout", help="the layout record that make layout writes")
     parser.add_argument("--out", help="the report to write")
     args = parser.parse_args(argv)
     if args.out and not (args.openloop and args.powerup and args.rejection):
@@ -1289,7 +1351,8 @@ def main(argv=None):
         notes["powerup"] = f"{len(powerup)} points, run by `make report` on {stamp}"
         rejection = read_rejection(args.rejection)
         notes["rejection"] = f"{len(rejection['psrr'])} points, run by `make report` on {stamp}"
-        text = write(sizing, rows, fit, notes, openloop, powerup, rejection, limits)
+        layout = read_layout(args.layout) if args.layout else None
+        text = write(sizing, rows, fit, notes, openloop, powerup, rejection, limits, layout)
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

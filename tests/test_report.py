@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 
 from rockbed.checks.prediction import compare, read_simulated
-from rockbed.report import (FIT_DB_MAX, ReportError, cpar_section, fit_response, gain_section, listed, main,
-                            margin_section, op_groups, powerup_section, pseudoresistor_section, rational,
-                            read_open_loop, read_openloop_sims, read_powerup, read_rejection, rejection_section,
+from rockbed.report import (FIT_DB_MAX, ReportError, cpar_section, fit_response, gain_section,
+                            layout_section, listed, main, margin_section, op_groups, powerup_section,
+                            pseudoresistor_section, rational, read_layout, read_open_loop,
+                            read_openloop_sims, read_powerup, read_rejection, rejection_section,
                             reset_section, simulated_figures, spec_limits, switch_section)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -785,3 +786,56 @@ def test_headroom_near_saturation(reset_case, margin, named):
     else:
         assert ("Every device keeps VDS above VDSAT at every point, by 0 mV at least (load at tt 1.2 V 85 C)."
                 in headroom)
+
+
+# drawn cells and wells
+
+def layout_case(sizing):
+    wells = sizing["wells"]
+    record = {
+        "preamp_pseudo": {"cell": "preamp_pseudo", "bbox": [0.0, 0.0, 40.0, 2.0], "wells": [
+            {"net": "driven", "node": "out", "area_um2": 55.0, "perimeter_um": 85.0, "planned": wells[0]}]},
+        "preamp_c2": {"cell": "preamp_c2", "bbox": [-5.0, -3.0, 35.0, 27.0]},
+    }
+    return copy.deepcopy(record)
+
+
+def test_layout_section_tables_extent_and_wells():
+    sizing = json.loads(SIZING.read_text())
+    text = layout_section(sizing, layout_case(sizing))
+    # 40 x 30 um by hand
+    assert "| preamp_c2 | 40.0 x 30.0 | 1200 |" in text
+    assert "| preamp_pseudo | driven | out | 55.0 |" in text
+    assert "no larger than planned" in text
+
+
+@pytest.mark.parametrize("key", ["area_um2", "perimeter_um"])
+def test_layout_section_names_a_well_larger_than_planned(key):
+    sizing = json.loads(SIZING.read_text())
+    cells = layout_case(sizing)
+    well = cells["preamp_pseudo"]["wells"][0]
+    well[key] = well["planned"][key] + 0.01
+    text = layout_section(sizing, cells)
+    assert "larger than planned in preamp_pseudo (driven)" in text
+
+
+def test_layout_section_refuses_a_record_without_wells():
+    sizing = json.loads(SIZING.read_text())
+    cells = layout_case(sizing)
+    del cells["preamp_pseudo"]["wells"]
+    with pytest.raises(ReportError, match="no pseudoresistor well"):
+        layout_section(sizing, cells)
+
+
+def test_read_layout_refuses_missing_and_garbled_records(tmp_path):
+    with pytest.raises(ReportError, match="no layout record"):
+        read_layout(tmp_path / "missing.json")
+    (tmp_path / "garbled.json").write_text("{cells")
+    with pytest.raises(ReportError, match="not a layout record"):
+        read_layout(tmp_path / "garbled.json")
+    (tmp_path / "nobox.json").write_text(json.dumps({"cells": {"preamp_c2": {"cell": "preamp_c2"}}}))
+    with pytest.raises(ReportError, match="preamp_c2 has no bounding box"):
+        read_layout(tmp_path / "nobox.json")
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps({"cells": {"preamp_c2": {"cell": "preamp_c2", "bbox": [0, 0, 1, 1]}}}))
+    assert read_layout(good)["preamp_c2"]["bbox"] == [0, 0, 1, 1]

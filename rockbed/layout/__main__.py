@@ -4,8 +4,19 @@ import json
 import sys
 from pathlib import Path
 
-from .cells import draw_c1, draw_pair
+from .cells import draw_c1, draw_c2, draw_ota, draw_pair
 from .draw import write_gds
+from .feedback_cells import draw_pseudo, draw_pseudo_ref, draw_reset
+
+
+def drawings(sizing):
+    yield draw_pair(sizing["pair"])
+    yield draw_c1(sizing["c1"])
+    yield draw_c2(sizing["c2"])
+    yield draw_ota(sizing)
+    yield draw_pseudo(sizing)
+    yield draw_pseudo_ref(sizing)
+    yield draw_reset(sizing)
 
 
 def main(argv=None):
@@ -16,7 +27,7 @@ def main(argv=None):
     gds_dir = Path(argv[1])
     gds_dir.mkdir(parents=True, exist_ok=True)
     cells = {}
-    for drawing, info in (draw_pair(sizing["pair"]), draw_c1(sizing["c1"])):
+    for drawing, info in drawings(sizing):
         path = gds_dir / f"{info['cell']}.gds"
         write_gds([drawing], path)
         info["gds"] = str(path)

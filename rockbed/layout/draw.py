@@ -59,6 +59,17 @@ class Drawing:
         self.extent = box if self.extent is None else self.extent.union(box)
         return box
 
+    def copy_shapes(self, other, dx, dy):
+        """Copy the polygons of another drawing, moved by dx and dy; its labels stay behind."""
+        dx, dy = snap(dx), snap(dy)
+        for polygon in other.cell.polygons:
+            moved = polygon.copy()
+            moved.translate(dx, dy)
+            self.cell.add(moved)
+        box = other.extent
+        moved_extent = Box(box.x0 + dx, box.y0 + dy, box.x1 + dx, box.y1 + dy)
+        self.extent = moved_extent if self.extent is None else self.extent.union(moved_extent)
+
     def label(self, layer, text, x, y):
         label_layer = tech.LABEL[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)),

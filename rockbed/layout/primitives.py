@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 from . import tech
 from .draw import Box
+from .plan import islands, row_nets
 
 # contacted diffusion between two gates, and the strip of li1 and met1 on it
 SD_WIDTH = 0.6
@@ -22,6 +23,14 @@ RING_WIDTH = 0.6
 RING_LI_INSET = 0.135
 RING_MET1_INSET = 0.14
 
+# diffusion between two islands of one row, difftap.3 with a little to spare
+ISLAND_GAP = 0.3
+# a well tap column between two islands of one row, TAP_GAP from the diffusion on each side.
+# Both stay small, so the islands on either side stand under 1 um apart and still read as
+# one row with its dummies at the ends.
+TAP_COLUMN = 0.4
+TAP_GAP = 0.28
+
 
 @dataclass
 class Row:
@@ -32,6 +41,9 @@ class Row:
     gates: list
     length: float
     width: float
+    islands: list = field(default_factory=list)
+    ends: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
 
 
 def mos_row(drawing, x0, y0, gates, diffs, width, length):
@@ -66,7 +78,84 @@ def mos_row(drawing, x0, y0, gates, diffs, width, length):
         drawing.cuts(tech.MCON, Box(cx - 0.2, y0 + CONTACT_END - 0.03, cx + 0.2, y0 + width - CONTACT_END + 0.03),
                      tech.MCON_SIZE, tech.MCON_SPACE, 0.1)
         drawing.rect(tech.MET1, Box(cx - STRIP_MET1 / 2, y0 + 0.14, cx + STRIP_MET1 / 2, y0 + width - 0.14))
-    return Row(diff, fingers, strips, list(diffs), list(gates), length, width)
+    ends = [(index, index + 1) for index in range(len(gates))]
+    return Row(diff, fingers, strips, list(diffs), list(gates), length, width, [diff], ends)
+
+
+def finger_row(drawing, x0, y0, fingers, gap=ISLAND_GAP, taps_after=()):
+    """A row of plan fingers, one diffusion for each island and gap um between islands.
+
+    The diffusion also splits after each finger in taps_after, leaving room for a tap column
+    (row.taps) between two strips of the same net. ends[i] of the result gives the strips on
+    the left and right of finger i.
+    """
+    sizes = {(finger["width"], finger["length"]) for finger in fingers}
+    if len(sizes) != 1:
+        raise ValueError("the fingers of one row must share their width and length")
+    width, length = sizes.pop()
+    runs = []
+    for run in islands(fingers):
+        runs.append([])
+        for index in run:
+            runs[-1].append(index)
+            if index in taps_after and index != run[-1]:
+                runs.append([])
+    parts, taps = [], []
+    x = x0
+    for run in runs:
+        # two neighbours on one net only split for a tap
+        if parts and parts[-1].nets[-1] == fingers[run[0]]["left"]:
+            x = parts[-1].diff.x1 + TAP_GAP
+            taps.append(Box(x, y0, x + TAP_COLUMN, y0 + width))
+            x += TAP_COLUMN + TAP_GAP
+        part = mos_row(drawing, x, y0, [fingers[index]["gate"] for index in run], row_nets(fingers, run),
+                       width, length)
+        parts.append(part)
+        x = part.diff.x1 + gap
+
+    diff = Box(parts[0].diff.x0, y0, parts[-1].diff.x1, y0 + width)
+    row = Row(diff, [], [], [], [], length, width)
+    for part in parts:
+        offset = len(row.strips)
+        row.fingers += part.fingers
+        row.gates += part.gates
+        row.ends += [(left + offset, right + offset) for left, right in part.ends]
+        row.strips += part.strips
+        row.nets += part.nets
+        row.islands.append(part.diff)
+    row.taps = taps
+    return row
+
+
+def tap_column(drawing, tap, implant):
+    """A contacted tap the height of a row, in li1 and met1 like a diffusion strip."""
+    drawing.rect(tech.TAP, tap)
+    drawing.rect(implant, Box(tap.x0 - TAP_GAP / 2, tap.y0 - tech.IMPLANT_ENCLOSE,
+                              tap.x1 + TAP_GAP / 2, tap.y1 + tech.IMPLANT_ENCLOSE))
+    cx = tap.cx
+    zone = Box(cx - 0.2, tap.y0 + CONTACT_END - 0.03, cx + 0.2, tap.y1 - CONTACT_END + 0.03)
+    drawing.cuts(tech.LICON, zone, tech.LICON_SIZE, tech.LICON_SPACE, 0.1)
+    drawing.rect(tech.LI1, Box(cx - STRIP_LI / 2, tap.y0 + STRIP_END, cx + STRIP_LI / 2, tap.y1 - STRIP_END))
+    drawing.cuts(tech.MCON, zone, tech.MCON_SIZE, tech.MCON_SPACE, 0.1)
+    drawing.rect(tech.MET1, Box(cx - STRIP_MET1 / 2, tap.y0 + 0.14, cx + STRIP_MET1 / 2, tap.y1 - 0.14))
+    return tap
+
+
+def strip_reach(drawing, strip, y):
+    """Run a strip's met1 on from the diffusion to y, above or below the row."""
+    half = STRIP_MET1 / 2
+    if y > strip.cy:
+        return drawing.rect(tech.MET1, Box(strip.cx - half, strip.y1 - 0.3, strip.cx + half, y))
+    return drawing.rect(tech.MET1, Box(strip.cx - half, y, strip.cx + half, strip.y0 + 0.3))
+
+
+def strip_bus(drawing, strips, yc, x0, x1, height=1.0):
+    """A met2 bus from x0 to x1 across a row, with via1 onto each of strips."""
+    bus = drawing.rect(tech.MET2, Box(x0, yc - height / 2, x1, yc + height / 2))
+    for strip in strips:
+        drawing.cuts(tech.VIA1, Box(strip.cx - STRIP_MET1 / 2, bus.y0, strip.cx + STRIP_MET1 / 2, bus.y1),
+                     tech.VIA1_SIZE, tech.VIA1_SPACE, tech.MET1_ENCLOSE_VIA1)
+    return bus
 
 
 def gate_heads(drawing, row, indices, side):
@@ -149,11 +238,14 @@ def tap_ring(drawing, inner, implant, well=None, width=RING_WIDTH, well_margin=0
         for side in ring_sides(inner.grow(-well_margin), outer.grow(well_margin)):
             drawing.rect(well, side)
 
-    # licons run along each side; the left and right sides stop short of the corners
-    for side in ring_sides(inner, outer):
+    # licons run along each side; the left and right sides stop short of the corners. Every
+    # licon must lie wholly under li1, because Magic reads a tap contact only where both are.
+    li_inner, li_outer = inner.grow(RING_LI_INSET), outer.grow(-RING_LI_INSET)
+    for index, side in enumerate(ring_sides(inner, outer)):
+        if index < 2:
+            side = Box(li_outer.x0, side.y0, li_outer.x1, side.y1)
         drawing.cuts(tech.LICON, side, tech.LICON_SIZE, tech.LICON_SPACE, tech.LICON_TAP_ENCLOSE)
 
-    li_inner, li_outer = inner.grow(RING_LI_INSET), outer.grow(-RING_LI_INSET)
     for side in ring_sides(li_inner, li_outer):
         drawing.rect(tech.LI1, side)
     m1_inner, m1_outer = inner.grow(RING_MET1_INSET), outer.grow(-RING_MET1_INSET)
@@ -164,6 +256,30 @@ def tap_ring(drawing, inner, implant, well=None, width=RING_WIDTH, well_margin=0
             side = Box(side.x0, side.y0 + tech.MCON_SPACE, side.x1, side.y1 - tech.MCON_SPACE)
         drawing.cuts(tech.MCON, side, tech.MCON_SIZE, tech.MCON_SPACE, 0.075)
     return ring
+
+
+def ring_pad(drawing, ring, side, centre, reach=0.5, length=1.0):
+    """A via1 landing on one side of a ring, centred at centre along it.
+
+    The ring's met1 is too narrow for via1, so the pad runs on reach um off the ring, into it
+    for a side given as "left-in" or out of it for "left-out" (likewise right, bottom, top).
+    """
+    name, direction = side.split("-")
+    inner, outer = ring.inner, ring.outer
+    inset = RING_MET1_INSET
+    half = length / 2
+    if name in ("left", "right"):
+        band = (outer.x0 + inset, inner.x0 - inset) if name == "left" else (inner.x1 + inset, outer.x1 - inset)
+        rightward = (name == "left") == (direction == "in")
+        x0, x1 = (band[0], band[1] + reach) if rightward else (band[0] - reach, band[1])
+        box = Box(x0, centre - half, x1, centre + half)
+    else:
+        band = (outer.y0 + inset, inner.y0 - inset) if name == "bottom" else (inner.y1 + inset, outer.y1 - inset)
+        upward = (name == "bottom") == (direction == "in")
+        y0, y1 = (band[0], band[1] + reach) if upward else (band[0] - reach, band[1])
+        box = Box(centre - half, y0, centre + half, y1)
+    via1_stack(drawing, box)
+    return box
 
 
 # MIM units
@@ -181,6 +297,7 @@ class MimArray:
     bottom_port: Box
     rows: int
     cols: int
+    spares: list = field(default_factory=list)
 
 
 def mim_plate_vias(drawing, capm):
@@ -188,40 +305,69 @@ def mim_plate_vias(drawing, capm):
     return drawing.cuts(tech.VIA3, capm, tech.VIA3_SIZE, 1.0, tech.CAPM_ENCLOSE_VIA3 + 0.1)
 
 
-def mim_array(drawing, rows, cols, unit, gap=2.0, strap=0.6, exit_row=None):
+def mim_array(drawing, rows, cols, unit, gap=2.0, strap=0.6, exit_row=None, origin=(0.0, 0.0),
+              spares=0, top_side="right", bottom_side="left", bottom_row=None):
     """rows x cols cap_mim_m3_1 units of side unit, ringed by dummy units tied to a met3 frame.
 
     The active units share one met3 bottom plate and have their met4 top plates strapped
-    in both directions. The top plate leaves on met4 to the right and the bottom plate on
-    met3 to the left, each through the gap between two dummies of the ring.
+    in both directions. The top plate leaves on met4 through the gap between array rows
+    exit_row and exit_row + 1 (row 0 is the bottom dummy row), on top_side. The bottom plate
+    drops to met2 at the sheet's edge on bottom_side, in the gap given by bottom_row, or beside
+    the nearest active row where that gap borders a dummy row. The last spares slots of the top
+    row hold dummies with both plates on the ring above them.
     """
+    if not 0 <= spares < cols:
+        raise ValueError(f"{spares} spare slots do not fit a row of {cols}")
+    if top_side not in ("left", "right") or bottom_side not in ("left", "right"):
+        raise ValueError("the plates leave on the left or the right")
     pitch = unit + gap
     exit_row = rows // 2 if exit_row is None else exit_row
-    units, dummies = [], []
+    bottom_row = exit_row if bottom_row is None else bottom_row
+    if not (0 <= exit_row <= rows and 0 <= bottom_row <= rows):
+        raise ValueError("an exit gap lies outside the array")
+    ox, oy = origin
+    spare_slots = {(rows, cols - index) for index in range(spares)}
+    units, dummies, spare_units, slot = [], [], [], {}
     for i in range(rows + 2):
         for j in range(cols + 2):
-            capm = Box(j * pitch, i * pitch, j * pitch + unit, i * pitch + unit)
+            capm = Box(ox + j * pitch, oy + i * pitch, ox + j * pitch + unit, oy + i * pitch + unit)
             drawing.rect(tech.CAPM, capm)
             mim_plate_vias(drawing, capm)
             drawing.rect(tech.MET4, capm)
-            active = 1 <= i <= rows and 1 <= j <= cols
-            (units if active else dummies).append((i, j, capm))
+            slot[(i, j)] = capm
+            inside = 1 <= i <= rows and 1 <= j <= cols
+            if inside and (i, j) in spare_slots:
+                spare_units.append((i, j, capm))
+            else:
+                (units if inside else dummies).append((i, j, capm))
+    active = {(i, j) for i, j, _ in units}
 
-    # shared bottom plate
-    first = units[0][2]
-    last = units[-1][2]
-    sheet = drawing.rect(tech.MET3, Box(first.x0, first.y0, last.x1, last.y1).grow(tech.MET3_ENCLOSE_CAPM))
+    # shared bottom plate, clear of the spare slots
+    def plate(i0, j0, i1, j1):
+        return Box(slot[(i0, j0)].x0, slot[(i0, j0)].y0, slot[(i1, j1)].x1, slot[(i1, j1)].y1).grow(
+            tech.MET3_ENCLOSE_CAPM)
+
+    if spares:
+        parts = [plate(max(rows - 1, 1), 1, rows, cols - spares)]
+        if rows > 1:
+            parts.append(plate(1, 1, rows - 1, cols))
+    else:
+        parts = [plate(1, 1, rows, cols)]
+    sheet = parts[0]
+    for part in parts:
+        drawing.rect(tech.MET3, part)
+        sheet = sheet.union(part)
 
     # top plate straps, to the right and upwards between active units
     half = strap / 2
     for i, j, capm in units:
-        if j < cols:
+        if (i, j + 1) in active:
             drawing.rect(tech.MET4, Box(capm.x1, capm.cy - half, capm.x1 + gap, capm.cy + half))
-        if i < rows:
+        if (i + 1, j) in active:
             drawing.rect(tech.MET4, Box(capm.cx - half, capm.y1, capm.cx + half, capm.y1 + gap))
 
     # dummy plates and their stubs to the frame
-    array_box = Box(0, 0, (cols + 2) * pitch - gap, (rows + 2) * pitch - gap)
+    array_box = Box(ox, oy, ox + (cols + 2) * pitch - gap, oy + (rows + 2) * pitch - gap)
     frame_inner = array_box.grow(FRAME_CLEARANCE)
     frame_outer = frame_inner.grow(1.2)
     for i, j, capm in dummies:
@@ -244,25 +390,59 @@ def mim_array(drawing, rows, cols, unit, gap=2.0, strap=0.6, exit_row=None):
         via_zone = _tie_via_zone(tie, capm)
         drawing.cuts(tech.VIA3, via_zone, tech.VIA3_SIZE, tech.VIA3_SPACE, 0.09)
 
-    # exits through the ring: met4 top to the right between two dummies, and the bottom
-    # plate down to met2 at the sheet's left edge, because Magic's capm.11 keeps
-    # unrelated met3 1.34 um from every capm and the gap between units is narrower
-    gap_y = (exit_row + 1) * pitch - gap / 2
-    right_column = cols * pitch + unit / 2
-    top_exit = Box(right_column - half, gap_y - half, frame_outer.x1 + 2.0, gap_y + half)
-    drawing.rect(tech.MET4, top_exit)
-    top_port = Box(frame_outer.x1 + 0.8, gap_y - half, frame_outer.x1 + 2.0, gap_y + half)
+    # spare slots join the ring dummy above them
+    for i, j, capm in spare_units:
+        above = slot[(i + 1, j)]
+        drawing.rect(tech.MET3, capm.grow(tech.MET3_ENCLOSE_CAPM))
+        drawing.rect(tech.MET3, Box(capm.cx - 1.0, capm.y1, capm.cx + 1.0, above.y0))
+        tie = drawing.rect(tech.MET4, Box(capm.cx - 0.5, capm.y1, capm.cx + 0.5, capm.y1 + 0.65))
+        drawing.cuts(tech.VIA3, _tie_via_zone(tie, capm), tech.VIA3_SIZE, tech.VIA3_SPACE, 0.09)
 
-    tab = drawing.rect(tech.MET3, Box(sheet.x0 - 0.46, gap_y - 0.5, sheet.x0 + 0.1, gap_y + 0.5))
-    via_zone = Box(tab.x0, tab.y0, sheet.x0, tab.y1)
-    drawing.rect(tech.MET2, Box(frame_outer.x0 - 2.0, gap_y - 0.5, sheet.x0 + 0.1, gap_y + 0.5))
+    def gap_y(k):
+        return oy + (k + 1) * pitch - gap / 2
+
+    # top plate out on met4 between two dummies of the ring, from the outermost active
+    # column that reaches the gap
+    top_y = gap_y(exit_row)
+    touching = [r for r in (exit_row, exit_row + 1) if 1 <= r <= rows]
+    columns = [j for j in range(1, cols + 1) if all((r, j) in active for r in touching)]
+    column = columns[-1] if top_side == "right" else columns[0]
+    column_x = slot[(1, column)].cx
+    if len(touching) == 1:
+        edge_unit = slot[(touching[0], column)]
+        reach_y = edge_unit.y0 if exit_row == 0 else edge_unit.y1
+        drawing.rect(tech.MET4, Box(column_x - half, top_y, column_x + half, reach_y))
+    if top_side == "right":
+        drawing.rect(tech.MET4, Box(column_x - half, top_y - half, frame_outer.x1 + 2.0, top_y + half))
+        top_port = Box(frame_outer.x1 + 0.8, top_y - half, frame_outer.x1 + 2.0, top_y + half)
+    else:
+        drawing.rect(tech.MET4, Box(frame_outer.x0 - 2.0, top_y - half, column_x + half, top_y + half))
+        top_port = Box(frame_outer.x0 - 2.0, top_y - half, frame_outer.x0 - 0.8, top_y + half)
+
+    # bottom plate down to met2 at the sheet's edge, because Magic's capm.11 keeps unrelated
+    # met3 1.34 um from every capm and the gap between units is narrower
+    if 1 <= bottom_row < rows:
+        bottom_y = gap_y(bottom_row)
+    else:
+        bottom_y = slot[(1 if bottom_row == 0 else rows, 1)].cy
+    if bottom_side == "left":
+        edge = sheet.x0
+        tab = drawing.rect(tech.MET3, Box(edge - 0.46, bottom_y - 0.5, edge + 0.1, bottom_y + 0.5))
+        via_zone = Box(tab.x0, tab.y0, edge, tab.y1)
+        drawing.rect(tech.MET2, Box(frame_outer.x0 - 2.0, bottom_y - 0.5, edge + 0.1, bottom_y + 0.5))
+        bottom_port = Box(frame_outer.x0 - 2.0, bottom_y - 0.5, frame_outer.x0 - 0.8, bottom_y + 0.5)
+    else:
+        edge = max(part.x1 for part in parts if part.y0 <= bottom_y - 0.5 and part.y1 >= bottom_y + 0.5)
+        tab = drawing.rect(tech.MET3, Box(edge - 0.1, bottom_y - 0.5, edge + 0.46, bottom_y + 0.5))
+        via_zone = Box(edge, tab.y0, tab.x1, tab.y1)
+        drawing.rect(tech.MET2, Box(edge - 0.1, bottom_y - 0.5, frame_outer.x1 + 2.0, bottom_y + 0.5))
+        bottom_port = Box(frame_outer.x1 + 0.8, bottom_y - 0.5, frame_outer.x1 + 2.0, bottom_y + 0.5)
     drawing.cuts(tech.VIA2, via_zone, tech.VIA2_SIZE, tech.VIA2_SPACE, tech.MET3_ENCLOSE_VIA2 + 0.02)
-    bottom_port = Box(frame_outer.x0 - 2.0, gap_y - 0.5, frame_outer.x0 - 0.8, gap_y + 0.5)
 
     for side in ring_sides(frame_inner, frame_outer):
         drawing.rect(tech.MET3, side)
 
-    return MimArray(units, dummies, sheet, frame_outer, top_port, bottom_port, rows, cols)
+    return MimArray(units, dummies, sheet, frame_outer, top_port, bottom_port, rows, cols, spare_units)
 
 
 def _tie_via_zone(tie, capm):

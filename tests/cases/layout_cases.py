@@ -1,24 +1,42 @@
 """The input pair's GDS from the real generator, and edits that plant faults in a copy."""
 
-import json
 from pathlib import Path
 
 import klayout.db as db
 
-from rockbed.layout import __main__ as layout_main
+from rockbed.layout import tech
+from rockbed.layout.cells import draw_pair
+from rockbed.layout.draw import write_gds
 from rockbed.layout.primitives import RING_WIDTH
-from rockbed.sizing import budget
 
 
-def build_pair(folder):
-    """Run the sizing and layout steps of the flow into folder; the pair's GDS and its record."""
-    folder = Path(folder)
-    sizing = folder / "sizing.json"
-    record = folder / "layout.json"
-    budget.main([str(sizing)])
-    layout_main.main([str(sizing), str(folder / "gds"), str(record)])
-    info = json.loads(record.read_text())["cells"]["preamp_pair"]
-    return Path(info["gds"]), info
+def build_pair(folder, sizing):
+    """The generator's pair cell from the sizing, written into folder; its GDS and its record."""
+    drawing, info = draw_pair(sizing["pair"])
+    path = Path(folder) / f"{info['cell']}.gds"
+    write_gds([drawing], path)
+    info["gds"] = str(path)
+    return path, info
+
+
+def fingers(path):
+    """The gates (poly over diff) of a GDS as DBoxes in um, left to right."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*tech.POLY)))
+    diff = db.Region(top.begin_shapes_rec(layout.layer(*tech.DIFF)))
+    gates = [gate.bbox().to_dtype(layout.dbu) for gate in (poly & diff).merged().each()]
+    return sorted(gates, key=lambda box: (box.left, box.bottom))
+
+
+def islands(path):
+    """The diffusion islands of a GDS as DBoxes in um, left to right."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    diff = db.Region(top.begin_shapes_rec(layout.layer(*tech.DIFF))).merged()
+    return sorted((piece.bbox().to_dtype(layout.dbu) for piece in diff.each()), key=lambda box: box.left)
 
 
 def ring_frame(info, net):

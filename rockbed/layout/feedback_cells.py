@@ -1,0 +1,337 @@
+"""The feedback network's cells, drawn from the sizing: both pseudoresistor chains and the reset bias."""
+
+from .. import devices
+from . import tech
+from .draw import Box, Drawing, snap
+from .narrow import (IMPLANT_ENCLOSE, LVTN_ENCLOSE, PAD_HALF, TAP_SPACE, VIA_HALF, WELL_ENCLOSE, Gate, bar_pad,
+                     contact_spot, draw_well, drop_to_strip, gate_bar, lvtn_over, merged_outline, node_pad,
+                     pad, rise_to_bar, row_implant, series_row, strip_under, tap_strip, via_pad, well_boxes)
+
+PSEUDO_PORTS = ["input", "driven", "vpr"]
+REFERENCE_PORTS = ["input", "driven", "vpr", "swg"]
+RESET_PORTS = ["vdd", "vss", "vref", "ibias", "rst", "swg", "vpr"]
+
+PFET = "pfet_01v8_lvt"
+NFET = "nfet_01v8_lvt"
+
+# the sizing lists the feedback chain's well, the reference chain's and the replica's, in that order
+WELL_NODES = ("out", "vref", "vref")
+CHAIN_WELL, REFERENCE_WELL, REPLICA_WELL = range(3)
+
+# reset cell floorplan. The hold pfet's well stands 1 um from the substrate row's diffusion,
+# past difftap.9 and the 0.56 um that lvtn.2 needs between the two rows' lvtn.
+HOLD_WELL_GAP = 1.0
+CHANNEL_CLEARANCE = 0.3
+TRACK_PITCH = 0.6
+REPLICA_CLEARANCE = 1.0
+STUB_CLEARANCE = 1.0
+NPC_SPACE = 0.27  # npc.2
+STUB_SPACE = 2 * PAD_HALF + tech.MET1_SPACE
+NPC_CLEARANCE = tech.LICON_SIZE + 2 * tech.NPC_ENCLOSE_POLY_LICON + NPC_SPACE
+PORT_REACH = 1.0
+CHANNEL_NETS = ("ibias", "swg", "rst", "vpr", "g", "vref")
+
+
+def group_gate(group, name, device, net, fingers=None):
+    """The gate of one sized group, once its device, size and finger count are checked."""
+    if not isinstance(group, dict):
+        raise ValueError(f"sizing: {name} must be a table of device, width and length, not {group!r}")
+    for key in ("device", "width", "length"):
+        if key not in group:
+            raise ValueError(f"sizing: {name} has no {key}")
+    if str(group["device"]).removeprefix(devices.KIT_PREFIX) != device:
+        raise ValueError(f"sizing: {name} is a {group['device']}, and its cell is drawn for {device}")
+    width = devices.check_width(device, float(group["width"]))
+    length = devices.check_length(device, float(group["length"]))
+    if fingers is not None and group.get("fingers") != fingers:
+        raise ValueError(f"sizing: {name} must have {fingers} finger, not {group.get('fingers')}")
+    return Gate(net, width, length)
+
+
+def count_of(value, name, least):
+    if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        raise ValueError(f"sizing: {name} must be a whole number of at least {least}, not {value!r}")
+    return value
+
+
+def planned_well(sizing, index):
+    wells = sizing.get("wells")
+    if not isinstance(wells, list) or len(wells) != len(WELL_NODES):
+        raise ValueError(f"sizing: wells must list the {len(WELL_NODES)} planned wells "
+                         f"({', '.join(WELL_NODES)}), not {wells!r}")
+    well = wells[index]
+    if not isinstance(well, dict) or well.get("node") != WELL_NODES[index]:
+        raise ValueError(f"sizing: wells[{index}] must be the well on {WELL_NODES[index]}, not {well!r}")
+    return well
+
+
+def well_info(net, node, boxes, planned):
+    area, perimeter = merged_outline(boxes)
+    info = {"net": net, "node": node, "area_um2": area, "perimeter_um": perimeter, "planned": None}
+    if planned is not None:
+        info["planned"] = {"area_um2": planned["area_um2"], "perimeter_um": planned["perimeter_um"]}
+    return info
+
+
+def device_list(row, body):
+    return [{"gate": gate.net, "width": gate.width, "length": gate.length, "body": body,
+             "left": row.nets[index], "right": row.nets[index + 1]}
+            for index, gate in enumerate(row.gates)]
+
+
+def place_labels(drawing, ports, order):
+    for net in order:
+        layer, x, y = ports[net]
+        drawing.label(layer, net, x, y)
+    return {net: [snap(ports[net][1]), snap(ports[net][2])] for net in order}
+
+
+# pseudoresistor chains
+
+def chain_gates(sizing):
+    pseudo = sizing.get("pseudoresistor")
+    if not isinstance(pseudo, dict):
+        raise ValueError("sizing has no pseudoresistor")
+    count = count_of(pseudo.get("elements"), "pseudoresistor elements", 1)
+    element = group_gate(pseudo, "pseudoresistor", PFET, "vpr")
+    return count, element
+
+
+def draw_chain(drawing, nets, gates, contacted, count):
+    """A chain row in its own n-well, with the tap strip and every driven end on one li1 net."""
+    row = series_row(drawing, 0.0, 0.0, nets, gates, contacted)
+    row_implant(drawing, row, tech.PSDM, bottom=-TAP_SPACE / 2)
+    strip = strip_under(drawing, row, tech.NSDM)
+    lvtn_over(drawing, row)
+    bar = gate_bar(drawing, row, 0, count - 1, [row.channels[count // 2].cx])
+
+    # every driven end onto the strip, which ties the well
+    for index, net in enumerate(nets):
+        if net == "driven":
+            drop_to_strip(drawing, row, index, strip)
+    well = well_boxes(row, strip)
+    draw_well(drawing, well)
+    return row, bar, well
+
+
+def draw_pseudo(sizing, name="preamp_pseudo"):
+    count, element = chain_gates(sizing)
+    planned = planned_well(sizing, CHAIN_WELL)
+    drawing = Drawing(name)
+
+    # input | E1 | n1 | ... | EN | driven, inner nodes uncontacted
+    nets = ["input"] + [f"n{k}" for k in range(1, count)] + ["driven"]
+    contacted = [True] + [False] * (count - 1) + [True]
+    row, bar, well = draw_chain(drawing, nets, [element] * count, contacted, count)
+
+    input_pad = node_pad(drawing, row, 0)
+    driven_pad = node_pad(drawing, row, count)
+    vpr_pad = bar_pad(drawing, bar)
+    ports = place_labels(drawing, {
+        "input": (tech.MET1, input_pad.cx, input_pad.cy),
+        "driven": (tech.MET1, driven_pad.cx, driven_pad.cy),
+        "vpr": (tech.MET1, vpr_pad.cx, vpr_pad.cy),
+    }, PSEUDO_PORTS)
+
+    info = {
+        "cell": name,
+        "kind": "pseudoresistor",
+        "rows": [{"nets": row.nets, "gates": [gate.net for gate in row.gates]}],
+        "devices": device_list(row, "driven"),
+        "bbox": drawing.extent.as_list(),
+        "ports": ports,
+        "wells": [well_info("driven", planned["node"], well, planned)],
+    }
+    return drawing, info
+
+
+def draw_pseudo_ref(sizing, name="preamp_pseudo_ref"):
+    count, element = chain_gates(sizing)
+    switch = group_gate(sizing.get("groups", {}).get("switch"), "groups.switch", PFET, "swg", fingers=1)
+    if switch.width < element.width:
+        raise ValueError(f"the switch ({switch.width} um) is narrower than the elements "
+                         f"({element.width} um) whose input diffusion it shares")
+    planned = planned_well(sizing, REFERENCE_WELL)
+    drawing = Drawing(name)
+
+    # driven | EN | ... | n1 | E1 | input | S | driven, the input diffusion shared by E1 and S
+    nets = ["driven"] + [f"n{k}" for k in range(count - 1, 0, -1)] + ["input", "driven"]
+    contacted = [True] + [False] * (count - 1) + [True, True]
+    row, bar, well = draw_chain(drawing, nets, [element] * count + [switch], contacted, count)
+    head = gate_bar(drawing, row, count, count, [row.channels[count].cx])
+
+    input_pad = node_pad(drawing, row, count)
+    driven_pad = node_pad(drawing, row, count + 1)
+    vpr_pad = bar_pad(drawing, bar)
+    swg_pad = bar_pad(drawing, head)
+    ports = place_labels(drawing, {
+        "input": (tech.MET1, input_pad.cx, input_pad.cy),
+        "driven": (tech.MET1, driven_pad.cx, driven_pad.cy),
+        "vpr": (tech.MET1, vpr_pad.cx, vpr_pad.cy),
+        "swg": (tech.MET1, swg_pad.cx, swg_pad.cy),
+    }, REFERENCE_PORTS)
+
+    info = {
+        "cell": name,
+        "kind": "pseudoresistor",
+        "rows": [{"nets": row.nets, "gates": [gate.net for gate in row.gates]}],
+        "devices": device_list(row, "driven"),
+        "bbox": drawing.extent.as_list(),
+        "ports": ports,
+        "wells": [well_info("driven", planned["node"], well, planned)],
+    }
+    return drawing, info
+
+
+# reset bias
+
+def reset_gates(sizing):
+    reset = sizing.get("reset")
+    if not isinstance(reset, dict) or not isinstance(reset.get("groups"), dict):
+        raise ValueError("sizing has no reset groups")
+    groups = reset["groups"]
+
+    def get(role):
+        if role not in groups:
+            raise ValueError(f"sizing: the reset has no {role}")
+        return groups[role]
+
+    replica = group_gate(get("replica"), "reset.replica", PFET, "g")
+    copies = count_of(get("replica").get("fingers"), "reset.replica fingers", 1)
+    sink = group_gate(get("sink"), "reset.sink", NFET, "ibias")
+    stack = count_of(get("sink").get("fingers"), "reset.sink fingers", 1)
+    return {
+        "replica": replica, "copies": copies, "sink": sink, "stack": stack,
+        "sink_switch": group_gate(get("sink_switch"), "reset.sink_switch", NFET, "rst", fingers=1),
+        "pass_device": group_gate(get("pass_device"), "reset.pass_device", NFET, "rst", fingers=1),
+        "hold": group_gate(get("hold"), "reset.hold", PFET, "rst", fingers=1),
+        "tie": group_gate(get("tie"), "reset.tie", NFET, "swg", fingers=1),
+    }
+
+
+def free_x(start, stop, taken, clearance, step=0.5):
+    """The first x from start that stands clearance from every x in taken."""
+    x = start
+    while x <= stop:
+        if all(abs(x - other) >= clearance for other in taken):
+            return x
+        x += step
+    raise ValueError(f"no place from {start:.2f} to {stop:.2f} um stands {clearance} um clear of {sorted(taken)}")
+
+
+def draw_reset(sizing, name="preamp_reset"):
+    parts = reset_gates(sizing)
+    planned = planned_well(sizing, REPLICA_WELL)
+    drawing = Drawing(name)
+    stack = parts["stack"]
+
+    # substrate row: vss | sink stack | sk | sink switch | g | pass device | vpr, then g | tie | vref
+    sink_nets = ["vss"] + [f"s{k}" for k in range(stack - 1, 0, -1)] + ["sk", "g", "vpr"]
+    sink_gates = [parts["sink"]] * stack + [parts["sink_switch"], parts["pass_device"]]
+    sink_contacted = [True] + [False] * (stack - 1) + [False, True, True]
+    sink_row = series_row(drawing, 0.0, 0.0, sink_nets, sink_gates, sink_contacted)
+    tie_row = series_row(drawing, sink_row.box.x1 + TAP_SPACE, 0.0, ["g", "vref"], [parts["tie"]], [True, True])
+    lower = sink_row.box.union(tie_row.box)
+    drawing.rect(tech.NSDM, Box(lower.x0 - IMPLANT_ENCLOSE, -TAP_SPACE / 2,
+                                lower.x1 + IMPLANT_ENCLOSE, lower.y1 + IMPLANT_ENCLOSE))
+    substrate = tap_strip(drawing, lower.x0, lower.x1, -TAP_SPACE, tech.PSDM)
+    drawing.rect(tech.LVTN, lower.grow(LVTN_ENCLOSE))
+    drop_to_strip(drawing, sink_row, 0, substrate)
+    vss_pad = node_pad(drawing, sink_row, 0)
+
+    # hold pfet in its own well on vdd: vpr | hold | vdd
+    hold_x = lower.x1 + HOLD_WELL_GAP + WELL_ENCLOSE
+    hold_row = series_row(drawing, hold_x, 0.0, ["vpr", "vdd"], [parts["hold"]], [True, True])
+    row_implant(drawing, hold_row, tech.PSDM, bottom=-TAP_SPACE / 2)
+    hold_strip = strip_under(drawing, hold_row, tech.NSDM)
+    lvtn_over(drawing, hold_row)
+    drop_to_strip(drawing, hold_row, 1, hold_strip)
+    vdd_pad = node_pad(drawing, hold_row, 1)
+    hold_well = well_boxes(hold_row, hold_strip)
+    draw_well(drawing, hold_well)
+
+    # gate contacts clear of the met1 that rises beside them, and of each other's npc
+    node_rises = [("g", sink_row, stack + 1), ("vpr", sink_row, stack + 2), ("g", tie_row, 0),
+                  ("vref", tie_row, 1), ("vpr", hold_row, 0)]
+    keep_clear = [(row.contacts[index][0].cx, STUB_SPACE) for _, row, index in node_rises]
+    bars = []
+    for net, row, first, last, preferred in (("ibias", sink_row, 0, stack - 1, stack // 2),
+                                            ("rst", sink_row, stack, stack + 1, stack),
+                                            ("swg", tie_row, 0, 0, 0),
+                                            ("rst", hold_row, 0, 0, 0)):
+        x = contact_spot(row, first, last, keep_clear, preferred)
+        keep_clear.append((x, NPC_CLEARANCE))
+        bars.append((net, gate_bar(drawing, row, first, last, [x])))
+
+    # what the lower rows bring up to the channel
+    rises = [(net, node_pad(drawing, row, index)) for net, row, index in node_rises]
+    rises += [(net, bar_pad(drawing, bar)) for net, bar in bars]
+    channel_y0 = max(spot.y1 for _, spot in rises) + CHANNEL_CLEARANCE
+    tracks = {net: channel_y0 + VIA_HALF + k * TRACK_PITCH for k, net in enumerate(CHANNEL_NETS)}
+    channel_y1 = max(tracks.values()) + VIA_HALF
+
+    # replica: vref | R | g | R | vref ..., its gates and g nodes on one bar, vref nodes on the strip
+    copies = parts["copies"]
+    replica_y0 = channel_y1 + REPLICA_CLEARANCE
+    replica_nets = ["vref" if k % 2 == 0 else "g" for k in range(copies + 1)]
+    replica = series_row(drawing, 0.0, replica_y0, replica_nets, [parts["replica"]] * copies,
+                         [True] * (copies + 1))
+    row_implant(drawing, replica, tech.PSDM, bottom=replica_y0 - TAP_SPACE / 2)
+    replica_strip = strip_under(drawing, replica, tech.NSDM)
+    lvtn_over(drawing, replica)
+    replica_bar = gate_bar(drawing, replica, 0, copies - 1, [channel.cx for channel in replica.channels],
+                           strip=True)
+    for index, net in enumerate(replica_nets):
+        if net == "vref":
+            drop_to_strip(drawing, replica, index, replica_strip)
+        else:
+            rise_to_bar(drawing, replica, index, replica_bar)
+    replica_well = well_boxes(replica, replica_strip)
+    draw_well(drawing, replica_well)
+
+    # the replica comes down to the channel clear of the lower rows' rises
+    taken = [spot.cx for _, spot in rises]
+    span = replica.box
+    g_x = free_x(span.x0 + STUB_CLEARANCE, span.x1 - STUB_CLEARANCE, taken, STUB_CLEARANCE)
+    vref_x = free_x(g_x, span.x1 - STUB_CLEARANCE, taken + [g_x], STUB_CLEARANCE)
+    falls = [
+        ("g", pad(drawing, g_x, replica_bar.strip.cy)),
+        ("vref", pad(drawing, vref_x, replica_strip.li.cy)),
+    ]
+
+    # channel: met1 stubs onto met2 tracks
+    reach = {}
+    for net, spot in rises:
+        y = tracks[net]
+        drawing.rect(tech.MET1, Box(spot.x0, spot.y0, spot.x1, y + VIA_HALF))
+        via_pad(drawing, spot.cx, y)
+        reach.setdefault(net, []).append(spot.cx)
+    for net, spot in falls:
+        y = tracks[net]
+        drawing.rect(tech.MET1, Box(spot.x0, y - VIA_HALF, spot.x1, spot.y1))
+        via_pad(drawing, spot.cx, y)
+        reach.setdefault(net, []).append(spot.cx)
+    port_x = min(lower.x0, span.x0) - PORT_REACH
+    for net, xs in reach.items():
+        x0 = port_x if net in RESET_PORTS else min(xs)
+        y = tracks[net]
+        drawing.rect(tech.MET2, Box(x0 - VIA_HALF, y - VIA_HALF, max(xs) + VIA_HALF, y + VIA_HALF))
+
+    ports = {net: (tech.MET2, port_x, tracks[net]) for net in CHANNEL_NETS if net in RESET_PORTS}
+    ports["vdd"] = (tech.MET1, vdd_pad.cx, vdd_pad.cy)
+    ports["vss"] = (tech.MET1, vss_pad.cx, vss_pad.cy)
+    ports = place_labels(drawing, ports, RESET_PORTS)
+
+    info = {
+        "cell": name,
+        "kind": "reset",
+        "rows": [{"nets": row.nets, "gates": [gate.net for gate in row.gates]}
+                 for row in (replica, sink_row, tie_row, hold_row)],
+        "devices": (device_list(replica, "vref") + device_list(sink_row, "vss") + device_list(tie_row, "vss")
+                    + device_list(hold_row, "vdd")),
+        "bbox": drawing.extent.as_list(),
+        "ports": ports,
+        "wells": [well_info("vref", planned["node"], replica_well, planned),
+                  well_info("vdd", "vdd", hold_well, None)],
+    }
+    return drawing, info

@@ -18,9 +18,11 @@ nulling resistor only where the `openloop` bench needs one, and chooses the coun
 C1 units that centres the gain. Its sizing report, `doc/preamp_sizing.md`, puts every
 predicted gm, current and pole beside ngspice and tables the feedback network, the
 reset, the loop margins and the rejection beside the benches. The sign-off benches of
-the specification run on the schematic. The input pair (`preamp_pair`) and the input
-capacitor C1 (`preamp_c1`) are drawn, and the rest is not drawn yet. Everything still
-open is listed, one row per item, in `signoff/pending`.
+the specification run on the schematic. Every cell of the block is drawn from the sizing and passes DRC, LVS and
+extraction in `signoff run`: the input pair, C1, C2, the OTA with Cc, both
+pseudoresistor cells and the reset cell. The block `preamp` itself, which places them
+with the inverter, is not drawn yet. Everything still open is listed, one row per item,
+in `signoff/pending`.
 
 ## Set-up
 
@@ -59,8 +61,8 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 | Netlists | `make netlists` | `build/cells/*.spice` and `build/benches/preamp/*.sp`, compared by sign-off with the committed `cells/*.spice` and `benches/preamp/*.sp` |
 | Own length check | `make check-lengths` | pass or fail, with the places |
 | Layout | `make layout` | `build/gds/*.gds`, `build/preamp/layout.json` |
-| Own layout check | `make check-layout` | pass or fail, with the places |
-| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop`, `psrr`, `cmrr` and `op` benches at every corner, supply and temperature and the `powerup` bench at the extremes |
+| Own layout check | `make check-layout` | pass or fail for each drawn cell, with the places: the pair's closed guard rings, a dummy on its supplies at both ends of every matched row, each n-well tied to its one net with the pseudoresistor wells counted and no pseudoresistor gate on an OTA input, and the dummy ring of every MIM array |
+| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop`, `psrr`, `cmrr` and `op` benches at every corner, supply and temperature, the `powerup` bench at the extremes, and the layout record (extents and drawn wells) |
 | Prediction check | `make check-prediction` | pass or fail: every predicted gm, current and OTA pole within 15 % of ngspice at tt, 27 C, 1.2 V |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
 
@@ -82,7 +84,7 @@ and benches over the committed ones.
 
 | Path | Contents |
 |---|---|
-| `rockbed/layout/` | layers and rules, the drawing primitives, the cells, and the finger order and dummy counts that the netlists share (`plan.py`) |
+| `rockbed/layout/` | layers and rules, the drawing primitives, the pair, capacitor and OTA cells (`cells.py`), the narrow long devices and the pseudoresistor and reset cells (`narrow.py`, `feedback_cells.py`), and the rows, finger order and dummy counts that the netlists share (`plan.py`) |
 | `rockbed/checks/` | the own layout, length and prediction checks |
 | `rockbed/devices.py`, `rockbed/tables.py`, `rockbed/probe.py` | kit device facts, the device tables and their lookup, direct ngspice operating points |
 | `rockbed/spec.py`, `specs/` | the YAML specification reader and the two block specifications |
