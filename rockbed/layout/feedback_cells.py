@@ -124,17 +124,16 @@ def draw_pseudo(sizing, name="preamp_pseudo"):
     contacted = [True] + [False] * (count - 1) + [True]
     row, bar, well = draw_chain(drawing, nets, [element] * count, contacted, count)
 
-    input_pad = node_pad(drawing, row, 0)
-    driven_pad = node_pad(drawing, row, count)
-    vpr_pad = bar_pad(drawing, bar)
-    ports = place_labels(drawing, {
-        "input": (tech.MET1, input_pad.cx, input_pad.cy),
-        "driven": (tech.MET1, driven_pad.cx, driven_pad.cy),
-        "vpr": (tech.MET1, vpr_pad.cx, vpr_pad.cy),
-    }, PSEUDO_PORTS)
+    pads = {"input": node_pad(drawing, row, 0), "driven": node_pad(drawing, row, count),
+            "vpr": bar_pad(drawing, bar)}
+    return drawing, chain_record(drawing, row, well, planned, pads, PSEUDO_PORTS)
 
-    info = {
-        "cell": name,
+
+def chain_record(drawing, row, well, planned, pads, order):
+    """Labels on the chain cell's met1 pads, and its record."""
+    ports = place_labels(drawing, {net: (tech.MET1, pad.cx, pad.cy) for net, pad in pads.items()}, order)
+    return {
+        "cell": drawing.cell.name,
         "kind": "pseudoresistor",
         "rows": [{"nets": row.nets, "gates": [gate.net for gate in row.gates]}],
         "devices": device_list(row, "driven"),
@@ -142,7 +141,6 @@ def draw_pseudo(sizing, name="preamp_pseudo"):
         "ports": ports,
         "wells": [well_info("driven", planned["node"], well, planned)],
     }
-    return drawing, info
 
 
 def draw_pseudo_ref(sizing, name="preamp_pseudo_ref"):
@@ -160,27 +158,9 @@ def draw_pseudo_ref(sizing, name="preamp_pseudo_ref"):
     row, bar, well = draw_chain(drawing, nets, [element] * count + [switch], contacted, count)
     head = gate_bar(drawing, row, count, count, [row.channels[count].cx])
 
-    input_pad = node_pad(drawing, row, count)
-    driven_pad = node_pad(drawing, row, count + 1)
-    vpr_pad = bar_pad(drawing, bar)
-    swg_pad = bar_pad(drawing, head)
-    ports = place_labels(drawing, {
-        "input": (tech.MET1, input_pad.cx, input_pad.cy),
-        "driven": (tech.MET1, driven_pad.cx, driven_pad.cy),
-        "vpr": (tech.MET1, vpr_pad.cx, vpr_pad.cy),
-        "swg": (tech.MET1, swg_pad.cx, swg_pad.cy),
-    }, REFERENCE_PORTS)
-
-    info = {
-        "cell": name,
-        "kind": "pseudoresistor",
-        "rows": [{"nets": row.nets, "gates": [gate.net for gate in row.gates]}],
-        "devices": device_list(row, "driven"),
-        "bbox": drawing.extent.as_list(),
-        "ports": ports,
-        "wells": [well_info("driven", planned["node"], well, planned)],
-    }
-    return drawing, info
+    pads = {"input": node_pad(drawing, row, count), "driven": node_pad(drawing, row, count + 1),
+            "vpr": bar_pad(drawing, bar), "swg": bar_pad(drawing, head)}
+    return drawing, chain_record(drawing, row, well, planned, pads, REFERENCE_PORTS)
 
 
 # reset bias
