@@ -59,17 +59,26 @@ cells: netlists
 	cp $(BUILD)/cells/*.spice cells/
 	cp $(BUILD)/benches/preamp/*.sp benches/preamp/
 
-# the open-loop, supply-rejection, common-mode and operating-point benches at every corner,
-# supply and temperature, the power-up bench at the extremes of both, then the typical run
-# and the report
+# the open-loop, supply-rejection, common-mode, operating-point and ac benches at every corner,
+# supply and temperature, the power-up bench at the extremes of both, all on the schematic, then
+# Cpar on the extracted block and the ac bench on it at the lowest schematic point, then the
+# typical run and the report
 report: netlists layout
 	signoff sim signoff/preamp.toml openloop --schematic --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 > $(OPENLOOP)
 	signoff sim signoff/preamp.toml powerup --schematic --at vdd=1.08,1.32 --at temp=-20,85 > $(BUILD)/preamp/powerup.txt
 	signoff sim signoff/preamp.toml psrr cmrr op --schematic --samples 0 --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 \
 		> $(BUILD)/preamp/rejection.txt
+	signoff sim signoff/preamp.toml ac --schematic --samples 0 --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 \
+		> $(BUILD)/preamp/ac.txt
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) -m rockbed.extracted cpar $(SIZING) $(BUILD)/extracted/preamp.spice $(BUILD)/cells \
+		--out $(BUILD)/preamp/extracted.json
+	$(PYTHON) -m rockbed.extracted lowest $(BUILD)/preamp/ac.txt > $(BUILD)/preamp/lowest.args
+	signoff sim signoff/preamp.toml ac --samples 0 $$(cat $(BUILD)/preamp/lowest.args) > $(BUILD)/preamp/ac_extracted.txt
 	$(PYTHON) -m rockbed.report $(SIZING) $(BUILD)/cells --simulated $(SIMULATED) --predicted $(PREDICTED) \
 		--openloop $(OPENLOOP) --powerup $(BUILD)/preamp/powerup.txt --rejection $(BUILD)/preamp/rejection.txt \
-		--layout $(LAYOUT) --out doc/preamp_sizing.md
+		--layout $(LAYOUT) --gain $(BUILD)/preamp/ac.txt --extracted $(BUILD)/preamp/extracted.json \
+		--extracted-gain $(BUILD)/preamp/ac_extracted.txt --out doc/preamp_sizing.md
 
 # every predicted gm, current and pole within 15 % of the typical run; the figures of the
 # sized design are predicted again with the code as it stands, so a broken gm shows here
@@ -85,7 +94,9 @@ layout: size
 	$(PYTHON) -m rockbed.layout $(SIZING) $(GDS) $(LAYOUT)
 
 # the pair first, so that the guard-ring fault stops here; the chain cells' wells sit on their
-# driven port, which the block connects to out and vref as the sizing's wells name them
+# driven port, which the block connects to out and vref as the sizing's wells name them. The
+# reset replica's dummies sit on vref, the net of its well, so vref counts as a supply there and
+# in the block; the pair and the OTA are held to vdd and vss alone.
 check-layout: layout
 	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --wells vdd $(GDS)/preamp_pair.gds
 	$(PYTHON) -m rockbed.checks.layout --arrays $(GDS)/preamp_c1.gds
@@ -93,7 +104,9 @@ check-layout: layout
 	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --rows 3 --wells vdd --arrays $(GDS)/preamp_ota.gds
 	$(PYTHON) -m rockbed.checks.layout --pseudo driven --inputs input $(GDS)/preamp_pseudo.gds
 	$(PYTHON) -m rockbed.checks.layout --pseudo driven --inputs input $(GDS)/preamp_pseudo_ref.gds
-	$(PYTHON) -m rockbed.checks.layout --pseudo vref --wells vdd $(GDS)/preamp_reset.gds
+	$(PYTHON) -m rockbed.checks.layout --rows 3 --supplies vdd,vss,vref --pseudo vref --wells vdd $(GDS)/preamp_reset.gds
+	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --inputs inp,inn --rows 3 --supplies vdd,vss,vref --wells vdd \
+		--pseudo out,vref,vref --arrays $(GDS)/preamp.gds
 
 signoff-preamp: netlists layout
 	signoff run -v signoff/preamp.toml

@@ -41,8 +41,8 @@ Findings of the first review
        ``test_open_well_tie_fails``, ``test_well_on_vdd_fails``); the fault
        ``well_to_vdd`` is caught by LVS in the ``signoff run`` of CI. The drawn wells are 26 to
        44 % smaller in area than the planned ones that the diodes take (the drawn cells section
-       of "Preamplifier OTA sizing report"), so the diodes on the extracted block wait on
-       ``rockbed:report:preamp``.
+       of "Preamplifier OTA sizing report"), so the diodes on the extracted block still take the
+       planned wells (``rockbed:report:preamp``).
    * - DR-2
      - A short chain of pseudoresistor elements leaks so much at 85 C that f_L and the
        noise row fail at the fast corners.
@@ -50,12 +50,13 @@ Findings of the first review
      - The plan sizes the chain length and C2 together at the worst 85 C corner. R2-2
        shows that a long lvt chain does not reach 20 Hz, so the element must change
        (see R2-2).
-     - In part. Two elements of W 0.42 um and L 20 um with their gates on ``vdd`` in normal
+     - Two elements of W 0.42 um and L 20 um with their gates on ``vdd`` in normal
        operation, and no switch on the feedback side, give f_L of at most 1.07 Hz and noise of
        at most 3.74 uVrms on the schematic at every corner, supply and temperature of the lock
        (spec group of ``signoff run``), and the R and f_L tables of "Preamplifier OTA sizing
-       report" give R of 7.9e11 ohm or more at 85 C. The rows wait on the layout
-       (``preamp:spec:f_low``, ``preamp:spec:noise``).
+       report" give R of 7.9e11 ohm or more at 85 C. On the extracted block, in ``signoff run signoff/preamp.toml`` on the extracted block,
+       f_L is 0.96 Hz at most and noise 3.74 uVrms at most at every point, and all 40 samples
+       hold both rows.
    * - DR-3
      - Without a reset, the reference-side OTA input takes minutes to hours to reach
        vref after power-up.
@@ -70,7 +71,8 @@ Findings of the first review
        less after release, the step that the release puts on ``out`` is 7.7 mV at most (fs, 85 C)
        and the ringing at the end of reset is 4.1 mV at most (the power-up table of "Preamplifier
        OTA sizing report"). The bench has no row of the specification, and the project's own
-       limit of 10 ms holds at all 28 points.
+       limit of 10 ms holds at all 28 points. These runs are of the schematic; no power-up run of
+       the extracted block is made yet (``rockbed:design_review``).
    * - DR-4
      - Tables swept at one width miss the width bins, and a narrow pseudoresistor
        element comes out 3.1 times too resistive.
@@ -103,7 +105,7 @@ Findings of the first review
      - serious
      - Every element is gated on the diffusion away from the OTA input, and Cpar is
        derived from a small-signal run of the feedback network.
-     - In part. Every element's gate is on ``vpr`` (``vdd`` in normal operation), never on an
+     - Every element's gate is on ``vpr`` (``vdd`` in normal operation), never on an
        OTA input (``tests/test_cells.py``,
        ``test_block_netlist_holds_both_sides_the_reset_and_the_inverter``). The
        feedback-network run of ``make size`` derives Cpar from the kit's models on the
@@ -111,18 +113,23 @@ Findings of the first review
        most 0.84 fF, 0.4 % of C2, at every section, supply and temperature (the Cpar table
        of "Preamplifier OTA sizing report"; ``tests/test_feedback.py``,
        ``test_network_cpar_is_the_planted_capacitance``). The gain rows hold on the
-       schematic (39.95 to 40.05 dB) and wait on the layout (``preamp:spec:gain``). In the
+       schematic (39.95 to 40.05 dB) and on the extracted block (40.04 to 40.14 dB at every
+       point, 40.115 to 40.135 dB on the 40 samples, ``signoff run signoff/preamp.toml`` on the extracted block). In the
        drawn chain cells both gates sit on a poly bar labelled ``vpr``, and ``make check-layout``
        fails a gate in a pseudoresistor well whose poly is on an OTA input
-       (``tests/test_check_layout.py``, ``test_pseudo_gate_on_input_fails``). Cpar on the
-       extracted netlist waits on the drawn block (``rockbed:layout:preamp``).
+       (``tests/test_check_layout.py``, ``test_pseudo_gate_on_input_fails``), which
+       ``make check-layout`` also runs on the whole block. On the extracted block Cpar is 10.3 fF
+       at most, 5.2 % of C2 and over the 2 % of the fix, almost all of it the C2 array's own
+       plate-to-plate wiring capacitance as Magic extracts it (the extraction section of
+       "Preamplifier OTA sizing report"; ``rockbed:miss:cpar_extracted``). C1's units carry the
+       same, and the gain rows hold.
    * - DR-7
      - A prediction path that reads gm straight from the tables lets the zeta fault
        pass, and the budgets assumed a gm/ID and MIM spread that the kit does not give.
      - serious
      - One weak-inversion gm function with zeta from the tables, a unit test that the
        prediction path calls it, and budgets with table gm/ID and the kit's MIM spread.
-     - In part. ``rockbed.devices.weak_inversion_gm`` is the one function, with the
+     - ``rockbed.devices.weak_inversion_gm`` is the one function, with the
        thesis case of 5 uA, zeta 1.3 and 26 mV giving 147.93 uS
        (``tests/test_devices.py``, ``test_weak_inversion_gm_of_the_thesis``), and a spy
        shows that the prediction path calls it with zeta from the table
@@ -133,45 +140,46 @@ Findings of the first review
        ngspice at typical, and the fault ``zeta_dropped`` in ``signoff/preamp.toml``
        makes it fail (15 of 24 figures off, in a run by hand and in the ``signoff
        run`` of CI). f_H is centred with the kit's low and high MIM values (6.0 to 9.6 kHz
-       over every point and MIM value in the sizing report). The f_high rows wait on the whole
-       schematic (``preamp:spec:f_high``).
+       over every point and MIM value in the sizing report). On the extracted block f_H is 5.77
+       to 8.95 kHz at every point and 7.12 to 7.35 kHz on the 40 samples (``signoff run signoff/preamp.toml`` on the extracted block).
    * - DR-8
      - Noise budgeted honestly at 85 C exceeds 6 uVrms with a load noise factor of 2.2.
      - serious
      - Noise is budgeted at 85 C on every section with the load factor held at 1.7 or
        less, which R4-3 needs for a wide mirror load. The input pair is drawn at W 160 um and L 2 um a side, which a probe puts
        at 2.6 uVrms for the pair at tt, 27 C.
-     - In part. The sizing budgets the pair and load noise at 85 C on every process
+     - The sizing budgets the pair and load noise at 85 C on every process
        section with table gm and noise, holds the load factor at 1.7 or less (1.63 at
        worst) and prints the breakdown by device in "Preamplifier OTA sizing report". The
        chosen design comes to 4.16 uVrms at worst with the pseudoresistors' 2 uVrms budget,
        inside the 4.2 uVrms budget, and the noise rows give 3.74 uVrms at most on the
        schematic. The flicker integral is compared with a
-       numerical integral in ``tests/test_sizing.py``. The noise rows wait on the whole
-       schematic (``preamp:spec:noise``).
+       numerical integral in ``tests/test_sizing.py``. On the extracted block the noise rows
+       hold at 3.74 uVrms at most over every point and 3.17 uVrms on the samples (``signoff run signoff/preamp.toml`` on the extracted block).
    * - DR-9
      - The common-mode window ignores the cross corners, and a pfet pair has no window
        at 1.08 V.
      - serious
      - The window is computed at every section, supply and temperature with a 3-sigma
        margin, and an empty one is refused. The input pair is nfet_01v8_lvt.
-     - In part. The sizing computes the window from the tables at every corner, supply
+     - The sizing computes the window from the tables at every corner, supply
        and temperature of the lock, 125 C included, with the pair's body effect and a
        3-sigma margin from the kit's threshold mismatch, and refuses an empty one
        (``test_window_refuses_a_load_with_a_huge_vsg``). The common window is 0.540 to
        0.700 V (fs, -20 C, 1.08 V sets the bottom and sf, -20 C, 1.08 V the top) and ``vref``
        is its centre, 0.620 V. The ``openloop`` bench puts the open-loop gain at 75.5 dB or
-       more at every corner, supply and temperature. The gain rows wait on the whole schematic
-       (``preamp:spec:gain``).
+       more at every corner, supply and temperature. The gain rows hold on the extracted block
+       (DR-6).
    * - DR-10
      - Resistance extraction of some 1570 MIM units would take most of the CI time.
      - minor
      - ``parasitics = "c"``, and C1 is about 200 units of 0.1 pF (204 after the gain
        centring), the largest unit that keeps C2 = 0.2 pF at two units. Each CI step prints
        its time.
-     - The step times that ``.ci/run`` prints, and the extraction of ``preamp_c1`` (204 units
-       and 62 dummies), ``preamp_c2`` and ``preamp_ota`` (Cc of 29 units and 27 dummies) inside
-       ``signoff run signoff/preamp.toml``.
+     - The step times that ``.ci/run`` prints, and the extraction of the whole block (703
+       devices, 6609 fF of wiring, two C1 arrays of 204 units and 62 dummies each) inside
+       ``signoff run signoff/preamp.toml``, whose DRC, LVS and extraction take under 20 s and
+       whose whole run, faults included, took 2 min 54 s on this machine.
 
 Cases of the second review
 --------------------------
@@ -217,8 +225,8 @@ for the part when it is built, with a row in ``signoff/pending``.
        size``), at most 3.2 Hz at 85 C in that run and 3.1 Hz in the ac bench of the whole
        block at every corner, supply and temperature. The table's f_L is held against the
        network run at fs and tt, 85 C (``tests/test_feedback.py``,
-       ``test_table_f_low_agrees_with_the_network_run_when_hot``). The f_low rows wait on
-       the layout.
+       ``test_table_f_low_agrees_with_the_network_run_when_hot``). The f_low rows hold on the
+       extracted block, 0.96 Hz at most (``signoff run signoff/preamp.toml`` on the extracted block).
    * - R2-3
      - With gm2 of 36 to 48 uS against gm1 of 60 uS and Cc of 11 pF, the Miller loop has
        a pair of right-half-plane poles in reset. The small-signal model gave phase
@@ -296,7 +304,8 @@ Cases of the review of the revised pseudoresistor, reset switch and Rz
        licon.5a allows, and its inner node is 0.21 um long and uncontacted
        (``tests/test_feedback_layout.py``,
        ``test_chain_input_diffusion_is_the_least_a_contact_allows``). The stretch
-       row f_low_125c is missed on the schematic, 19.5 to 25.7 Hz, printed by ``signoff run``.
+       row f_low_125c is missed on the extracted block, 17.7 to 23.1 Hz with 17 of 21 points
+       over 20 Hz, printed by ``signoff run`` (``rockbed:miss:stretch_rows``).
 
 Cases of the review of the reset through the pseudoresistor gates and the rejection at 1.08 V
 ---------------------------------------------------------------------------------------------
@@ -320,8 +329,8 @@ Cases of the review of the reset through the pseudoresistor gates and the reject
      - The cell ``preamp_reset`` (``tests/test_cells.py``,
        ``test_reset_cell_holds_the_replica_sink_and_switches``). The ``op`` bench prints the
        current drawn from ``vref`` (``ivref_na``): 0.02 nA at most over every corner, supply and
-       temperature on the schematic, and the supply-current rows hold at 8.50 uA at most,
-       1.32 V and 85 C included (spec group of ``signoff run``). In reset the replica's gate
+       temperature on the schematic, and the supply-current rows hold on the extracted block at
+       8.50 uA at most, 1.32 V and 85 C included, and 8.48 uA on the samples (``signoff run signoff/preamp.toml`` on the extracted block). In reset the replica's gate
        stays below ``vref`` up to 85 C and at 125 C (0.61 V against 0.62 V at fs, the reset
        table of "Preamplifier OTA sizing report").
    * - R4-2
@@ -348,8 +357,9 @@ Cases of the review of the reset through the pseudoresistor gates and the reject
        aims CMRR at 60 dB, and widens the mirror load first (W 50 um, L 12 um, 6 fingers, with
        the second stage at the same W and L). The tail keeps L 12 um.
      - The psrr rows hold on the schematic at every point (63.6 dB at worst, sf, -20 C,
-       1.08 V) and on the 40 samples (76.7 dB at least); the stretch row cmrr is met (70.3 dB at
-       worst). The rejection table of "Preamplifier OTA sizing report" puts the prediction beside
+       1.08 V) and on the 40 samples (76.7 dB at least), and on the extracted block (64.3 dB at
+       worst at the same point, 76.9 dB on the samples, ``signoff run signoff/preamp.toml`` on the extracted block); the stretch row cmrr is met
+       there too (67.4 dB at worst). The rejection table of "Preamplifier OTA sizing report" puts the prediction beside
        both benches at every point. ``tests/test_sizing.py``: ``test_psrr_bench_agrees_with_the_model``
        (sf, -20 C, 1.08 V), ``test_rejection_matches_the_hand_calculation_on_a_tiny_ota``,
        ``test_a_leakier_mirror_predicts_less_rejection``,

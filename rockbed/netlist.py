@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 
 from .devices import DIFFUSION_EXTENSION, KIT_PREFIX, MIM, junction_geometry
-from .layout.plan import c1_dummy_count, cc_dummy_count, ota_rows, pair_fingers
+from .layout.plan import c1_dummy_count, cc_dummy_count, ota_rows, pair_fingers, reset_dummies
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -154,8 +154,11 @@ def render_reset(sizing):
         if group["fingers"] != 1:
             raise ValueError(f"sizing: the reset cell's {role} must be one device, not {group['fingers']}")
         switches.append({**device(group, name), "drain": drain, "gate": gate, "source": source, "body": body})
+
+    # row dummies, each with its body on its supply
+    dummies = [{**finger, "body": finger["source"]} for row in reset_dummies(groups).values() for finger in row]
     return environment().get_template("preamp_reset.spice.j2").render(
-        replica=replicas, sink=sinks, switches=switches)
+        replica=replicas, sink=sinks, switches=switches, dummies=dummies)
 
 
 def render_c2(sizing):

@@ -353,6 +353,88 @@ def read_rejection(path):
     return results
 
 
+# inputs of the extraction section
+
+# the last line of `signoff sim`, which names the netlists that the run used
+NETLIST_SAYS = {False: "Schematic of preamp", True: "Extracted netlists"}
+
+
+def simulated_netlist(path):
+    """Whether a `signoff sim` run says that it simulated the extracted netlists (True) or the
+    schematic (False); a run that says neither is refused."""
+    said = [line for line in Path(path).read_text().splitlines() if line.startswith("Not a sign-off.")]
+    kinds = {extracted for extracted, words in NETLIST_SAYS.items() for line in said if words in line}
+    if len(kinds) != 1:
+        raise ReportError(f"{path}: the run does not say whether it used the schematic or the extracted netlists")
+    return kinds.pop()
+
+
+def read_ac(path, extracted):
+    """Lines of `signoff sim ... ac` as {point: row}, each row with its corner, vdd, temp and gain_db.
+    Mismatch lines are left out. The run must say that it used the schematic, or with extracted the
+    extracted netlists."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no ac results")
+    results = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith("ac ") or "mismatch:" in line:
+            continue
+        found = re.match(r"ac (\w+) temp=([-\d.]+) vdd=([\d.]+): (.*)$", line)
+        if not found:
+            raise ReportError(f"{path}:{number}: unparsed ac line {line!r}")
+        corner, temp, vdd, rest = found.groups()
+        figures = line_figures(path, number, line, rest, ("gain_db",))
+        point = point_name(corner, float(vdd), float(temp))
+        if point in results:
+            raise ReportError(f"{path}:{number}: ac at {point} a second time")
+        results[point] = {"point": point, "corner": corner, "vdd": float(vdd), "temp": float(temp), **figures}
+    if not results:
+        raise ReportError(f"{path}: no ac results")
+    if simulated_netlist(path) != extracted:
+        raise ReportError(f"{path}: the run does not say that it used the "
+                          f"{'extracted netlists' if extracted else 'schematic'}")
+    return results
+
+
+def lowest_gain(results):
+    """The point of least gain, the first of equals."""
+    return lowest(list(results.values()), "gain_db")
+
+
+EXTRACTED_FIELDS = ("vdd", "temp", "cpar_plus_f", "cpar_minus_f", "c2_f")
+
+
+def read_extracted(path):
+    """The Cpar record that rockbed.extracted writes, its rows keyed by (corner, vdd, temp)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no extracted Cpar")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} is not a Cpar record: {error}") from None
+    rows = data.get("rows") if isinstance(data, dict) else None
+    if not isinstance(rows, list) or not rows:
+        raise ReportError(f"{path} holds no Cpar rows")
+    if not isinstance(data.get("netlist"), str) or not data["netlist"]:
+        raise ReportError(f"{path} does not name its netlist")
+    keyed = {}
+    for index, row in enumerate(rows):
+        if not isinstance(row, dict) or not isinstance(row.get("corner"), str) or not row["corner"]:
+            raise ReportError(f"{path}: rows[{index}] has no corner")
+        for key in EXTRACTED_FIELDS:
+            if not is_number(row.get(key)):
+                raise ReportError(f"{path}: rows[{index}] has {row.get(key)!r} for {key}, not a number")
+        if row["c2_f"] <= 0:
+            raise ReportError(f"{path}: rows[{index}] has a lone C2 of {row['c2_f']:g} F")
+        key = (row["corner"], row["vdd"], row["temp"])
+        if key in keyed:
+            raise ReportError(f"{path}: {point_name(*key)} a second time")
+        keyed[key] = row
+    return {"netlist": data["netlist"], "rows": keyed}
+
+
 def by_name(rows, name):
     """Rows keyed by their point, refused when a point comes twice."""
     keyed = {}
@@ -1000,7 +1082,7 @@ def gain_section(sizing, limits):
     return "\n".join(out)
 
 
-def powerup_section(sizing, powerup, powerup_note):
+def powerup_section(sizing, powerup, powerup_note, netlist="schematic"):
     loop = need_rows(sizing, ("figures", "loop"), (), ("point",))
     corners = list(dict.fromkeys(row["point"].split()[0] for row in loop))
     points = [point_name(corner, vdd, temp)
@@ -1021,7 +1103,7 @@ def powerup_section(sizing, powerup, powerup_note):
         "Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. Settling is the time from release "
         "until `out` stays within 1 mV of its final value, and \"inside 1 mV\" means that it never left. The "
         f"bench ran at every corner, at {' and '.join(f'{vdd:g}' for vdd in POWERUP_SUPPLIES)} V and "
-        f"{' and '.join(f'{temp:g}' for temp in POWERUP_TEMPS)} C, with `signoff sim` on the schematic "
+        f"{' and '.join(f'{temp:g}' for temp in POWERUP_TEMPS)} C, with `signoff sim` on the {netlist} "
         f"({powerup_note}). The step is what the release of `rst` puts on `out`, that is `out` at the end of "
         "the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project "
         f"asks for settling in under {SETTLE_MAX_MS:g} ms after release at every point.\n")
@@ -1117,7 +1199,71 @@ def layout_section(sizing, cells):
     return "\n".join(out)
 
 
-def write(sizing, rows, fit, notes, openloop, powerup, rejection, limits, layout=None):
+def extraction_section(sizing, extracted, gains, extracted_gains, limit, notes):
+    """Cpar and the gain at the lowest schematic point, on the schematic and on the extracted netlist."""
+    network = network_points(sizing)
+    vref, reference = need_number(sizing, "vref"), need_number(sizing, "reference_a")
+    measured = extracted["rows"]
+    missing = [point_name(*key) for key in network if key not in measured]
+    beyond = [point_name(*key) for key in measured if key not in network]
+    if missing:
+        raise ReportError(f"the extracted Cpar lacks {', '.join(missing)}, which the sizing's network.rows hold")
+    if beyond:
+        raise ReportError(f"the extracted Cpar has {', '.join(beyond)}, which the sizing's network.rows lack")
+    low = lowest_gain(gains)
+    if list(extracted_gains) != [low["point"]]:
+        raise ReportError(f"the extracted ac run is at {', '.join(extracted_gains)}, not only at the lowest "
+                          f"schematic point, {low['point']}")
+    after = extracted_gains[low["point"]]
+
+    # largest extracted share of C2 at each section
+    corners = list(dict.fromkeys(key[0] for key in network))
+    rows, worst_all = [], None
+    for corner in corners:
+        shares = [(measured[key][f"cpar_{sign}_f"] / measured[key]["c2_f"], sign, key)
+                  for key in network if key[0] == corner for sign in SIGN_NAMES]
+        share, sign, key = max(shares, key=lambda item: item[0])
+        if worst_all is None or share > worst_all[0]:
+            worst_all = (share, sign, key)
+        schematic = network[key]
+        rows.append([corner, f"{key[1]:g} V {key[2]:g} C, {SIGN_NAMES[sign]}",
+                     f"{schematic[f'cpar_{sign}_f'] * 1e15:.3f}",
+                     f"{100 * schematic[f'cpar_{sign}_f'] / schematic['c2_f']:.2f}",
+                     f"{measured[key][f'cpar_{sign}_f'] * 1e15:.3f}", f"{100 * share:.2f}",
+                     "over" if share > limit else "under"])
+
+    out = []
+    add = out.append
+    add("## Extraction\n")
+    add(f"The block's layout was extracted by `signoff extract` into a flat netlist (`{extracted['netlist']}`). "
+        "Cpar was measured on it as the feedback-network run of the sizing measures it, on a copy of the "
+        "netlist with `inn` brought out as a port. `inn` is held at `vref`, `out` is driven at `vref` and "
+        "either sign of 1 mV with an AC source, and the other ports are held as in the benches: `vdd` at "
+        f"the point's supply, `vss`, `vin`, `vinref` and `rst` at 0 V, `vref` at {vref:.3f} V and "
+        f"{reference * 1e6:g} uA into `ibias`. The OTA is left in the netlist. Cpar is the capacitance seen at "
+        f"`inn` at 1 kHz less that of a lone schematic C2 driven the same way ({notes['extracted']}). The "
+        "schematic's Cpar is that of the sizing's network run at the same point and sign. The table gives, at "
+        "each section, the point and sign where the extracted Cpar is the largest share of C2.\n")
+    add(table(["Section", "At", "Cpar, schematic (fF)", "Schematic (% of C2)", "Cpar, extracted (fF)",
+               "Extracted (% of C2)", f"Against {100 * limit:g} %"], rows) + "\n")
+    share, sign, key = worst_all
+    schematic = network[key]
+    add(f"The largest Cpar on the extracted netlist is {measured[key][f'cpar_{sign}_f'] * 1e15:.3f} fF, "
+        f"{100 * share:.2f} % of C2, at {point_name(*key)} with the element at {SIGN_NAMES[sign]}, "
+        f"{'over' if share > limit else 'under'} the {100 * limit:g} % limit. The schematic's is "
+        f"{schematic[f'cpar_{sign}_f'] * 1e15:.3f} fF there.\n")
+
+    add("### Gain at the lowest point\n")
+    add(f"The `ac` bench was run with `signoff sim` on the schematic at {len(gains)} points ({notes['gain']}), "
+        f"and its lowest midband gain is at {low['point']}. The same bench was run at that point on the "
+        f"extracted netlist ({notes['extracted_gain']}).\n")
+    add(table(["Netlist", "Point", "Gain (dB)"], [["schematic", low["point"], f"{low['gain_db']:.3f}"],
+                                                 ["extracted", low["point"], f"{after['gain_db']:.3f}"]]) + "\n")
+    add(f"The extracted netlist gives {after['gain_db'] - low['gain_db']:+.3f} dB against the schematic there.\n")
+    return "\n".join(out)
+
+
+def write(sizing, rows, fit, notes, openloop, powerup, rejection, limits, layout=None, extraction=None):
     design = sizing["groups"]
     caps = sizing["capacitors"]
     figures = sizing["figures"]
@@ -1272,9 +1418,11 @@ def write(sizing, rows, fit, notes, openloop, powerup, rejection, limits, layout
     add(gain_section(sizing, limits))
     add(margin_section(sizing, openloop, limits, notes["openloop"]))
     add(rejection_section(sizing, rejection, limits, notes["rejection"]))
-    add(powerup_section(sizing, powerup, notes["powerup"]))
+    add(powerup_section(sizing, powerup, notes["powerup"], notes.get("powerup_netlist", "schematic")))
     if layout is not None:
         add(layout_section(sizing, layout))
+    if extraction is not None:
+        add(extraction_section(sizing, *extraction, limits["cpar_fraction"], notes))
     return "\n".join(out)
 
 
@@ -1312,10 +1460,16 @@ def main(argv=None):
     parser.add_argument("--powerup", help="output of signoff sim for the powerup bench")
     parser.add_argument("--rejection", help="output of signoff sim for the psrr, cmrr and op benches")
     parser.add_argument("--layout", help="the layout record that make layout writes")
+    parser.add_argument("--gain", help="output of signoff sim for the ac bench on the schematic")
+    parser.add_argument("--extracted", help="the Cpar record that rockbed.extracted writes")
+    parser.add_argument("--extracted-gain", help="output of signoff sim for the ac bench on the extracted netlist")
     parser.add_argument("--out", help="the report to write")
     args = parser.parse_args(argv)
     if args.out and not (args.openloop and args.powerup and args.rejection):
         parser.error("--out needs --openloop, --powerup and --rejection")
+    extraction_inputs = (args.gain, args.extracted, args.extracted_gain)
+    if any(extraction_inputs) and not all(extraction_inputs):
+        parser.error("--gain, --extracted and --extracted-gain go together")
     sizing = json.loads(Path(args.sizing).read_text())
     try:
         figures, (freqs, gain) = run_typical(sizing, args.cells, args.run)
@@ -1349,10 +1503,17 @@ def main(argv=None):
         limits = spec_limits(ROOT / "specs" / "preamp.yaml")
         powerup = read_powerup(args.powerup)
         notes["powerup"] = f"{len(powerup)} points, run by `make report` on {stamp}"
+        notes["powerup_netlist"] = "extracted block" if simulated_netlist(args.powerup) else "schematic"
         rejection = read_rejection(args.rejection)
         notes["rejection"] = f"{len(rejection['psrr'])} points, run by `make report` on {stamp}"
         layout = read_layout(args.layout) if args.layout else None
-        text = write(sizing, rows, fit, notes, openloop, powerup, rejection, limits, layout)
+        extraction = None
+        if args.extracted:
+            notes["gain"] = notes["extracted_gain"] = f"run by `make report` on {stamp}"
+            notes["extracted"] = f"`python3 -m rockbed.extracted`, run by `make report` on {stamp}"
+            extraction = (read_extracted(args.extracted), read_ac(args.gain, extracted=False),
+                          read_ac(args.extracted_gain, extracted=True))
+        text = write(sizing, rows, fit, notes, openloop, powerup, rejection, limits, layout, extraction)
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

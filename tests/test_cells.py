@@ -11,8 +11,8 @@ from rockbed.layout import tech
 from rockbed.layout.cells import draw_c1, draw_pair
 from rockbed.layout.draw import write_gds
 from rockbed.layout.plan import (abba, c1_dummy_count, cc_dummy_count, cc_grid, islands, nfet_row, ota_rows,
-                                 pair_fingers, pfet_row, row_nets)
-from rockbed.netlist import render_cells, render_drawn, render_ota
+                                 pair_fingers, pfet_row, reset_dummies, row_nets)
+from rockbed.netlist import render_cells, render_drawn, render_ota, render_reset
 from rockbed.sizing.preamp import unit_side
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -222,6 +222,48 @@ def test_reset_cell_holds_the_replica_sink_and_switches(sizing):
     assert switches == {"Xmks": ["g", "rst", "sk", "vss"], "Xmp": ["vpr", "rst", "g", "vss"],
                         "Xmh": ["vpr", "rst", "vdd", "vdd"], "Xmt": ["g", "swg", "vref", "vss"]}
     assert not re.search(r"\sm=", text)
+
+
+def reset_lines(sizing):
+    return [line.split() for line in render_reset(sizing).splitlines() if line.startswith("X")]
+
+
+def test_reset_cell_lists_a_dummy_at_each_end_of_both_rows(sizing):
+    groups = sizing["reset"]["groups"]
+    dummies = {line[0]: line[1:] for line in reset_lines(sizing) if line[0].startswith("Xmd")}
+    size = lambda group: [f"W={group['width']}", f"L={group['length']}", "nf=1"]
+    assert dummies == {
+        "Xmdr1": ["vref"] * 4 + ["sky130_fd_pr__pfet_01v8_lvt"] + size(groups["replica"]),
+        "Xmdr2": ["vref"] * 4 + ["sky130_fd_pr__pfet_01v8_lvt"] + size(groups["replica"]),
+        "Xmdn1": ["vss"] * 4 + ["sky130_fd_pr__nfet_01v8_lvt"] + size(groups["sink"]),
+        "Xmdn2": ["vss"] * 4 + ["sky130_fd_pr__nfet_01v8_lvt"] + size(groups["tie"]),
+    }
+
+    # every other device is the replica, the sink or a switch
+    count = groups["replica"]["fingers"] + groups["sink"]["fingers"] + 4
+    assert len(reset_lines(sizing)) == count + 4
+
+
+@pytest.mark.parametrize("role, key, value, dummy", [
+    ("replica", "length", 12.0, "Xmdr2"),
+    ("sink", "length", 8.0, "Xmdn1"),
+    ("tie", "width", 0.84, "Xmdn2"),
+    ("tie", "length", 0.65, "Xmdn2"),
+])
+def test_reset_dummies_follow_their_neighbours(sizing, role, key, value, dummy):
+    sizing["reset"]["groups"][role][key] = value
+    line = next(line for line in reset_lines(sizing) if line[0] == dummy)
+    assert f"{key[0].upper()}={value}" in line
+
+
+def test_reset_dummies_sit_on_their_row_supplies(sizing):
+    rows = reset_dummies(sizing["reset"]["groups"])
+    assert [f["name"] for f in rows["replica"]] == ["mdr1", "mdr2"]
+    assert [f["name"] for f in rows["substrate"]] == ["mdn1", "mdn2"]
+    for row, supply in (("replica", "vref"), ("substrate", "vss")):
+        for finger in rows[row]:
+            assert finger["role"] == "dummy"
+            assert {finger[key] for key in ("gate", "left", "right", "drain", "source")} == {supply}
 
 
 # rows of the OTA

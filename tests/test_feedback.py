@@ -515,8 +515,8 @@ def test_planned_well_of_a_chain_alone_by_hand():
 
 def test_planned_well_of_the_replica_by_hand():
     area, perimeter = feedback.reset_well_geometry(feedback.reset_cell(CHAIN, 8, 4))
-    # eight copies in one row share nine diffusions
-    along = 8 * 20 + 9 * 0.58 + 2 * 0.18
+    # eight copies and a dummy at each end in one row share eleven diffusions
+    along = 10 * 20 + 11 * 0.58 + 2 * 0.18
     across = 0.42 + 2 * 0.18 + 1.0
     assert area == pytest.approx(along * across)
     assert perimeter == pytest.approx(2 * (along + across))

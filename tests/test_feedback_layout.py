@@ -16,6 +16,8 @@ from rockbed.layout.feedback_cells import (RESET_PORTS, PSEUDO_PORTS, REFERENCE_
                                            draw_pseudo_ref, draw_reset, free_x)
 from rockbed.layout.narrow import CONTACTED_END, INNER_NODE, Gate, contact_spot, series_row
 from rockbed.netlist import render_pseudo, render_pseudo_ref, render_reset
+from rockbed.sizing.feedback import Reset, reset_well_geometry
+from rockbed.sizing.ota import Group
 
 ROOT = Path(__file__).resolve().parents[1]
 NWELL_SPACE = 1.27  # nwell.2a
@@ -156,7 +158,7 @@ def test_gates_match_the_schematic(tmp_path, sizing, name):
     path, _ = write(tmp_path, name, sizing)
     drawn = Readback(path).transistors()
     wanted = schematic_devices(CELLS[name][1](sizing))
-    assert sum(wanted.values()) == {"preamp_pseudo": 2, "preamp_pseudo_ref": 3, "preamp_reset": 17}[name]
+    assert sum(wanted.values()) == {"preamp_pseudo": 2, "preamp_pseudo_ref": 3, "preamp_reset": 21}[name]
     assert drawn == wanted
 
 
@@ -323,6 +325,17 @@ def test_well_nodes_come_from_the_sizing(sizing):
     assert wells[1]["planned"] is None
 
 
+@pytest.mark.parametrize("copies", [10, 7, 1])
+def test_replica_well_lies_within_its_planned_well(sizing, copies):
+    groups = sizing["reset"]["groups"]
+    groups["replica"]["fingers"] = copies
+    area, perimeter = reset_well_geometry(Reset(**{name: Group(**group) for name, group in groups.items()}))
+    drawn = draw_reset(sizing)[1]["wells"][0]
+    assert drawn["net"] == "vref"
+    assert drawn["area_um2"] <= area
+    assert drawn["perimeter_um"] <= perimeter
+
+
 def test_reset_wells_are_spaced_by_nwell_rule(tmp_path, sizing):
     path, _ = write(tmp_path, "preamp_reset", sizing)
     cell = Readback(path)
@@ -335,6 +348,36 @@ def test_reset_internal_nets_carry_no_label(sizing):
     drawing, _ = draw_reset(sizing)
     texts = {label.text for label in drawing.cell.labels}
     assert not texts & {"g", "sk", "s1", "s2"}
+
+
+# row dummies
+
+RESET_ROWS = {"rows": 3, "supplies": ["vdd", "vss", "vref"], "pseudo": ["vref"], "wells": ["vdd"]}
+HELD = re.compile(r"^row at \(\S+, (\S+)\) to .*: (\d+) fingers, dummies left on (\w+) and right on (\w+)$")
+
+
+@pytest.mark.parametrize("copies", [10, 7, 1])
+def test_reset_rows_end_in_dummies_on_their_supplies(tmp_path, sizing, copies):
+    sizing["reset"]["groups"]["replica"]["fingers"] = copies
+    stack = sizing["reset"]["groups"]["sink"]["fingers"]
+    path, _ = write(tmp_path, "preamp_reset", sizing)
+    code, lines = check(path, **RESET_ROWS)
+    assert code == 0, lines
+
+    # the substrate row holds the stack, both switches and the tie, the replica row its copies
+    held = sorted((float(match[1]), int(match[2]), match[3], match[4])
+                  for match in map(HELD.match, lines) if match)
+    assert [row[1:] for row in held] == [(stack + 5, "vss", "vss"), (copies + 2, "vref", "vref")]
+
+
+def test_reset_dummies_are_the_outermost_gates(sizing):
+    rows = draw_reset(sizing)[1]["rows"]
+    gates = [row["gates"] for row in rows]
+    replica, substrate = gates[0], gates[1] + gates[2] + gates[3]
+    assert replica[0] == replica[-1] == "vref" and "vref" not in replica[1:-1]
+    assert substrate[0] == substrate[-1] == "vss" and "vss" not in substrate[1:-1]
+    assert rows[0]["nets"][:2] == rows[0]["nets"][-2:] == ["vref", "vref"]
+    assert rows[1]["nets"][:2] == rows[3]["nets"] == ["vss", "vss"]
 
 
 # a new sizing redraws

@@ -7,16 +7,17 @@ import numpy as np
 import pytest
 
 from rockbed.checks.prediction import compare, read_simulated
-from rockbed.report import (FIT_DB_MAX, ReportError, cpar_section, fit_response, gain_section,
-                            layout_section, listed, main, margin_section, op_groups, powerup_section,
-                            pseudoresistor_section, rational, read_layout, read_open_loop,
-                            read_openloop_sims, read_powerup, read_rejection, rejection_section,
+from rockbed.report import (FIT_DB_MAX, ReportError, cpar_section, extraction_section, fit_response, gain_section,
+                            layout_section, listed, lowest_gain, main, margin_section, op_groups, powerup_section,
+                            pseudoresistor_section, rational, read_ac, read_extracted, read_layout, read_open_loop,
+                            read_openloop_sims, read_powerup, read_rejection, rejection_section, simulated_netlist,
                             reset_section, simulated_figures, spec_limits, switch_section)
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "build" / "preamp" / "sizing.json"
 FEEDBACK = ROOT / "tests" / "cases" / "report_feedback"
 RESET = ROOT / "tests" / "cases" / "report_reset"
+EXTRACTION = ROOT / "tests" / "cases" / "report_extraction"
 LIMITS = spec_limits(ROOT / "specs" / "preamp.yaml")
 FREQS = np.logspace(-2, math.log10(3e6), 340)
 POLES = [95, 1.7e6, 2.4e6]
@@ -839,3 +840,197 @@ def test_read_layout_refuses_missing_and_garbled_records(tmp_path):
     good = tmp_path / "good.json"
     good.write_text(json.dumps({"cells": {"preamp_c2": {"cell": "preamp_c2", "bbox": [0, 0, 1, 1]}}}))
     assert read_layout(good)["preamp_c2"]["bbox"] == [0, 0, 1, 1]
+
+
+# the extraction section
+
+@pytest.fixture
+def extraction_case():
+    return json.loads((EXTRACTION / "sizing.json").read_text())
+
+
+def extraction_inputs():
+    return (read_extracted(EXTRACTION / "extracted.json"), read_ac(EXTRACTION / "ac.txt", extracted=False),
+            read_ac(EXTRACTION / "ac_extracted.txt", extracted=True))
+
+
+def render_extraction(sizing, extracted=None, gains=None, extracted_gains=None):
+    inputs = extraction_inputs()
+    extracted = inputs[0] if extracted is None else extracted
+    gains = inputs[1] if gains is None else gains
+    extracted_gains = inputs[2] if extracted_gains is None else extracted_gains
+    notes = {"extracted": "case", "gain": "case", "extracted_gain": "case"}
+    return extraction_section(sizing, extracted, gains, extracted_gains, LIMITS["cpar_fraction"], notes)
+
+
+def test_read_ac_names_points():
+    gains = read_ac(EXTRACTION / "ac.txt", extracted=False)
+    # the mismatch line of fs 1.32 V 85 C is left out
+    assert list(gains) == ["tt 1.08 V 85 C", "tt 1.32 V 85 C", "fs 1.08 V 85 C", "fs 1.32 V 85 C"]
+    assert gains["fs 1.32 V 85 C"] == {"point": "fs 1.32 V 85 C", "corner": "fs", "vdd": 1.32, "temp": 85.0,
+                                       "gain_db": 39.958}
+    assert list(read_ac(EXTRACTION / "ac_extracted.txt", extracted=True)) == ["fs 1.32 V 85 C"]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("ac ss temp=85.0 vdd=1.08: 1 of 1 runs failed: no gain_db; see run.log", "no gain_db"),
+    ("ac ss temp=85.0 vdd=1.08: fl_hz=1, fh_hz=7000, gain_db=nan", "gain_db is nan"),
+    ("ac ss temp=85.0 vdd=1.08: fl_hz=1, fh_hz=7000, gain_db=none", "no gain_db"),
+    ("ac ss vdd=1.08: gain_db=40", "unparsed ac line"),
+    ("ac fs temp=85.0 vdd=1.32: fl_hz=1, fh_hz=7000, gain_db=40", "ac at fs 1.32 V 85 C a second time"),
+])
+def test_garbled_ac_line_fails(tmp_path, line, message):
+    lines = (EXTRACTION / "ac.txt").read_text().splitlines()
+    path = tmp_path / "ac.txt"
+    path.write_text("\n".join(lines[:-1] + [line, lines[-1]]) + "\n")
+    with pytest.raises(ReportError, match=message):
+        read_ac(path, extracted=False)
+
+
+def test_ac_run_must_name_its_netlist(tmp_path):
+    with pytest.raises(ReportError, match="does not say that it used the extracted netlists"):
+        read_ac(EXTRACTION / "ac.txt", extracted=True)
+    with pytest.raises(ReportError, match="does not say that it used the schematic"):
+        read_ac(EXTRACTION / "ac_extracted.txt", extracted=False)
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join((EXTRACTION / "ac.txt").read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(ReportError, match="does not say"):
+        read_ac(cut, extracted=False)
+    with pytest.raises(ReportError, match="no ac results"):
+        read_ac(tmp_path / "missing.txt", extracted=False)
+    (tmp_path / "empty.txt").write_text("Not a sign-off. Schematic of preamp; runs in build/signoff/preamp/spec\n")
+    with pytest.raises(ReportError, match="no ac results"):
+        read_ac(tmp_path / "empty.txt", extracted=False)
+
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_lowest_gain_either_order(tmp_path, turned):
+    lines = (EXTRACTION / "ac.txt").read_text().splitlines()
+    path = tmp_path / "ac.txt"
+    path.write_text("\n".join((lines[:-1][::-1] if turned else lines[:-1]) + lines[-1:]) + "\n")
+    low = lowest_gain(read_ac(path, extracted=False))
+    assert (low["point"], low["gain_db"]) == ("fs 1.32 V 85 C", 39.958)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["rows"][2].update(cpar_plus_f=None), "rows\\[2\\] has None for cpar_plus_f"),
+    (lambda data: data["rows"][2].update(c2_f="2e-13"), "rows\\[2\\] has '2e-13' for c2_f"),
+    (lambda data: data["rows"][2].update(cpar_minus_f=float("nan")), "has nan for cpar_minus_f"),
+    (lambda data: data["rows"][2].update(c2_f=0.0), "a lone C2 of 0 F"),
+    (lambda data: data["rows"][2].pop("corner"), "rows\\[2\\] has no corner"),
+    (lambda data: data["rows"].append(dict(data["rows"][0])), "tt 1.08 V 85 C a second time"),
+    (lambda data: data.update(rows=[]), "holds no Cpar rows"),
+    (lambda data: data.pop("netlist"), "does not name its netlist"),
+])
+def test_garbled_extracted_record_fails(tmp_path, change, message):
+    data = json.loads((EXTRACTION / "extracted.json").read_text())
+    change(data)
+    path = tmp_path / "extracted.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ReportError, match=message):
+        read_extracted(path)
+
+
+def test_unreadable_extracted_record_fails(tmp_path):
+    with pytest.raises(ReportError, match="no extracted Cpar"):
+        read_extracted(tmp_path / "missing.json")
+    (tmp_path / "cut.json").write_text((EXTRACTION / "extracted.json").read_text()[:200])
+    with pytest.raises(ReportError, match="not a Cpar record"):
+        read_extracted(tmp_path / "cut.json")
+
+
+def test_extraction_section_renders(extraction_case):
+    text = render_extraction(extraction_case)
+    assert "(`build/extracted/preamp.spice`)" in text
+    assert "`vref` at 0.620 V and 0.5 uA into `ibias`" in text
+    # 3.3 fF over the lone C2 of 199.94 fF, and 0.2 fF over the schematic's 200 fF
+    assert table_row(text, "tt")[1:] == ["1.08 V 125 C, -1 mV", "0.200", "0.10", "3.300", "1.65", "under"]
+    assert table_row(text, "fs")[1:] == ["1.08 V 125 C, +1 mV", "0.480", "0.24", "4.100", "2.05", "over"]
+    assert ("The largest Cpar on the extracted netlist is 4.100 fF, 2.05 % of C2, at fs 1.08 V 125 C with the "
+            "element at +1 mV, over the 2 % limit. The schematic's is 0.480 fF there.") in text
+    assert "on the schematic at 4 points (case), and its lowest midband gain is at fs 1.32 V 85 C" in text
+    assert table_row(text, "schematic")[1:] == ["fs 1.32 V 85 C", "39.958"]
+    assert table_row(text, "extracted")[1:] == ["fs 1.32 V 85 C", "39.871"]
+    assert "gives -0.087 dB against the schematic there" in text
+    assert "nan" not in text
+
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_extracted_worst_either_order(extraction_case, turned):
+    extracted = read_extracted(EXTRACTION / "extracted.json")
+    if turned:
+        extraction_case = reversed_rows(extraction_case, ("network", "rows"))
+        extracted["rows"] = dict(reversed(extracted["rows"].items()))
+    text = render_extraction(extraction_case, extracted=extracted)
+    assert table_row(text, "tt")[1] == "1.08 V 125 C, -1 mV"
+    assert table_row(text, "fs")[1] == "1.08 V 125 C, +1 mV"
+    assert "is 4.100 fF, 2.05 % of C2, at fs 1.08 V 125 C" in text
+
+
+@pytest.mark.parametrize("share, verdict", [(0.0201, "over"), (0.0199, "under")])
+def test_extracted_cpar_near_the_limit(extraction_case, share, verdict):
+    extracted = read_extracted(EXTRACTION / "extracted.json")
+    row = extracted["rows"]["tt", 1.32, 85]
+    row["cpar_plus_f"] = share * row["c2_f"]
+    text = render_extraction(extraction_case, extracted=extracted)
+    assert table_row(text, "tt")[1:] == ["1.32 V 85 C, +1 mV", "0.340", "0.17", f"{share * 199.94:.3f}",
+                                         f"{100 * share:.2f}", verdict]
+
+
+def test_extracted_points_must_match_the_network(extraction_case):
+    extracted = read_extracted(EXTRACTION / "extracted.json")
+    del extracted["rows"]["fs", 1.32, 125]
+    with pytest.raises(ReportError, match="extracted Cpar lacks fs 1.32 V 125 C"):
+        render_extraction(extraction_case, extracted=extracted)
+    extracted = read_extracted(EXTRACTION / "extracted.json")
+    extracted["rows"]["ss", 1.32, 125] = dict(extracted["rows"]["fs", 1.32, 125], corner="ss")
+    with pytest.raises(ReportError, match="has ss 1.32 V 125 C, which the sizing's network.rows lack"):
+        render_extraction(extraction_case, extracted=extracted)
+
+
+def test_extracted_gain_must_be_at_the_lowest_point_only(extraction_case):
+    gains = read_ac(EXTRACTION / "ac.txt", extracted=False)
+    elsewhere = {"fs 1.08 V 85 C": dict(gains["fs 1.08 V 85 C"])}
+    with pytest.raises(ReportError, match="at fs 1.08 V 85 C, not only at the lowest schematic point, fs 1.32 V 85 C"):
+        render_extraction(extraction_case, extracted_gains=elsewhere)
+    both = {**read_ac(EXTRACTION / "ac_extracted.txt", extracted=True), **elsewhere}
+    with pytest.raises(ReportError, match="not only at the lowest"):
+        render_extraction(extraction_case, extracted_gains=both)
+
+
+def test_extraction_needs_the_sizing_network(extraction_case):
+    del extraction_case["network"]
+    with pytest.raises(ReportError, match="sizing has no network"):
+        render_extraction(extraction_case)
+
+
+def test_report_needs_every_extraction_input(tmp_path):
+    with pytest.raises(SystemExit):
+        main([str(SIZING), str(tmp_path), "--extracted", str(EXTRACTION / "extracted.json"), "--gain",
+              str(EXTRACTION / "ac.txt")])
+
+
+# which netlist a signoff sim run says it used
+
+@pytest.mark.parametrize("lines, extracted", [
+    (["powerup tt temp=27.0 vdd=1.2: ring_fast_mv=0.1",
+      "Not a sign-off. Schematic of preamp; runs in build/signoff/preamp.sim.powerup/spec"], False),
+    (["powerup tt temp=27.0 vdd=1.2: ring_fast_mv=0.1",
+      "Not a sign-off. Extracted netlists; runs in build/signoff/preamp.sim.powerup/spec"], True),
+])
+def test_simulated_netlist_reads_the_run(tmp_path, lines, extracted):
+    path = tmp_path / "run.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert simulated_netlist(path) is extracted
+
+
+@pytest.mark.parametrize("lines", [
+    ["powerup tt temp=27.0 vdd=1.2: ring_fast_mv=0.1"],
+    ["Not a sign-off. Schematic of preamp; runs in a", "Not a sign-off. Extracted netlists; runs in b"],
+    ["Not a sign-off. Netlist of another cell; runs in a"],
+])
+def test_simulated_netlist_refuses_a_run_that_says_neither_or_both(tmp_path, lines):
+    path = tmp_path / "run.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ReportError, match="does not say whether"):
+        simulated_netlist(path)

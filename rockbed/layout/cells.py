@@ -4,7 +4,7 @@ from . import tech
 from .draw import Box, Drawing
 from .plan import cc_grid, ota_rows, pair_fingers
 from .primitives import (FRAME_CLEARANCE, RING_MET1_INSET, RING_WIDTH, TAP_GAP, Ring, finger_row, gate_heads,
-                         head_strap, mim_array, ring_pad, strip_bus, strip_reach, tap_column, tap_ring,
+                         head_strap, mim_array, plate_down, ring_pad, strip_bus, strip_reach, tap_column, tap_ring,
                          via1_stack)
 
 PAIR_PORTS = ["inp", "inn", "dp", "dn", "tail", "vdd", "vss"]
@@ -132,11 +132,11 @@ def draw_pair(pair, name="preamp_pair"):
     return drawing, info
 
 
-def mim_cell(capacitor, name, kind):
+def mim_cell(capacitor, name, kind, exit_row=None):
     if capacitor["rows"] * capacitor["cols"] != capacitor["units"]:
         raise ValueError(f"{kind}'s rows and columns do not give its unit count")
     drawing = Drawing(name)
-    array = mim_array(drawing, capacitor["rows"], capacitor["cols"], capacitor["unit_um"])
+    array = mim_array(drawing, capacitor["rows"], capacitor["cols"], capacitor["unit_um"], exit_row=exit_row)
     frame_side = Box(array.frame.x0, array.frame.y0, array.frame.x1, array.frame.y0 + 1.2)
     ports = {
         "top": (tech.MET4, array.top_port.cx, array.top_port.cy),
@@ -154,12 +154,15 @@ def mim_cell(capacitor, name, kind):
         "unit_um": capacitor["unit_um"],
         "bbox": drawing.extent.as_list(),
         "ports": {net: [ports[net][1], ports[net][2]] for net in C1_PORTS},
+        "port_boxes": {"top": array.top_port.as_list(), "bot": array.bottom_port.as_list()},
+        "frame": array.frame.as_list(),
     }
     return drawing, info
 
 
 def draw_c1(c1, name="preamp_c1"):
-    return mim_cell(c1, name, "C1")
+    """C1, its plates leaving just under the top dummy row, where the block's input lines end."""
+    return mim_cell(c1, name, "C1", exit_row=c1["rows"])
 
 
 def draw_c2(c2, name="preamp_c2"):
@@ -272,14 +275,14 @@ def draw_ota(sizing, name="preamp_ota"):
     drawing = Drawing(name)
     lines = Lines()
 
-    # nfet row at the bottom
-    nrow, nring, ibias_port = draw_nfet_block(drawing, rows["nfet"], 0.0)
-
-    # input pair above it, its n-well right-aligned with the nfet ring
+    # input pair at the bottom, so that its inputs leave the cell on its lower edge; the nfet
+    # row above it, its ring right-aligned with the pair's n-well
     pair_drawing, pair_info = draw_pair(sizing["pair"])
     pair_well = Box(*pair_info["rings"]["vdd"]).grow(RING_WIDTH + 0.5)
+    nfet_y0 = pair_well.height + ROW_GAP + RING_WIDTH + RING_CLEARANCE + 0.65
+    nrow, nring, ibias_port = draw_nfet_block(drawing, rows["nfet"], nfet_y0)
     dx = nring.outer.x1 - pair_well.x1
-    dy = nring.outer.y1 + ROW_GAP - pair_well.y0
+    dy = nring.outer.y0 - ROW_GAP - pair_well.y1
     drawing.copy_shapes(pair_drawing, dx, dy)
 
     def moved(box):
@@ -288,15 +291,16 @@ def draw_ota(sizing, name="preamp_ota"):
     pair_vss = moved(Box(*pair_info["rings"]["vss"]))
     pair_vdd = moved(Box(*pair_info["rings"]["vdd"]))
     pair_ports = {net: (x + dx, y + dy) for net, (x, y) in pair_info["ports"].items()}
-    pair_top = pair_vdd.y1 + RING_WIDTH + 0.5
+    pair_bottom = moved(pair_well).y0
 
-    # pfet row on top, its n-well ROW_GAP above the pair's
-    pfet_y0 = pair_top + ROW_GAP + 0.5 + RING_WIDTH + RING_CLEARANCE + 0.65
+    # pfet row on top, its n-well ROW_GAP above the nfet ring
+    pfet_y0 = nring.outer.y1 + ROW_GAP + 0.5 + RING_WIDTH + RING_CLEARANCE + 0.65
     prow, pring, strap_load, strap_second = draw_pfet_block(drawing, rows["pfet"], pfet_y0)
 
-    # channel of met1 trunks right of the rows
-    channel_x = max(nring.outer.x1, pring.outer.x1 + 0.5, pair_well.x1) + 1.5
-    trunk_x = {net: channel_x + index * TRUNK_PITCH for index, net in enumerate(TRUNKS)}
+    # channel of met1 trunks right of the rows, vdd first
+    channel_x = max(nring.outer.x1, pring.outer.x1 + 0.5, moved(pair_well).x1) + 1.5
+    vdd_x = channel_x
+    trunk_x = {net: channel_x + (index + 1) * TRUNK_PITCH for index, net in enumerate(TRUNKS)}
     taps = {net: [] for net in TRUNKS}
 
     def to_trunk(net, box):
@@ -318,23 +322,27 @@ def draw_ota(sizing, name="preamp_ota"):
         x, y = pair_ports[pin]
         from_left(net, x - 0.5, y - 0.5, y + 0.5)
 
-    # supplies: the pair's well ring to the pfet ring in met1, its substrate ring to the
-    # nfet ring on met2
+    # supplies: the pair's substrate ring to the nfet ring on met2; its well ring and the pfet
+    # ring to the vdd trunk in met1
     centre = (pair_vdd.x0 + pair_vdd.x1) / 2
-    drawing.rect(tech.MET1, Box(centre - 1.0, pair_vdd.y1 + RING_MET1_INSET, centre + 1.0,
-                                pring.inner.y0 - RING_MET1_INSET))
     pair_ring = Ring(pair_vss, pair_vss.grow(RING_WIDTH))
-    upper = ring_pad(drawing, pair_ring, "bottom-in", centre)
-    lower = ring_pad(drawing, nring, "top-in", centre)
+    lower = ring_pad(drawing, pair_ring, "top-in", centre)
+    upper = ring_pad(drawing, nring, "bottom-in", centre)
     lines.add(drawing, Box(lower.x0, lower.y0, lower.x1, upper.y1), "vss")
+    vdd_stubs = []
+    for ring in (Ring(pair_vdd, pair_vdd.grow(RING_WIDTH)), pring):
+        yc = ring.inner.cy
+        vdd_stubs.append(drawing.rect(tech.MET1, Box(ring.inner.x1 + RING_MET1_INSET, yc - 0.5,
+                                                     vdd_x + TRUNK_WIDTH, yc + 0.5)))
+    drawing.rect(tech.MET1, Box(vdd_x, vdd_stubs[0].y0, vdd_x + TRUNK_WIDTH, vdd_stubs[1].y1))
 
-    # Cc right of the channel, its frame level with the bottom of the nfet ring
+    # Cc right of the channel, its frame level with the bottom of the pair's well
     caps = sizing["capacitors"]
     grid = cc_grid(caps["cc_units"])
     unit = caps["cc_unit_um"]
     pitch = unit + CC_GAP
     frame_x0 = trunk_x[TRUNKS[-1]] + TRUNK_WIDTH + 3.5
-    origin = (frame_x0 + 1.2 + FRAME_CLEARANCE, nring.outer.y0 + 1.2 + FRAME_CLEARANCE)
+    origin = (frame_x0 + 1.2 + FRAME_CLEARANCE, pair_bottom + 1.2 + FRAME_CLEARANCE)
     top_gap, bottom_gap = cc_exits(lines, trunk_x, grid, origin, pitch, frame_x0)
     array = mim_array(drawing, grid["rows"], grid["cols"], unit, gap=CC_GAP, origin=origin,
                       spares=grid["spares"], top_side="left", bottom_side="left", exit_row=top_gap,
@@ -342,11 +350,7 @@ def draw_ota(sizing, name="preamp_ota"):
 
     # top plate down from met4 to met2 outside the frame, then to first_out
     port = array.top_port
-    drawing.rect(tech.MET3, port)
-    drawing.cuts(tech.VIA3, Box(port.cx, port.y0, port.x1, port.y1), tech.VIA3_SIZE, tech.VIA3_SPACE,
-                 tech.MET3_ENCLOSE_VIA3)
-    drawing.cuts(tech.VIA2, Box(port.x0, port.y0, port.cx, port.y1), tech.VIA2_SIZE, tech.VIA2_SPACE,
-                 tech.MET2_ENCLOSE_VIA2)
+    plate_down(drawing, port, "right")
     to_trunk("first_out", Box(trunk_x["first_out"], port.y0, port.cx, port.y1))
     bottom = array.bottom_port
     to_trunk("out", Box(trunk_x["out"], bottom.y0, bottom.x1, bottom.y1))
@@ -361,16 +365,20 @@ def draw_ota(sizing, name="preamp_ota"):
     # trunks, with via1 where each line meets its own
     trunks = {}
     for net in TRUNKS:
-        y0 = min(box.y0 for box in taps[net])
+        y0 = pair_bottom if net == "out" else min(box.y0 for box in taps[net])
         y1 = max(box.y1 for box in taps[net])
         trunks[net] = drawing.rect(tech.MET1, Box(trunk_x[net], y0, trunk_x[net] + TRUNK_WIDTH, y1))
         for box in taps[net]:
             via1_stack(drawing, Box(trunk_x[net], box.y0, trunk_x[net] + TRUNK_WIDTH, box.y1))
 
+    # supply landings on met2 left of the rows, for the block
+    pads = {"vdd": ring_pad(drawing, pring, "left-out", pring.inner.cy),
+            "vss": ring_pad(drawing, nring, "left-out", nrow.diff.y0 + 0.3 * nrow.width)}
+
     ports = {
         "inp": (tech.MET2,) + pair_ports["inp"],
         "inn": (tech.MET2,) + pair_ports["inn"],
-        "out": (tech.MET1, trunks["out"].cx, trunks["out"].cy),
+        "out": (tech.MET1, trunks["out"].cx, trunks["out"].y0 + 0.5),
         "ibias": (tech.MET2,) + ibias_port,
         "vdd": (tech.MET1, pring.met1[1].cx, pring.met1[1].cy),
         "vss": (tech.MET1, nring.met1[0].cx, nring.met1[0].cy),
@@ -389,6 +397,8 @@ def draw_ota(sizing, name="preamp_ota"):
         "kind": "ota",
         "bbox": drawing.extent.as_list(),
         "ports": {net: [ports[net][1], ports[net][2]] for net in OTA_PORTS},
+        "pads": {net: box.as_list() for net, box in pads.items()},
+        "trunk_width": TRUNK_WIDTH,
         "rows": {"pair": row_record(pair_row), "pfet": row_record(rows["pfet"]),
                  "nfet": row_record(rows["nfet"])},
         "rings": {"pfet_vdd": pring.inner.as_list(), "nfet_vss": nring.inner.as_list(),

@@ -59,16 +59,21 @@ class Drawing:
         self.extent = box if self.extent is None else self.extent.union(box)
         return box
 
-    def copy_shapes(self, other, dx, dy):
-        """Copy the polygons of another drawing, moved by dx and dy; its labels stay behind."""
+    def copy_shapes(self, other, dx, dy, mirror=False):
+        """Copy the polygons of another drawing, mirrored in x if asked, then moved by dx and dy.
+
+        Its labels stay behind.
+        """
         dx, dy = snap(dx), snap(dy)
         for polygon in other.cell.polygons:
             moved = polygon.copy()
+            if mirror:
+                moved.mirror((0, 0), (0, 1))
             moved.translate(dx, dy)
             self.cell.add(moved)
-        box = other.extent
-        moved_extent = Box(box.x0 + dx, box.y0 + dy, box.x1 + dx, box.y1 + dy)
+        moved_extent = place(other.extent, dx, dy, mirror)
         self.extent = moved_extent if self.extent is None else self.extent.union(moved_extent)
+        return moved_extent
 
     def label(self, layer, text, x, y):
         label_layer = tech.LABEL[layer]
@@ -96,6 +101,13 @@ class Drawing:
                 y = y_start + j * pitch
                 placed.append(self.rect(layer, Box(x, y, x + size, y + size)))
         return placed
+
+
+def place(box, dx, dy, mirror=False):
+    """Where a box of a copied drawing lands."""
+    if mirror:
+        return Box(dx - box.x1, box.y0 + dy, dx - box.x0, box.y1 + dy)
+    return Box(box.x0 + dx, box.y0 + dy, box.x1 + dx, box.y1 + dy)
 
 
 def write_gds(drawings, path):

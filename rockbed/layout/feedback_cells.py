@@ -3,9 +3,11 @@
 from .. import devices
 from . import tech
 from .draw import Box, Drawing, snap
-from .narrow import (IMPLANT_ENCLOSE, LVTN_ENCLOSE, PAD_HALF, TAP_SPACE, VIA_HALF, WELL_ENCLOSE, Gate, bar_pad,
-                     contact_spot, draw_well, drop_to_strip, gate_bar, lvtn_over, merged_outline, node_pad,
-                     pad, rise_to_bar, row_implant, series_row, strip_under, tap_strip, via_pad, well_boxes)
+from .narrow import (IMPLANT_ENCLOSE, LVTN_ENCLOSE, PAD_HALF, POLY_LICON_ENCLOSE, TAP_SPACE, VIA_HALF,
+                     WELL_ENCLOSE, Gate, bar_pad, contact_spot, draw_well, drop_to_strip, gate_bar, lvtn_over,
+                     merged_outline, node_pad, pad, rise_to_bar, row_implant, series_row, strip_under, tap_strip,
+                     via_pad, well_boxes)
+from .plan import reset_dummies
 
 PSEUDO_PORTS = ["input", "driven", "vpr"]
 REFERENCE_PORTS = ["input", "driven", "vpr", "swg"]
@@ -180,13 +182,17 @@ def reset_gates(sizing):
     copies = count_of(get("replica").get("fingers"), "reset.replica fingers", 1)
     sink = group_gate(get("sink"), "reset.sink", NFET, "ibias")
     stack = count_of(get("sink").get("fingers"), "reset.sink fingers", 1)
-    return {
+    parts = {
         "replica": replica, "copies": copies, "sink": sink, "stack": stack,
         "sink_switch": group_gate(get("sink_switch"), "reset.sink_switch", NFET, "rst", fingers=1),
         "pass_device": group_gate(get("pass_device"), "reset.pass_device", NFET, "rst", fingers=1),
         "hold": group_gate(get("hold"), "reset.hold", PFET, "rst", fingers=1),
         "tie": group_gate(get("tie"), "reset.tie", NFET, "swg", fingers=1),
     }
+    parts["dummies"] = {row: [Gate(dummy["gate"], float(dummy["width"]), float(dummy["length"]))
+                              for dummy in pair]
+                        for row, pair in reset_dummies(groups).items()}
+    return parts
 
 
 def free_x(start, stop, taken, clearance, step=0.5):
@@ -199,24 +205,54 @@ def free_x(start, stop, taken, clearance, step=0.5):
     raise ValueError(f"no place from {start:.2f} to {stop:.2f} um stands {clearance} um clear of {sorted(taken)}")
 
 
+def dummy_island(drawing, row, dummy):
+    """A dummy on an island of its own right of row, where the row ends on a net other than the
+    dummy's, with both diffusions contacted."""
+    return series_row(drawing, row.box.x1 + TAP_SPACE, row.y0, [dummy.net, dummy.net], [dummy], [True, True])
+
+
+def tie_dummy(drawing, row, index, node):
+    """The dummy gate at index onto the li1 of node, one of its two diffusions, through a poly
+    licon at that end of the gate."""
+    channel = row.channels[index]
+    margin = 2 * (tech.LICON_SIZE / 2 + POLY_LICON_ENCLOSE)
+    x = channel.x0 + margin if node == index else channel.x1 - margin
+    bar = gate_bar(drawing, row, index, index, [snap(x)])
+    li, spot = row.li[node], bar.li[0]
+    drawing.rect(tech.LI1, Box(min(li.x0, spot.x0), spot.y0, max(li.x1, spot.x1), spot.y1))
+    drawing.rect(tech.LI1, Box(li.x0, li.y0, li.x1, spot.y1))
+    return bar.contacts[0].cx
+
+
+def span_of(rows):
+    extent = rows[0].box
+    for row in rows[1:]:
+        extent = extent.union(row.box)
+    return extent
+
+
 def draw_reset(sizing, name="preamp_reset"):
     parts = reset_gates(sizing)
     planned = planned_well(sizing, REPLICA_WELL)
     drawing = Drawing(name)
     stack = parts["stack"]
 
-    # substrate row: vss | sink stack | sk | sink switch | g | pass device | vpr, then g | tie | vref
-    sink_nets = ["vss"] + [f"s{k}" for k in range(stack - 1, 0, -1)] + ["sk", "g", "vpr"]
-    sink_gates = [parts["sink"]] * stack + [parts["sink_switch"], parts["pass_device"]]
-    sink_contacted = [True] + [False] * (stack - 1) + [False, True, True]
+    # substrate row: vss | dummy | vss | sink stack | sk | sink switch | g | pass device | vpr,
+    # then g | tie | vref and vss | dummy | vss
+    first_dummy, last_dummy = parts["dummies"]["substrate"]
+    sink_nets = ["vss", "vss"] + [f"s{k}" for k in range(stack - 1, 0, -1)] + ["sk", "g", "vpr"]
+    sink_gates = [first_dummy] + [parts["sink"]] * stack + [parts["sink_switch"], parts["pass_device"]]
+    sink_contacted = [True, True] + [False] * (stack - 1) + [False, True, True]
     sink_row = series_row(drawing, 0.0, 0.0, sink_nets, sink_gates, sink_contacted)
     tie_row = series_row(drawing, sink_row.box.x1 + TAP_SPACE, 0.0, ["g", "vref"], [parts["tie"]], [True, True])
-    lower = sink_row.box.union(tie_row.box)
+    end_row = dummy_island(drawing, tie_row, last_dummy)
+    lower = span_of([sink_row, tie_row, end_row])
     drawing.rect(tech.NSDM, Box(lower.x0 - IMPLANT_ENCLOSE, -TAP_SPACE / 2,
                                 lower.x1 + IMPLANT_ENCLOSE, lower.y1 + IMPLANT_ENCLOSE))
     substrate = tap_strip(drawing, lower.x0, lower.x1, -TAP_SPACE, tech.PSDM)
     drawing.rect(tech.LVTN, lower.grow(LVTN_ENCLOSE))
-    drop_to_strip(drawing, sink_row, 0, substrate)
+    for row, index in ((sink_row, 0), (sink_row, 1), (end_row, 0), (end_row, 1)):
+        drop_to_strip(drawing, row, index, substrate)
     vss_pad = node_pad(drawing, sink_row, 0)
 
     # hold pfet in its own well on vdd: vpr | hold | vdd
@@ -231,12 +267,14 @@ def draw_reset(sizing, name="preamp_reset"):
     draw_well(drawing, hold_well)
 
     # gate contacts clear of the met1 that rises beside them, and of each other's npc
-    node_rises = [("g", sink_row, stack + 1), ("vpr", sink_row, stack + 2), ("g", tie_row, 0),
+    node_rises = [("g", sink_row, stack + 2), ("vpr", sink_row, stack + 3), ("g", tie_row, 0),
                   ("vref", tie_row, 1), ("vpr", hold_row, 0)]
     keep_clear = [(row.contacts[index][0].cx, STUB_SPACE) for _, row, index in node_rises]
+    keep_clear += [(tie_dummy(drawing, sink_row, 0, 0), NPC_CLEARANCE),
+                   (tie_dummy(drawing, end_row, 0, 1), NPC_CLEARANCE)]
     bars = []
-    for net, row, first, last, preferred in (("ibias", sink_row, 0, stack - 1, stack // 2),
-                                            ("rst", sink_row, stack, stack + 1, stack),
+    for net, row, first, last, preferred in (("ibias", sink_row, 1, stack, 1 + stack // 2),
+                                            ("rst", sink_row, stack + 1, stack + 2, stack + 1),
                                             ("swg", tie_row, 0, 0, 0),
                                             ("rst", hold_row, 0, 0, 0)):
         x = contact_spot(row, first, last, keep_clear, preferred)
@@ -250,29 +288,43 @@ def draw_reset(sizing, name="preamp_reset"):
     tracks = {net: channel_y0 + VIA_HALF + k * TRACK_PITCH for k, net in enumerate(CHANNEL_NETS)}
     channel_y1 = max(tracks.values()) + VIA_HALF
 
-    # replica: vref | R | g | R | vref ..., its gates and g nodes on one bar, vref nodes on the strip
+    # replica: vref | dummy | vref | R | g | R | vref ... and a dummy at the far end, which takes an
+    # island of its own where an odd count of copies ends the row on g. Its gates and g nodes sit on
+    # one bar, its vref nodes on the strip.
     copies = parts["copies"]
+    first_dummy, last_dummy = parts["dummies"]["replica"]
     replica_y0 = channel_y1 + REPLICA_CLEARANCE
-    replica_nets = ["vref" if k % 2 == 0 else "g" for k in range(copies + 1)]
-    replica = series_row(drawing, 0.0, replica_y0, replica_nets, [parts["replica"]] * copies,
-                         [True] * (copies + 1))
-    row_implant(drawing, replica, tech.PSDM, bottom=replica_y0 - TAP_SPACE / 2)
-    replica_strip = strip_under(drawing, replica, tech.NSDM)
-    lvtn_over(drawing, replica)
-    replica_bar = gate_bar(drawing, replica, 0, copies - 1, [channel.cx for channel in replica.channels],
+    copy_nets = ["vref" if k % 2 == 0 else "g" for k in range(copies + 1)]
+    shared_end = copy_nets[-1] == "vref"
+    replica_nets = ["vref"] + copy_nets + (["vref"] if shared_end else [])
+    replica_gates = [first_dummy] + [parts["replica"]] * copies + ([last_dummy] if shared_end else [])
+    replica = series_row(drawing, 0.0, replica_y0, replica_nets, replica_gates, [True] * len(replica_nets))
+    replica_rows = [replica] if shared_end else [replica, dummy_island(drawing, replica, last_dummy)]
+    span = span_of(replica_rows)
+    drawing.rect(tech.PSDM, Box(span.x0 - IMPLANT_ENCLOSE, replica_y0 - TAP_SPACE / 2,
+                                span.x1 + IMPLANT_ENCLOSE, span.y1 + IMPLANT_ENCLOSE))
+    replica_strip = tap_strip(drawing, span.x0, span.x1, replica_y0 - TAP_SPACE, tech.NSDM)
+    drawing.rect(tech.LVTN, span.grow(LVTN_ENCLOSE))
+    replica_bar = gate_bar(drawing, replica, 1, copies, [channel.cx for channel in replica.channels[1:copies + 1]],
                            strip=True)
     for index, net in enumerate(replica_nets):
         if net == "vref":
             drop_to_strip(drawing, replica, index, replica_strip)
         else:
             rise_to_bar(drawing, replica, index, replica_bar)
-    replica_well = well_boxes(replica, replica_strip)
+    tie_dummy(drawing, replica, 0, 0)
+    last_row = replica_rows[-1]
+    if not shared_end:
+        drop_to_strip(drawing, last_row, 0, replica_strip)
+        drop_to_strip(drawing, last_row, 1, replica_strip)
+    tie_dummy(drawing, last_row, len(last_row.gates) - 1, len(last_row.gates))
+    replica_well = [box for row in replica_rows for box in well_boxes(row, replica_strip)]
     draw_well(drawing, replica_well)
 
-    # the replica comes down to the channel clear of the lower rows' rises
+    # the replica comes down to the channel clear of the lower rows' rises, g from its bar's strip
     taken = [spot.cx for _, spot in rises]
-    span = replica.box
-    g_x = free_x(span.x0 + STUB_CLEARANCE, span.x1 - STUB_CLEARANCE, taken, STUB_CLEARANCE)
+    reach_g = replica_bar.strip
+    g_x = free_x(reach_g.x0 + STUB_CLEARANCE, reach_g.x1 - STUB_CLEARANCE, taken, STUB_CLEARANCE)
     vref_x = free_x(g_x, span.x1 - STUB_CLEARANCE, taken + [g_x], STUB_CLEARANCE)
     falls = [
         ("g", pad(drawing, g_x, replica_bar.strip.cy)),
@@ -306,8 +358,9 @@ def draw_reset(sizing, name="preamp_reset"):
         "cell": name,
         "kind": "reset",
         "rows": [{"nets": row.nets, "gates": [gate.net for gate in row.gates]}
-                 for row in (replica, sink_row, tie_row, hold_row)],
-        "devices": (device_list(replica, "vref") + device_list(sink_row, "vss") + device_list(tie_row, "vss")
+                 for row in replica_rows + [sink_row, tie_row, end_row, hold_row]],
+        "devices": ([device for row in replica_rows for device in device_list(row, "vref")]
+                    + [device for row in (sink_row, tie_row, end_row) for device in device_list(row, "vss")]
                     + device_list(hold_row, "vdd")),
         "bbox": drawing.extent.as_list(),
         "ports": ports,

@@ -158,6 +158,22 @@ def ota_rows(sizing):
     return {"pfet": pfet_row(sizing["groups"]), "nfet": nfet_row(sizing["groups"])}
 
 
+# reset cell rows
+
+def reset_dummies(groups):
+    """The dummies at the ends of the reset cell's two rows, each a copy of its neighbour.
+
+    The replica row holds a copy of a replica pfet at each end on vref, its well's net. The
+    substrate row holds a copy of the sink before the stack and one of the tie after it, on vss.
+    """
+    names = namer({"replica": "mdr", "substrate": "mdn"})
+    return {
+        "replica": [dummy(names("replica"), "vref", groups["replica"]) for _ in range(2)],
+        "substrate": [dummy(names("substrate"), "vss", groups["sink"]),
+                      dummy(names("substrate"), "vss", groups["tie"])],
+    }
+
+
 # capacitor arrays
 
 def c1_dummy_count(c1):

@@ -445,6 +445,21 @@ def mim_array(drawing, rows, cols, unit, gap=2.0, strap=0.6, exit_row=None, orig
     return MimArray(units, dummies, sheet, frame_outer, top_port, bottom_port, rows, cols, spare_units)
 
 
+def plate_down(drawing, port, array_side):
+    """A met4 plate port brought down to met2: via3 in the half toward the array on array_side,
+    via2 and met2 in the other half, which it returns."""
+    if array_side not in ("left", "right"):
+        raise ValueError("a plate port has its array on the left or the right")
+    near = Box(port.x0, port.y0, port.cx, port.y1)
+    far = Box(port.cx, port.y0, port.x1, port.y1)
+    if array_side == "right":
+        near, far = far, near
+    drawing.rect(tech.MET3, port)
+    drawing.cuts(tech.VIA3, near, tech.VIA3_SIZE, tech.VIA3_SPACE, tech.MET3_ENCLOSE_VIA3)
+    drawing.cuts(tech.VIA2, far, tech.VIA2_SIZE, tech.VIA2_SPACE, tech.MET2_ENCLOSE_VIA2)
+    return drawing.rect(tech.MET2, far)
+
+
 def _tie_via_zone(tie, capm):
     """The part of a dummy's tie that lies clear of its capm by capm.5."""
     clear = tech.CAPM_SPACE_VIA3

@@ -540,10 +540,15 @@ def well_geometry(pseudo, switch=None):
                     max(pseudo.width, switch.width))
 
 
+# a dummy copy of the replica at each end of its row, in the replica's well
+REPLICA_DUMMIES = 2
+
+
 def reset_well_geometry(reset):
-    """Planned n-well of the reset cell's replica, its copies in one row."""
+    """Planned n-well of the reset cell's replica, its copies and their end dummies in one row."""
     replica = reset.replica
-    return row_well(replica.fingers, replica.fingers * replica.length, replica.width)
+    gates = replica.fingers + REPLICA_DUMMIES
+    return row_well(gates, gates * replica.length, replica.width)
 
 
 # ngspice runs of the feedback network

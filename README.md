@@ -17,11 +17,13 @@ supply and common-mode rejection at every corner, supply and temperature, keeps 
 nulling resistor only where the `openloop` bench needs one, and chooses the count of
 C1 units that centres the gain. Its sizing report, `doc/preamp_sizing.md`, puts every
 predicted gm, current and pole beside ngspice and tables the feedback network, the
-reset, the loop margins and the rejection beside the benches. The sign-off benches of
-the specification run on the schematic. Every cell of the block is drawn from the sizing and passes DRC, LVS and
-extraction in `signoff run`: the input pair, C1, C2, the OTA with Cc, both
-pseudoresistor cells and the reset cell. The block `preamp` itself, which places them
-with the inverter, is not drawn yet. Everything still open is listed, one row per item,
+reset, the loop margins and the rejection beside the benches. The whole block is drawn from
+the sizing: the OTA on top with its input pair at its lower edge, the two input nets dropping
+straight down between the reference side (C2ref, its chain, C1ref) on the left and the
+feedback side (C2, its chain, C1) mirrored on the right, and the reset cell and the inverter
+in a band under the C1 arrays. Every cell and the block pass DRC, LVS and extraction in
+`signoff run`, and the specification's benches run on the extracted block at every corner,
+supply and temperature and on 40 mismatch samples. Everything still open is listed, one row per item,
 in `signoff/pending`.
 
 ## Set-up
@@ -60,9 +62,9 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 | Sizing | `make size` | `build/preamp/sizing.json`, `build/preamp/predicted.json`, with ngspice runs of the feedback network, of the reset's resistance and of the `openloop` bench at every binding point; kept while `build/preamp/size.key` matches its inputs |
 | Netlists | `make netlists` | `build/cells/*.spice` and `build/benches/preamp/*.sp`, compared by sign-off with the committed `cells/*.spice` and `benches/preamp/*.sp` |
 | Own length check | `make check-lengths` | pass or fail, with the places |
-| Layout | `make layout` | `build/gds/*.gds`, `build/preamp/layout.json` |
-| Own layout check | `make check-layout` | pass or fail for each drawn cell, with the places: the pair's closed guard rings, a dummy on its supplies at both ends of every matched row, each n-well tied to its one net with the pseudoresistor wells counted and no pseudoresistor gate on an OTA input, and the dummy ring of every MIM array |
-| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop`, `psrr`, `cmrr` and `op` benches at every corner, supply and temperature, the `powerup` bench at the extremes, and the layout record (extents and drawn wells) |
+| Layout | `make layout` | `build/gds/*.gds` (each cell, the inverter and the block `preamp.gds`), `build/preamp/layout.json` |
+| Own layout check | `make check-layout` | pass or fail for each drawn cell and the whole block, with the places: the pair's closed guard rings, a dummy on its supplies at both ends of the pair's and the OTA's rows, each n-well tied to its one net with the pseudoresistor wells counted and no pseudoresistor gate on an OTA input, and the dummy ring of every MIM array |
+| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop`, `psrr`, `cmrr`, `op` and `ac` benches at every corner, supply and temperature, the `powerup` bench at the extremes, the layout record (extents and drawn wells), Cpar measured on the extracted block (`signoff extract`, then `python3 -m rockbed.extracted`) and the `ac` bench on the extracted block at the lowest schematic point |
 | Prediction check | `make check-prediction` | pass or fail: every predicted gm, current and OTA pole within 15 % of ngspice at tt, 27 C, 1.2 V |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
 
@@ -84,7 +86,7 @@ and benches over the committed ones.
 
 | Path | Contents |
 |---|---|
-| `rockbed/layout/` | layers and rules, the drawing primitives, the pair, capacitor and OTA cells (`cells.py`), the narrow long devices and the pseudoresistor and reset cells (`narrow.py`, `feedback_cells.py`), and the rows, finger order and dummy counts that the netlists share (`plan.py`) |
+| `rockbed/layout/` | layers and rules, the drawing primitives, the pair, capacitor and OTA cells (`cells.py`), the narrow long devices and the pseudoresistor and reset cells (`narrow.py`, `feedback_cells.py`), the reset inverter (`inverter.py`), the block's floorplan and wiring (`block.py`), and the rows, finger order and dummy counts that the netlists share (`plan.py`) |
 | `rockbed/checks/` | the own layout, length and prediction checks |
 | `rockbed/devices.py`, `rockbed/tables.py`, `rockbed/probe.py` | kit device facts, the device tables and their lookup, direct ngspice operating points |
 | `rockbed/spec.py`, `specs/` | the YAML specification reader and the two block specifications |

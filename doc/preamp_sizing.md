@@ -29,7 +29,7 @@ The pair's fingers count one side, and both sides are drawn A B B A with a dummy
 
 ## Predicted against simulated at typical
 
-The simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an open-loop `.ac` with the feedback network as load), made by `make report` on 2026-12-24 10:33 UTC.
+The simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an open-loop `.ac` with the feedback network as load), made by `make report` on 2026-12-24 15:39 UTC.
 
 | Figure | Predicted | Simulated | Error | Within 15 % |
 |---|---|---|---|---|
@@ -208,7 +208,7 @@ The loads tried for the chosen pair, with the noise factor at 85 C and their wor
 
 ## Open-loop gain, f_H and supply current
 
-Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 10:33 UTC). f_H is beta gm1/(2 pi Cc) with beta = C2/(C1 + C2 + Cin), at the lock corner's own capacitance and over the kit's low, nominal and high MIM values. The supply current counts the reference, the tail and the second stage.
+Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 15:39 UTC). f_H is beta gm1/(2 pi Cc) with beta = C2/(C1 + C2 + Cin), at the lock corner's own capacitance and over the kit's low, nominal and high MIM values. The supply current counts the reference, the tail and the second stage.
 
 | Point | Gain, tables (dB) | Gain, ngspice (dB) | f_H (Hz) | f_H, low MIM | f_H, high MIM | Supply (uA) |
 |---|---|---|---|---|---|---|
@@ -292,7 +292,7 @@ Each chain has an n-well of its own, tied to its driven end, and the reference s
 |---|---|---|---|---|
 | feedback | chain from inn to out | `out` | 74.9 | 87.8 |
 | reference | chain and switch from inp to vref | `vref` | 104.3 | 93.1 |
-| reset replica | diode-connected copies on vref | `vref` | 368.0 | 417.0 |
+| reset replica | diode-connected copies on vref | `vref` | 441.3 | 499.4 |
 
 The chain was picked in two steps. A pre-screen on the element tables takes chains of 2 to 4 elements at each length, at 85 C, at every section and at the lowest and highest supply. A chain fits when its f_L stays under 10 Hz and its R above 60 Gohm, which the pseudoresistor's noise budget needs. The chains that fit then go to the feedback-network run in order of gate area, and the first whose f_L stays under 15 Hz at 85 C is kept. The network run tried 2 x L 20 um, 1.06 Hz (highest f_L at 85 C).
 
@@ -302,7 +302,7 @@ The chain was picked in two steps. A pre-screen on the element tables takes chai
 | 3 | 0.42 | 20 | 25.20 | 801 Gohm | 0.993 | yes |
 | 4 | 0.42 | 20 | 33.60 | 809 Gohm | 0.984 | yes |
 
-The element figures below are at 1.08 V, where the offset is smallest, at every section and temperature. r is one element's incremental resistance at 1 mV across it, c its capacitance from the input diffusion to the well, and g that diffusion's junction conductance. R is the feedback chain and the junction of its input diffusion in parallel, which set f_L. The open switch column is the reference side's switch, which sits beside that side's chain and not in the feedback path. The table's f_L is 1/(2 pi R C2) with C2 at its nominal 200 fF. The network's f_L comes from the feedback-network ngspice run of `make size` that wrote the sizing on 2026-12-24 09:30 UTC. That run holds C2, the feedback chain and C1 with the OTA input kept at `vref`, as an ideal amplifier keeps it, and f_L is the worse of the two signs of the element voltage (1 mV either way).
+The element figures below are at 1.08 V, where the offset is smallest, at every section and temperature. r is one element's incremental resistance at 1 mV across it, c its capacitance from the input diffusion to the well, and g that diffusion's junction conductance. R is the feedback chain and the junction of its input diffusion in parallel, which set f_L. The open switch column is the reference side's switch, which sits beside that side's chain and not in the feedback path. The table's f_L is 1/(2 pi R C2) with C2 at its nominal 200 fF. The network's f_L comes from the feedback-network ngspice run of `make size` that wrote the sizing on 2026-12-24 15:19 UTC. That run holds C2, the feedback chain and C1 with the OTA input kept at `vref`, as an ideal amplifier keeps it, and f_L is the worse of the two signs of the element voltage (1 mV either way).
 
 | Section | Temp (C) | Offset (V) | r, element | c, element (fF) | g, junction | Open switch | R | f_L, table (Hz) | f_L, network (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -515,7 +515,7 @@ The switch from `inp` to `vref` is a pfet_01v8_lvt of W 1 um and L 1.5 um in the
 
 ### Parasitic capacitance at the input
 
-Cpar is the capacitance that the feedback chain adds at the OTA input, in parallel with C2, so it lowers the gain. It comes from the feedback-network run of `make size` that wrote the sizing on 2026-12-24 09:30 UTC, as the input's capacitance with C2 and the chain, less that of a lone C2, at 1 kHz and at either sign of the element voltage. It must stay within 2 % of C2. The table gives the largest value of each sign over every supply and temperature, and the largest share of C2, at each section.
+Cpar is the capacitance that the feedback chain adds at the OTA input, in parallel with C2, so it lowers the gain. It comes from the feedback-network run of `make size` that wrote the sizing on 2026-12-24 15:19 UTC, as the input's capacitance with C2 and the chain, less that of a lone C2, at 1 kHz and at either sign of the element voltage. It must stay within 2 % of C2. The table gives the largest value of each sign over every supply and temperature, and the largest share of C2, at each section.
 
 | Section | Cpar, +1 mV (fF) | At | Cpar, -1 mV (fF) | At | Largest (% of C2) | Against 2 % |
 |---|---|---|---|---|---|---|
@@ -555,7 +555,7 @@ C1 has 204 units, which puts the predicted gain at 39.97 to 40.06 dB, at least 0
 
 Cc runs straight from the first stage's output to `out`, with no nulling resistor. Rz is kept only where the `openloop` bench needs it for 45 degrees in reset and 60 in normal operation, and the sizing's run of that bench without Rz (63 points) gave at least 72.2 degrees in reset (ff 1.08 V 85 C) and 87.8 in normal operation (ll 1.32 V 85 C).
 
-The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' small-signal model and from the `openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 10:33 UTC). The reset column is the chain's resistance in the model. The specification asks for 45 degrees in reset and 60 in normal operation. Margins are in degrees.
+The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' small-signal model and from the `openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 15:39 UTC). The reset column is the chain's resistance in the model. The specification asks for 45 degrees in reset and 60 in normal operation. Margins are in degrees.
 
 | Point | Reset R | Reset, model | Reset, bench | Normal, model | Normal, bench | Under the limit |
 |---|---|---|---|---|---|---|
@@ -636,73 +636,73 @@ The normal margin holds 60 degrees at every point, in the model and on the bench
 
 ## Supply and common-mode rejection
 
-The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` on the schematic without mismatch (63 points, run by `make report` on 2026-12-24 10:33 UTC). The PSRR row asks for 50 dB at every point, and the design aims at 60 dB. CMRR has a stretch row of 60 dB, which sign-off notes only. The `op` bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells on `vref` and the reset cell.
+The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` on the schematic without mismatch (63 points, run by `make report` on 2026-12-24 15:39 UTC). The PSRR row asks for 50 dB at every point, and the design aims at 60 dB. CMRR has a stretch row of 60 dB, which sign-off notes only. The `op` bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells on `vref` and the reset cell.
 
 | Point | PSRR, model (dB) | PSRR, bench (dB) | CMRR, model (dB) | CMRR, bench (dB) | Drawn from vref (nA) | Under |
 |---|---|---|---|---|---|---|
 | tt 1.08 V -20 C | 76.4 | 76.3 | 68.3 | 80.0 | 4.86e-05 | none |
-| tt 1.2 V -20 C | 77.5 | 77.5 | 69.0 | 87.8 | 4.86e-05 | none |
-| tt 1.32 V -20 C | 77.7 | 77.6 | 69.5 | 78.7 | 4.86e-05 | none |
-| tt 1.08 V 27 C | 76.4 | 76.4 | 70.6 | 80.8 | 0.000205 | none |
+| tt 1.2 V -20 C | 77.5 | 77.3 | 69.0 | 79.2 | 4.86e-05 | none |
+| tt 1.32 V -20 C | 77.7 | 77.6 | 69.5 | 79.3 | 4.86e-05 | none |
+| tt 1.08 V 27 C | 76.4 | 76.4 | 70.6 | 81.0 | 0.000205 | none |
 | tt 1.2 V 27 C | 76.9 | 76.9 | 71.3 | 80.5 | 0.000205 | none |
 | tt 1.32 V 27 C | 77.0 | 77.1 | 71.8 | 80.7 | 0.000205 | none |
-| tt 1.08 V 85 C | 75.7 | 75.8 | 72.7 | 81.4 | 0.0121 | none |
-| tt 1.2 V 85 C | 75.9 | 76.1 | 73.2 | 81.4 | 0.0121 | none |
-| tt 1.32 V 85 C | 76.0 | 76.2 | 74.1 | 81.5 | 0.0121 | none |
+| tt 1.08 V 85 C | 75.7 | 75.8 | 72.7 | 81.4 | 0.0134 | none |
+| tt 1.2 V 85 C | 75.9 | 76.1 | 73.2 | 81.4 | 0.0134 | none |
+| tt 1.32 V 85 C | 76.0 | 76.2 | 74.1 | 81.7 | 0.0134 | none |
 | ss 1.08 V -20 C | 74.6 | 74.1 | 67.0 | 81.9 | 4.55e-05 | none |
 | ss 1.2 V -20 C | 77.1 | 76.9 | 67.3 | 78.5 | 4.55e-05 | none |
 | ss 1.32 V -20 C | 77.6 | 77.4 | 68.0 | 78.4 | 4.55e-05 | none |
-| ss 1.08 V 27 C | 75.6 | 75.6 | 70.5 | 81.8 | 0.000101 | none |
-| ss 1.2 V 27 C | 76.7 | 76.7 | 70.9 | 80.1 | 0.000101 | none |
-| ss 1.32 V 27 C | 76.9 | 77.0 | 71.4 | 80.1 | 0.000101 | none |
-| ss 1.08 V 85 C | 75.4 | 75.5 | 72.1 | 81.9 | 0.00991 | none |
-| ss 1.2 V 85 C | 75.8 | 76.0 | 72.7 | 81.4 | 0.00991 | none |
-| ss 1.32 V 85 C | 75.9 | 76.1 | 73.2 | 81.5 | 0.00991 | none |
+| ss 1.08 V 27 C | 75.6 | 75.6 | 70.5 | 81.8 | 0.000102 | none |
+| ss 1.2 V 27 C | 76.7 | 76.7 | 70.9 | 80.1 | 0.000102 | none |
+| ss 1.32 V 27 C | 76.9 | 77.0 | 71.4 | 80.1 | 0.000102 | none |
+| ss 1.08 V 85 C | 75.4 | 75.5 | 72.1 | 81.9 | 0.0113 | none |
+| ss 1.2 V 85 C | 75.8 | 76.0 | 72.7 | 81.4 | 0.0113 | none |
+| ss 1.32 V 85 C | 75.9 | 76.1 | 73.2 | 81.5 | 0.0113 | none |
 | ff 1.08 V -20 C | 77.2 | 77.0 | 69.3 | 79.8 | 5.89e-05 | none |
 | ff 1.2 V -20 C | 77.7 | 77.5 | 70.1 | 79.9 | 5.89e-05 | none |
 | ff 1.32 V -20 C | 77.9 | 77.7 | 71.2 | 79.9 | 5.89e-05 | none |
-| ff 1.08 V 27 C | 76.7 | 76.7 | 71.2 | 80.6 | 0.000491 | none |
-| ff 1.2 V 27 C | 77.0 | 77.0 | 71.7 | 80.5 | 0.000491 | none |
-| ff 1.32 V 27 C | 77.1 | 77.2 | 72.7 | 80.8 | 0.000491 | none |
-| ff 1.08 V 85 C | 75.7 | 75.9 | 73.1 | 81.2 | 0.0171 | none |
-| ff 1.2 V 85 C | 75.9 | 76.1 | 74.0 | 80.8 | 0.0171 | none |
-| ff 1.32 V 85 C | 76.0 | 76.2 | 74.5 | 81.0 | 0.0171 | none |
+| ff 1.08 V 27 C | 76.7 | 76.7 | 71.2 | 80.6 | 0.000492 | none |
+| ff 1.2 V 27 C | 77.0 | 77.0 | 71.7 | 80.5 | 0.000492 | none |
+| ff 1.32 V 27 C | 77.1 | 77.2 | 72.7 | 80.7 | 0.000492 | none |
+| ff 1.08 V 85 C | 75.7 | 75.9 | 73.1 | 81.2 | 0.0185 | none |
+| ff 1.2 V 85 C | 75.9 | 76.1 | 74.0 | 80.8 | 0.0185 | none |
+| ff 1.32 V 85 C | 76.0 | 76.2 | 74.5 | 81.0 | 0.0185 | none |
 | sf 1.08 V -20 C | 63.1 | 63.6 | 99.6 | 70.3 | 6.58e-05 | none |
 | sf 1.2 V -20 C | 76.1 | 75.8 | 69.8 | 83.2 | 6.58e-05 | none |
 | sf 1.32 V -20 C | 77.5 | 77.3 | 70.0 | 80.9 | 6.58e-05 | none |
-| sf 1.08 V 27 C | 73.0 | 71.3 | 71.7 | 89.9 | 0.000649 | none |
-| sf 1.2 V 27 C | 76.3 | 76.3 | 71.5 | 83.0 | 0.000649 | none |
-| sf 1.32 V 27 C | 76.9 | 76.9 | 72.1 | 82.0 | 0.000649 | none |
-| sf 1.08 V 85 C | 74.4 | 74.5 | 73.4 | 86.7 | 0.0194 | none |
-| sf 1.2 V 85 C | 75.8 | 75.9 | 73.3 | 82.9 | 0.0194 | none |
-| sf 1.32 V 85 C | 76.0 | 76.1 | 74.0 | 82.6 | 0.0194 | none |
+| sf 1.08 V 27 C | 73.0 | 71.3 | 71.7 | 89.9 | 0.00065 | none |
+| sf 1.2 V 27 C | 76.3 | 76.3 | 71.5 | 83.0 | 0.00065 | none |
+| sf 1.32 V 27 C | 76.9 | 76.9 | 72.1 | 81.8 | 0.00065 | none |
+| sf 1.08 V 85 C | 74.4 | 74.5 | 73.4 | 86.7 | 0.0208 | none |
+| sf 1.2 V 85 C | 75.8 | 75.9 | 73.3 | 82.9 | 0.0208 | none |
+| sf 1.32 V 85 C | 76.0 | 76.1 | 74.0 | 82.6 | 0.0208 | none |
 | fs 1.08 V -20 C | 77.4 | 77.2 | 66.8 | 76.9 | 4.51e-05 | none |
 | fs 1.2 V -20 C | 77.7 | 77.5 | 67.2 | 77.0 | 4.51e-05 | none |
 | fs 1.32 V -20 C | 77.8 | 77.7 | 68.2 | 77.3 | 4.51e-05 | none |
-| fs 1.08 V 27 C | 76.7 | 76.7 | 70.3 | 78.5 | 8.82e-05 | none |
-| fs 1.2 V 27 C | 76.9 | 77.0 | 71.4 | 78.8 | 8.82e-05 | none |
-| fs 1.32 V 27 C | 77.0 | 77.1 | 71.9 | 78.8 | 8.82e-05 | none |
-| fs 1.08 V 85 C | 75.5 | 75.7 | 71.8 | 78.0 | 0.00964 | none |
-| fs 1.2 V 85 C | 75.7 | 75.9 | 72.6 | 79.0 | 0.00964 | none |
-| fs 1.32 V 85 C | 75.8 | 76.0 | 73.0 | 78.9 | 0.00964 | none |
+| fs 1.08 V 27 C | 76.7 | 76.7 | 70.3 | 78.5 | 8.86e-05 | none |
+| fs 1.2 V 27 C | 76.9 | 77.0 | 71.4 | 78.8 | 8.86e-05 | none |
+| fs 1.32 V 27 C | 77.0 | 77.1 | 71.9 | 78.8 | 8.86e-05 | none |
+| fs 1.08 V 85 C | 75.5 | 75.7 | 71.8 | 78.0 | 0.011 | none |
+| fs 1.2 V 85 C | 75.7 | 75.9 | 72.6 | 79.0 | 0.011 | none |
+| fs 1.32 V 85 C | 75.8 | 76.0 | 73.0 | 78.9 | 0.011 | none |
 | ll 1.08 V -20 C | 76.9 | 76.7 | 68.2 | 79.9 | 4.86e-05 | none |
-| ll 1.2 V -20 C | 78.3 | 78.3 | 68.8 | 87.7 | 4.86e-05 | none |
-| ll 1.32 V -20 C | 78.6 | 78.4 | 69.3 | 78.6 | 4.86e-05 | none |
-| ll 1.08 V 27 C | 77.1 | 77.0 | 70.5 | 80.7 | 0.000205 | none |
+| ll 1.2 V -20 C | 78.3 | 78.0 | 68.8 | 79.0 | 4.86e-05 | none |
+| ll 1.32 V -20 C | 78.6 | 78.4 | 69.3 | 79.1 | 4.86e-05 | none |
+| ll 1.08 V 27 C | 77.1 | 77.0 | 70.5 | 80.9 | 0.000205 | none |
 | ll 1.2 V 27 C | 77.7 | 77.7 | 71.1 | 80.3 | 0.000205 | none |
 | ll 1.32 V 27 C | 77.9 | 77.9 | 71.6 | 80.6 | 0.000205 | none |
-| ll 1.08 V 85 C | 76.5 | 76.6 | 72.5 | 81.3 | 0.0121 | none |
-| ll 1.2 V 85 C | 76.8 | 76.9 | 73.0 | 81.3 | 0.0121 | none |
-| ll 1.32 V 85 C | 76.9 | 77.0 | 73.9 | 81.4 | 0.0121 | none |
+| ll 1.08 V 85 C | 76.5 | 76.6 | 72.5 | 81.3 | 0.0134 | none |
+| ll 1.2 V 85 C | 76.8 | 76.9 | 73.0 | 81.3 | 0.0134 | none |
+| ll 1.32 V 85 C | 76.9 | 77.0 | 73.9 | 81.6 | 0.0134 | none |
 | hh 1.08 V -20 C | 75.9 | 75.8 | 68.4 | 80.1 | 4.86e-05 | none |
-| hh 1.2 V -20 C | 76.7 | 76.8 | 69.1 | 88.0 | 4.86e-05 | none |
-| hh 1.32 V -20 C | 76.9 | 76.9 | 69.6 | 78.8 | 4.86e-05 | none |
-| hh 1.08 V 27 C | 75.7 | 75.7 | 70.7 | 80.9 | 0.000205 | none |
+| hh 1.2 V -20 C | 76.7 | 76.6 | 69.1 | 79.3 | 4.86e-05 | none |
+| hh 1.32 V -20 C | 76.9 | 76.9 | 69.6 | 79.4 | 4.86e-05 | none |
+| hh 1.08 V 27 C | 75.7 | 75.7 | 70.7 | 81.1 | 0.000205 | none |
 | hh 1.2 V 27 C | 76.1 | 76.1 | 71.5 | 80.6 | 0.000205 | none |
 | hh 1.32 V 27 C | 76.2 | 76.2 | 72.0 | 80.8 | 0.000205 | none |
-| hh 1.08 V 85 C | 74.9 | 75.0 | 72.8 | 81.5 | 0.0121 | none |
-| hh 1.2 V 85 C | 75.0 | 75.2 | 73.4 | 81.4 | 0.0121 | none |
-| hh 1.32 V 85 C | 75.1 | 75.3 | 74.3 | 81.6 | 0.0121 | none |
+| hh 1.08 V 85 C | 74.9 | 75.0 | 72.8 | 81.5 | 0.0134 | none |
+| hh 1.2 V 85 C | 75.0 | 75.2 | 73.4 | 81.4 | 0.0134 | none |
+| hh 1.32 V 85 C | 75.1 | 75.3 | 74.3 | 81.7 | 0.0134 | none |
 
 | Figure | Worst, model (dB) | At | Worst, bench (dB) | At |
 |---|---|---|---|---|
@@ -715,7 +715,7 @@ PSRR holds the 60 dB design target at every point, in the model and on the bench
 
 CMRR holds the 60 dB stretch row at every point, in the model and on the bench.
 
-The current drawn from `vref` runs from 4.51e-05 nA at fs 1.08 V -20 C to 0.0194 nA at sf 1.08 V 85 C.
+The current drawn from `vref` runs from 4.51e-05 nA at fs 1.08 V -20 C to 0.0208 nA at sf 1.08 V 85 C.
 
 ### Headroom
 
@@ -733,7 +733,7 @@ Every device keeps VDS above VDSAT at every point, by 82 mV at least (tail at fs
 
 ## Power-up
 
-The `powerup` bench ramps vdd, `vref` and the reference current together, holds `rst` high with vdd, and releases it 2 ms after the ramp ends, once for a fast ramp (1 us) and once for a slow one (10 ms). Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. Settling is the time from release until `out` stays within 1 mV of its final value, and "inside 1 mV" means that it never left. The bench ran at every corner, at 1.08 and 1.32 V and -20 and 85 C, with `signoff sim` on the schematic (28 points, run by `make report` on 2026-12-24 10:33 UTC). The step is what the release of `rst` puts on `out`, that is `out` at the end of the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project asks for settling in under 10 ms after release at every point.
+The `powerup` bench ramps vdd, `vref` and the reference current together, holds `rst` high with vdd, and releases it 2 ms after the ramp ends, once for a fast ramp (1 us) and once for a slow one (10 ms). Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. Settling is the time from release until `out` stays within 1 mV of its final value, and "inside 1 mV" means that it never left. The bench ran at every corner, at 1.08 and 1.32 V and -20 and 85 C, with `signoff sim` on the schematic (28 points, run by `make report` on 2026-12-24 15:39 UTC). The step is what the release of `rst` puts on `out`, that is `out` at the end of the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project asks for settling in under 10 ms after release at every point.
 
 | Point | Settling, fast (ms) | Settling, slow (ms) | Ringing, fast (mV) | Ringing, slow (mV) | Step, fast (mV) | Step, slow (mV) | Offset, fast (mV) | Offset, slow (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -743,9 +743,9 @@ The `powerup` bench ramps vdd, `vref` and the reference current together, holds 
 | tt 1.32 V 85 C | 0.0312 | 0.0312 | 0.0078 | 0 | 4.25 | 4.25 | 4.23 | 4.22 |
 | ss 1.08 V -20 C | 0.00152 | 0.00152 | 2.79 | 0 | 0.192 | 0.189 | 0.121 | 0.133 |
 | ss 1.08 V 85 C | 0.0212 | 0.021 | 4.08 | 0 | 2.59 | 2.55 | 2.51 | 2.52 |
-| ss 1.32 V -20 C | 0.00145 | 0.00145 | 0.488 | 0 | 0.18 | 0.207 | 0.136 | 0.166 |
+| ss 1.32 V -20 C | 0.00145 | 0.00145 | 0.488 | 0 | 0.181 | 0.207 | 0.137 | 0.166 |
 | ss 1.32 V 85 C | 0.0213 | 0.0215 | 0.587 | 0 | 2.58 | 2.59 | 2.55 | 2.57 |
-| ff 1.08 V -20 C | 0.015 | 0.015 | 0.0036 | 0 | 2.36 | 2.36 | 2.32 | 2.32 |
+| ff 1.08 V -20 C | 0.0148 | 0.015 | 0.0035 | 0 | 2.33 | 2.36 | 2.29 | 2.32 |
 | ff 1.08 V 85 C | 0.0357 | 0.0357 | 0.0032 | 0 | 5.84 | 5.84 | 5.81 | 5.81 |
 | ff 1.32 V -20 C | 0.0187 | 0.0187 | 0.003 | 0 | 2.61 | 2.61 | 2.58 | 2.57 |
 | ff 1.32 V 85 C | 0.0376 | 0.0379 | 0.0026 | 0 | 6.06 | 6.17 | 6.05 | 6.15 |
@@ -753,13 +753,13 @@ The `powerup` bench ramps vdd, `vref` and the reference current together, holds 
 | sf 1.08 V 85 C | 0.00464 | 0.00456 | 0.0065 | 0 | 1.23 | 1.23 | 1.2 | 1.2 |
 | sf 1.32 V -20 C | 0.00155 | 0.00155 | 0.0035 | 0 | -0.124 | -0.112 | -0.16 | -0.151 |
 | sf 1.32 V 85 C | 0.00512 | 0.00511 | 0.0042 | 0 | 1.22 | 1.22 | 1.2 | 1.2 |
-| fs 1.08 V -20 C | 0.0238 | 0.024 | 1.57 | 0 | 4.11 | 4.01 | 4.06 | 3.97 |
+| fs 1.08 V -20 C | 0.024 | 0.024 | 1.57 | 0 | 4.01 | 4.01 | 3.96 | 3.97 |
 | fs 1.08 V 85 C | 0.0378 | 0.0381 | 0.0382 | 0 | 7.08 | 7.27 | 7.05 | 7.24 |
 | fs 1.32 V -20 C | 0.0285 | 0.0285 | 0.0899 | 0 | 4.34 | 4.35 | 4.31 | 4.32 |
 | fs 1.32 V 85 C | 0.0422 | 0.0422 | 0.0004 | 0 | 7.68 | 7.68 | 7.66 | 7.66 |
 | ll 1.08 V -20 C | 0.00258 | 0.00266 | 0.0064 | 0 | 1.17 | 1.16 | 1.12 | 1.12 |
 | ll 1.08 V 85 C | 0.029 | 0.029 | 0.0052 | 0 | 4.77 | 4.77 | 4.74 | 4.74 |
-| ll 1.32 V -20 C | 0.0034 | 0.00306 | 0.0026 | 0 | 1.19 | 1.19 | 1.16 | 1.15 |
+| ll 1.32 V -20 C | 0.00344 | 0.00306 | 0.0026 | 0 | 1.19 | 1.19 | 1.16 | 1.15 |
 | ll 1.32 V 85 C | 0.0296 | 0.0295 | 0.0031 | 0 | 4.9 | 4.85 | 4.89 | 4.83 |
 | hh 1.08 V -20 C | 0.00123 | 0.00123 | 0.292 | 0 | 0.886 | 0.884 | 0.837 | 0.836 |
 | hh 1.08 V 85 C | 0.032 | 0.032 | 0.507 | 0 | 3.73 | 3.69 | 3.7 | 3.66 |
@@ -774,13 +774,15 @@ The longest settling after the fast ramp is 0.0422 ms, at fs 1.32 V 85 C. The lo
 
 | Cell | Extent (um) | Area (um2) |
 |---|---|---|
+| preamp | 436.4 x 321.7 | 140386 |
 | preamp_c1 | 177.1 x 128.5 | 22751 |
 | preamp_c2 | 43.3 x 30.4 | 1314 |
-| preamp_ota | 402.5 x 127.3 | 51256 |
+| preamp_inv | 1.2 x 3.5 | 4 |
+| preamp_ota | 404.5 x 127.2 | 51458 |
 | preamp_pair | 80.6 x 28.9 | 2329 |
 | preamp_pseudo | 41.1 x 1.7 | 68 |
 | preamp_pseudo_ref | 42.9 x 2.2 | 96 |
-| preamp_reset | 204.4 x 7.2 | 1469 |
+| preamp_reset | 244.9 x 7.2 | 1760 |
 
 The benches place one n-well diode per pseudoresistor well with the sizing's planned area and perimeter. The feedback cells' drawn n-wells are these, each tied to the port that the block connects to the node that the sizing names. The hold pfet's well on `vdd` has no diode in the benches, because it sits on the supply.
 
@@ -788,7 +790,32 @@ The benches place one n-well diode per pseudoresistor well with the sizing's pla
 |---|---|---|---|---|---|---|
 | preamp_pseudo | driven | out | 55.1 | 74.9 | 84.9 | 87.8 |
 | preamp_pseudo_ref | driven | vref | 58.8 | 104.3 | 89.6 | 93.1 |
-| preamp_reset | vref | vref | 272.6 | 368.0 | 409.5 | 417.0 |
+| preamp_reset | vref | vref | 326.9 | 441.3 | 490.6 | 499.4 |
 | preamp_reset | vdd | vdd | 28.0 | not planned | 44.5 | not planned |
 
 Every drawn well of the 3 planned is no larger than planned, so the benches' diodes overstate rather than understate the junction leakage.
+
+## Extraction
+
+The block's layout was extracted by `signoff extract` into a flat netlist (`build/extracted/preamp.spice`). Cpar was measured on it as the feedback-network run of the sizing measures it, on a copy of the netlist with `inn` brought out as a port. `inn` is held at `vref`, `out` is driven at `vref` and either sign of 1 mV with an AC source, and the other ports are held as in the benches: `vdd` at the point's supply, `vss`, `vin`, `vinref` and `rst` at 0 V, `vref` at 0.620 V and 0.5 uA into `ibias`. The OTA is left in the netlist. Cpar is the capacitance seen at `inn` at 1 kHz less that of a lone schematic C2 driven the same way (`python3 -m rockbed.extracted`, run by `make report` on 2026-12-24 15:39 UTC). The schematic's Cpar is that of the sizing's network run at the same point and sign. The table gives, at each section, the point and sign where the extracted Cpar is the largest share of C2.
+
+| Section | At | Cpar, schematic (fF) | Schematic (% of C2) | Cpar, extracted (fF) | Extracted (% of C2) | Against 2 % |
+|---|---|---|---|---|---|---|
+| tt | 1.08 V 125 C, +1 mV | 0.461 | 0.23 | 10.317 | 5.16 | over |
+| ss | 1.08 V 125 C, +1 mV | 0.383 | 0.19 | 10.248 | 5.13 | over |
+| ff | 1.2 V 125 C, +1 mV | 0.435 | 0.22 | 10.261 | 5.13 | over |
+| sf | 1.32 V -20 C, -1 mV | 0.304 | 0.15 | 10.104 | 5.05 | over |
+| fs | 1.2 V 125 C, +1 mV | 0.512 | 0.26 | 10.281 | 5.14 | over |
+
+The largest Cpar on the extracted netlist is 10.317 fF, 5.16 % of C2, at tt 1.08 V 125 C with the element at +1 mV, over the 2 % limit. The schematic's is 0.461 fF there.
+
+### Gain at the lowest point
+
+The `ac` bench was run with `signoff sim` on the schematic at 63 points (run by `make report` on 2026-12-24 15:39 UTC), and its lowest midband gain is at sf 1.08 V -20 C. The same bench was run at that point on the extracted netlist (run by `make report` on 2026-12-24 15:39 UTC).
+
+| Netlist | Point | Gain (dB) |
+|---|---|---|
+| schematic | sf 1.08 V -20 C | 39.947 |
+| extracted | sf 1.08 V -20 C | 40.042 |
+
+The extracted netlist gives +0.095 dB against the schematic there.
