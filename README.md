@@ -23,7 +23,9 @@ straight down between the reference side (C2ref, its chain, C1ref) on the left a
 feedback side (C2, its chain, C1) mirrored on the right, and the reset cell and the inverter
 in a band under the C1 arrays. Every cell and the block pass DRC, LVS and extraction in
 `signoff run`, and the specification's benches run on the extracted block at every corner,
-supply and temperature and on 40 mismatch samples. Everything still open is listed, one row per item,
+supply and temperature and on 40 mismatch samples, where every binding row holds, so
+`signoff run signoff/preamp.toml` ends in `SIGNOFF PASS`. The project's own open items, the
+POR among them, are listed, one row per item,
 in `signoff/pending`.
 
 ## Set-up
