@@ -1,4 +1,4 @@
-"""The whole preamplifier: its cells placed about the input pair and wired in li1, met1 and met2.
+"""The whole preamplifier: its cells placed about the input pair and wired in met1 and met2.
 
 The OTA sits on top with its input pair at its lower edge. Both input nets drop straight down from
 the pair between the two halves of the feedback network, the reference side (C2ref, its chain, C1ref)
@@ -57,19 +57,12 @@ class Wires:
         return self._add(self.vertical, tech.MET1, Box(x - width / 2, y0, x + width / 2, y1), net)
 
     def via(self, net, x, y, width=LINE):
+        """A met1 vertical at x meets a met2 horizontal at y."""
         box = Box(x - width / 2, y - width / 2, x + width / 2, y + width / 2)
         self._add(self.vertical, tech.MET1, box, net)
         self._add(self.horizontal, tech.MET2, box, net)
         via1_stack(self.drawing, box)
         return box
-
-    def corner(self, net, x, y, width=LINE):
-        """A met1 vertical at x meets a met2 horizontal at y."""
-        return self.via(net, x, y, width)
-
-
-def centre(box):
-    return (box.x0 + box.x1) / 2, (box.y0 + box.y1) / 2
 
 
 def boxed(values):
@@ -113,9 +106,7 @@ def frame_tap(drawing, frame, side, y, wires, net="vss"):
     else:
         band = Box(frame.x1 - 1.2, y - 0.5, frame.x1, y + 0.5)
     drawing.cuts(tech.VIA2, band, tech.VIA2_SIZE, tech.VIA2_SPACE, tech.MET2_ENCLOSE_VIA2)
-    wires._add(wires.horizontal, tech.MET2, band, net)
-    drawing.rect(tech.MET2, band)
-    return band
+    return wires.m2(net, band)
 
 
 def draw_block(parts, name="preamp"):
@@ -206,45 +197,44 @@ def draw_block(parts, name="preamp"):
     wires.v("out", out_x, driven[1] - LINE / 2, out_y + 0.5, width=width)
     c2_bot = c2.box(c2_info["port_boxes"]["bot"])
     wires.h("out", c2_bot.x0, out_x, c2_bot.cy)
-    wires.corner("out", out_x, c2_bot.cy)
+    wires.via("out", out_x, c2_bot.cy)
     drop_via(drawing, pad_of(driven))
     wires.h("out", driven[0] - 0.16, out_x, driven[1], width=0.32)
-    wires.corner("out", out_x, driven[1])
-    drawing.label(tech.MET1, "out", out_x, (c2_bot.cy + out_y) / 2)
+    wires.via("out", out_x, driven[1])
 
     # feedback chain's gates: under the chain to the right channel, down to the rail, along it
     # to the left channel and up to the reset cell
     x, y = chain.port("vpr")
     wires.v("vpr", x, under_chain, y + 0.16, width=0.32)
-    wires.corner("vpr", x, under_chain)
+    wires.via("vpr", x, under_chain)
     wires.h("vpr", x, right["vpr"], under_chain)
-    wires.corner("vpr", right["vpr"], under_chain)
+    wires.via("vpr", right["vpr"], under_chain)
     wires.v("vpr", right["vpr"], rails["vpr"], under_chain)
-    wires.corner("vpr", right["vpr"], rails["vpr"])
+    wires.via("vpr", right["vpr"], rails["vpr"])
     wires.h("vpr", tracks["vpr"], right["vpr"], rails["vpr"])
-    wires.corner("vpr", tracks["vpr"], rails["vpr"])
+    wires.via("vpr", tracks["vpr"], rails["vpr"])
 
     # the reset cell's port lines out to their tracks, each turning up or down there
     line_end = {net: reset.port(net) for net in ("vref", "ibias", "rst", "swg", "vpr")}
     for net, (x, y) in line_end.items():
         wires.h(net, tracks[net], x + 0.3, y, width=0.32)
-        wires.corner(net, tracks[net], y, width=0.4)
+        wires.via(net, tracks[net], y, width=0.4)
     wires.v("vpr", tracks["vpr"], rails["vpr"], line_end["vpr"][1])
 
     # reference chain: driven and swg up over it, its gates (vdd) under it
     x, y = chain_ref.port("driven")
     y_driven = chain_y + CHAIN_TRACKS - 1.2 - 0.16
     wires.v("vref", x, y - 0.16, y_driven, width=0.32)
-    wires.corner("vref", x, y_driven, width=0.4)
+    wires.via("vref", x, y_driven, width=0.4)
     wires.h("vref", tracks["vref"], x, y_driven)
     x, y = chain_ref.port("swg")
     y_swg = y_driven - 1.1
     wires.v("swg", x, y - 0.16, y_swg, width=0.32)
-    wires.corner("swg", x, y_swg, width=0.4)
+    wires.via("swg", x, y_swg, width=0.4)
     wires.h("swg", tracks["swg"], x, y_swg)
     x, y = chain_ref.port("vpr")
     wires.v("vdd", x, under_chain, y + 0.16, width=0.32)
-    wires.corner("vdd", x, under_chain)
+    wires.via("vdd", x, under_chain)
     wires.h("vdd", tracks["vdd"], x, under_chain)
 
     # C2ref's lower plate on vref
@@ -252,24 +242,23 @@ def draw_block(parts, name="preamp"):
     wires.h("vref", tracks["vref"], bot.x1, bot.cy)
     top = max(bot.cy, y_driven)
     for net, y in (("vref", bot.cy), ("vref", y_driven), ("swg", y_swg)):
-        wires.corner(net, tracks[net], y)
+        wires.via(net, tracks[net], y)
     wires.v("vref", tracks["vref"], line_end["vref"][1], top)
 
     # ibias from the OTA's exit down to the reset cell
     x, y = ota.port("ibias")
     wires.h("ibias", tracks["ibias"], x + 0.3, y, width=0.32)
-    wires.corner("ibias", tracks["ibias"], y, width=0.4)
+    wires.via("ibias", tracks["ibias"], y, width=0.4)
     wires.v("ibias", tracks["ibias"], line_end["ibias"][1], y)
 
     # supplies: tracks down the left and right, rails along the bottom
-    pads = {net: boxed(box) for net, box in parts["preamp_ota"][1]["pads"].items()}
     for net in ("vdd", "vss"):
-        pad = ota.box(pads[net].as_list())
+        pad = ota.box(parts["preamp_ota"][1]["pads"][net])
         wires.h(net, tracks[net], pad.x1, pad.cy, width=SUPPLY)
-        wires.corner(net, tracks[net], pad.cy, width=SUPPLY)
+        wires.via(net, tracks[net], pad.cy, width=SUPPLY)
         wires.v(net, tracks[net], rails["vss"] - SUPPLY - 5.0, pad.cy, width=SUPPLY)
-        wires.corner(net, tracks[net], rails[net], width=SUPPLY)
-    wires.corner("vdd", tracks["vdd"], under_chain, width=SUPPLY)
+        wires.via(net, tracks[net], rails[net], width=SUPPLY)
+    wires.via("vdd", tracks["vdd"], under_chain, width=SUPPLY)
 
     frame_levels = {"c2": c2_box.y0 + 0.75 * (c2_box.y1 - c2_box.y0), "c1": c1_box.cy}
     taps = [(c2ref, "left", frame_levels["c2"], c2_info), (c1ref, "left", frame_levels["c1"], c1_info),
@@ -281,30 +270,32 @@ def draw_block(parts, name="preamp"):
         band = frame_tap(drawing, frame, side, y, wires)
         if side == "left":
             wires.h("vss", tracks["vss"], band.x1, y)
-            wires.corner("vss", tracks["vss"], y, width=SUPPLY)
+            wires.via("vss", tracks["vss"], y, width=SUPPLY)
         else:
             wires.h("vss", band.x0, right["vss"], y)
-            wires.corner("vss", right["vss"], y, width=SUPPLY)
+            wires.via("vss", right["vss"], y, width=SUPPLY)
             top_right = y if top_right is None else max(top_right, y)
     wires.v("vss", right["vss"], rails["vss"], top_right, width=SUPPLY)
-    wires.corner("vss", right["vss"], rails["vss"], width=SUPPLY)
+    wires.via("vss", right["vss"], rails["vss"], width=SUPPLY)
     wires.h("vss", tracks["vss"], right["vss"], rails["vss"], width=SUPPLY)
 
     # the reset cell's supply pads down to the rails
     for net in ("vdd", "vss"):
         x, y = reset.port(net)
         wires.v(net, x, rails[net], y + 0.16, width=0.32)
-        wires.corner(net, x, rails[net], width=0.4)
+        wires.via(net, x, rails[net], width=0.4)
         wires.h(net, tracks[net], x, rails[net], width=SUPPLY if net == "vss" else LINE)
 
     # ports
+    vin, vinref = c1.box(c1_info["port_boxes"]["bot"]), c1ref.box(c1_info["port_boxes"]["bot"])
     labels = {
         "vdd": (tech.MET1, tracks["vdd"], (rails["vdd"] + under_chain) / 2),
         "vss": (tech.MET1, tracks["vss"], (rails["vss"] + under_chain) / 2),
         "vref": (tech.MET1, tracks["vref"], (line_end["vref"][1] + top) / 2),
         "ibias": (tech.MET1, tracks["ibias"], (line_end["ibias"][1] + under_chain) / 2),
-        "vin": (tech.MET2,) + centre(c1.box(c1_info["port_boxes"]["bot"])),
-        "vinref": (tech.MET2,) + centre(c1ref.box(c1_info["port_boxes"]["bot"])),
+        "vin": (tech.MET2, vin.cx, vin.cy),
+        "vinref": (tech.MET2, vinref.cx, vinref.cy),
+        "out": (tech.MET1, out_x, (c2_bot.cy + out_y) / 2),
         "inp": (tech.MET2, x_inp, (bottoms["inp"] + inp_line_top) / 2),
         "inn": (tech.MET2, x_inn, (bottoms["inn"] + inp_exit[1]) / 2),
     }
@@ -316,7 +307,6 @@ def draw_block(parts, name="preamp"):
     labels["rst"] = (tech.MET1, tracks["rst"], (rst_port.cy + line_end["rst"][1]) / 2)
     for net, (layer, x, y) in labels.items():
         drawing.label(layer, net, x, y)
-    labels["out"] = (tech.MET1, out_x, (c2_bot.cy + out_y) / 2)
 
     info = {
         "cell": name,
@@ -340,5 +330,5 @@ def inverter(drawing, parts, wires, tracks, floor):
     for net in ("rst", "swg", "vdd", "vss"):
         port = cell.box(info["ports"][net])
         wires.h(net, port.x0, tracks[net], port.cy, width=min(port.height, SUPPLY))
-        wires.corner(net, tracks[net], port.cy, width=SUPPLY if net in ("vdd", "vss") else LINE)
+        wires.via(net, tracks[net], port.cy, width=SUPPLY if net in ("vdd", "vss") else LINE)
     return cell
