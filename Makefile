@@ -10,7 +10,7 @@ GDS := $(BUILD)/gds
 TABLES := $(BUILD)/tables
 
 .PHONY: all spec tables case-table bench-tables size netlists cells check-lengths layout check-layout \
-	report check-prediction signoff signoff-preamp signoff-por pytest test study clean
+	report check-prediction signoff signoff-preamp signoff-por pytest test study study-wells clean
 
 all: spec tables size netlists check-lengths layout check-layout report check-prediction
 
@@ -38,7 +38,7 @@ bench-tables:
 SIZE_KEY := $(BUILD)/preamp/size.key
 SIZE_INPUTS := $(sort $(wildcard rockbed/sizing/*.py)) rockbed/devices.py rockbed/tables.py rockbed/spec.py \
 	rockbed/netlist.py rockbed/layout/plan.py $(sort $(wildcard templates/*.j2)) specs/preamp.yaml \
-	signoff/preamp.limits.toml
+	signoff/preamp.limits.toml doc/well_diodes.json
 
 size:
 	@test -f $(TABLES)/.built || { echo "size: no tables in $(TABLES); run make tables first"; exit 1; }
@@ -94,7 +94,7 @@ layout: size
 	$(PYTHON) -m rockbed.layout $(SIZING) $(GDS) $(LAYOUT)
 
 # the pair first, so that the guard-ring fault stops here; the chain cells' wells sit on their
-# driven port, which the block connects to out and vref as the sizing's wells name them. The
+# driven port, which the block connects to the nodes that the sizing's wells name. The
 # reset replica's dummies sit on vref, the net of its well, so vref counts as a supply there and
 # in the block; the pair and the OTA are held to vdd and vss alone.
 check-layout: layout
@@ -106,7 +106,7 @@ check-layout: layout
 	$(PYTHON) -m rockbed.checks.layout --pseudo driven --inputs input $(GDS)/preamp_pseudo_ref.gds
 	$(PYTHON) -m rockbed.checks.layout --rows 3 --supplies vdd,vss,vref --pseudo vref --wells vdd $(GDS)/preamp_reset.gds
 	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --inputs inp,inn --rows 3 --supplies vdd,vss,vref --wells vdd \
-		--pseudo out,vref,vref --arrays $(GDS)/preamp.gds
+		--pseudo $$($(PYTHON) -m rockbed.layout.plan wells $(SIZING)) --arrays $(GDS)/preamp.gds
 
 signoff-preamp: netlists layout
 	signoff run -v signoff/preamp.toml
@@ -127,6 +127,15 @@ test:
 	@$(call TIMED,pytest)
 	@$(call TIMED,signoff-preamp)
 	@$(call TIMED,signoff-por)
+
+# the n-well diode study and the attempts at f_L at 125 C, on the schematic; not part of CI, since
+# it takes about 6 minutes on 8 cores. The sizing reads the node choice that it writes.
+STUDY := $(BUILD)/study
+study-wells: netlists
+	$(PYTHON) -m rockbed.study.wells $(SIZING) --results $(STUDY)/wells/results.json
+	$(PYTHON) -m rockbed.study.hot $(SIZING) --results $(STUDY)/hot/results.json
+	$(PYTHON) -m rockbed.study.wells doc $(STUDY)/wells/results.json $(STUDY)/hot/results.json $(SIZING) \
+		--out doc/well_diodes.md --choice doc/well_diodes.json --csv doc/well_diodes.csv
 
 # study decks for the second review's cases, not part of sign-off
 study:

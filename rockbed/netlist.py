@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 
 from .devices import DIFFUSION_EXTENSION, KIT_PREFIX, MIM, junction_geometry
-from .layout.plan import c1_dummy_count, cc_dummy_count, ota_rows, pair_fingers, reset_dummies
+from .layout.plan import c1_dummy_count, cc_dummy_count, ota_rows, pair_fingers, reset_dummies, well_nodes
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -168,6 +168,7 @@ def render_c2(sizing):
 
 
 def render_block(sizing):
+    well_nodes(sizing)
     inverter = []
     for name, source in (("pfet", "vdd"), ("nfet", "vss")):
         group = sizing["inverter"][name]
@@ -207,10 +208,10 @@ def render_benches(sizing):
         raise ValueError(f"sizing: wells must be a list of node, area_um2 and perimeter_um, not {wells!r}")
     common["wells"] = []
     for index, well in enumerate(wells):
-        if not isinstance(well, dict) or not {"node", "area_um2", "perimeter_um"} <= set(well) \
-                or well["node"] not in ("out", "vref"):
-            raise ValueError(f"sizing: wells[{index}] must give node (out or vref), area_um2 and perimeter_um, "
-                             f"not {well!r}")
+        if not isinstance(well, dict) or not {"node", "area_um2", "perimeter_um"} <= set(well):
+            raise ValueError(f"sizing: wells[{index}] must give node, area_um2 and perimeter_um, not {well!r}")
+    well_nodes(sizing)
+    for index, well in enumerate(wells):
         common["wells"].append({"node": well["node"],
                                 "area_um2": positive(well["area_um2"], f"wells[{index}].area_um2"),
                                 "perimeter_um": positive(well["perimeter_um"], f"wells[{index}].perimeter_um")})

@@ -535,6 +535,9 @@ def pseudoresistor_section(sizing, limits, size_note):
     add(table(["Side", "Devices", "Well node", "Well area (um2)", "Well perimeter (um)"],
               [[side, devices_note, f"`{well['node']}`", f"{well['area_um2']:.1f}", f"{well['perimeter_um']:.1f}"]
                for (_, side, devices_note), well in zip(WELLS, wells)]) + "\n")
+    add("The node of each well is the one that the study of the n-well diodes chose from runs of the whole "
+        "block with every well on each candidate node (\"n-well diodes of the pseudoresistors\", section "
+        "\"Choice\"). The sizing reads that choice.\n")
 
     # choice
     counts = sorted({row["elements"] for row in search})

@@ -7,7 +7,7 @@ from .narrow import (IMPLANT_ENCLOSE, LVTN_ENCLOSE, PAD_HALF, POLY_LICON_ENCLOSE
                      WELL_ENCLOSE, Gate, bar_pad, contact_spot, draw_well, drop_to_strip, gate_bar, lvtn_over,
                      merged_outline, node_pad, pad, rise_to_bar, row_implant, series_row, strip_under, tap_strip,
                      via_pad, well_boxes)
-from .plan import reset_dummies
+from .plan import reset_dummies, well_nodes
 
 PSEUDO_PORTS = ["input", "driven", "vpr"]
 REFERENCE_PORTS = ["input", "driven", "vpr", "swg"]
@@ -17,7 +17,6 @@ PFET = "pfet_01v8_lvt"
 NFET = "nfet_01v8_lvt"
 
 # the sizing lists the feedback chain's well, the reference chain's and the replica's, in that order
-WELL_NODES = ("out", "vref", "vref")
 CHAIN_WELL, REFERENCE_WELL, REPLICA_WELL = range(3)
 
 # reset cell floorplan. The hold pfet's well stands 1 um from the substrate row's diffusion,
@@ -57,14 +56,8 @@ def count_of(value, name, least):
 
 
 def planned_well(sizing, index):
-    wells = sizing.get("wells")
-    if not isinstance(wells, list) or len(wells) != len(WELL_NODES):
-        raise ValueError(f"sizing: wells must list the {len(WELL_NODES)} planned wells "
-                         f"({', '.join(WELL_NODES)}), not {wells!r}")
-    well = wells[index]
-    if not isinstance(well, dict) or well.get("node") != WELL_NODES[index]:
-        raise ValueError(f"sizing: wells[{index}] must be the well on {WELL_NODES[index]}, not {well!r}")
-    return well
+    well_nodes(sizing)
+    return sizing["wells"][index]
 
 
 def well_info(net, node, boxes, planned):

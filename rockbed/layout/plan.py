@@ -195,3 +195,44 @@ def cc_grid(units):
 def cc_dummy_count(units):
     grid = cc_grid(units)
     return 2 * (grid["rows"] + grid["cols"]) + 4 + grid["spares"]
+
+
+# n-well nodes
+
+# The chain cells tie their well to the chain's driven end, and the block puts that end on these
+# nets, so these are the only nodes that the drawing and the netlists can give each well.
+WELLS = ("feedback", "reference", "replica")
+DRIVEN_END = {"feedback": "out", "reference": "vref", "replica": "vref"}
+
+
+def well_nodes(sizing):
+    """The node of each well that the sizing names, refused where the cells cannot tie it."""
+    wells = sizing.get("wells")
+    if not isinstance(wells, list) or len(wells) != len(WELLS):
+        raise ValueError(f"sizing: wells must list the {', '.join(WELLS)} wells, not {wells!r}")
+    nodes = []
+    for index, (name, well) in enumerate(zip(WELLS, wells)):
+        node = well.get("node") if isinstance(well, dict) else None
+        if node != DRIVEN_END[name]:
+            raise ValueError(f"sizing: wells[{index}], the {name} well, is on {node!r}, but its cell ties the "
+                             f"well to the chain's driven end, {DRIVEN_END[name]}")
+        nodes.append(node)
+    return nodes
+
+
+def main(argv=None):
+    import json
+    import sys
+
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2 or argv[0] != "wells":
+        sys.exit("usage: python3 -m rockbed.layout.plan wells SIZING.json")
+    try:
+        nodes = well_nodes(json.loads(open(argv[1]).read()))
+    except (OSError, ValueError) as error:
+        sys.exit(f"plan: {error}")
+    print(",".join(nodes))
+
+
+if __name__ == "__main__":
+    main()

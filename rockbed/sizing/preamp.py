@@ -18,6 +18,8 @@ from .ota import NFET, PFET, Design, Group, Tables
 
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = ROOT / "specs" / "preamp.yaml"
+# each well's node, as the n-well diode study chose it
+WELL_CHOICE = ROOT / "doc" / "well_diodes.json"
 TABLES = ROOT / "build" / "tables"
 
 # the bench load on out, and the MIM units: C2 sets the unit, Cc takes larger units
@@ -707,6 +709,7 @@ def feedback_json(result):
     chain_area, chain_perimeter = feedback.well_geometry(pseudo)
     ref_area, ref_perimeter = feedback.well_geometry(pseudo, side.switch)
     reset_area, reset_perimeter = feedback.reset_well_geometry(side.reset)
+    nodes = well_choice()
     data = {
         "pseudoresistor": {"device": feedback.ELEMENT, "elements": pseudo.elements, "width": pseudo.width,
                            "length": pseudo.length, "vpr": pseudo.vpr, "search": side.pseudo_rows},
@@ -718,15 +721,28 @@ def feedback_json(result):
         "c2": {"device": devices.KIT_PREFIX + devices.MIM, "unit_um": design.unit_um, "units": design.c2_units,
                "rows": 1, "cols": design.c2_units},
         "inverter": {name: asdict(group) for name, group in INVERTER.items()},
-        # the pseudoresistor and replica wells, each tied to its driven end; planned size until drawn
-        "wells": [{"node": "out", "area_um2": chain_area, "perimeter_um": chain_perimeter},
-                  {"node": "vref", "area_um2": ref_area, "perimeter_um": ref_perimeter},
-                  {"node": "vref", "area_um2": reset_area, "perimeter_um": reset_perimeter}],
+        # the pseudoresistor and replica wells, each on the node that the well study chose
+        "wells": [{"node": nodes["feedback"], "area_um2": chain_area, "perimeter_um": chain_perimeter},
+                  {"node": nodes["reference"], "area_um2": ref_area, "perimeter_um": ref_perimeter},
+                  {"node": nodes["replica"], "area_um2": reset_area, "perimeter_um": reset_perimeter}],
     }
     if side.nulling:
         data["nulling"] = {"groups": {name: asdict(group) for name, group in side.nulling.groups().items()},
                            "search": side.nulling_rows}
     return data
+
+
+def well_choice(path=None):
+    """The node of each well from the well study's choice file."""
+    path = Path(path or WELL_CHOICE)
+    try:
+        choice = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SizingError(f"{path}: no well choice ({error}); make study-wells writes it") from None
+    names = ("feedback", "reference", "replica")
+    if not isinstance(choice, dict) or not all(isinstance(choice.get(name), str) for name in names):
+        raise SizingError(f"{path}: the well choice must name the node of each of {', '.join(names)}")
+    return {name: choice[name] for name in names}
 
 
 def nulling_from(sizing):
