@@ -10,7 +10,7 @@ GDS := $(BUILD)/gds
 TABLES := $(BUILD)/tables
 
 .PHONY: all spec tables case-table bench-tables size netlists cells check-lengths layout check-layout \
-	report check-prediction signoff signoff-preamp signoff-por pytest test study clean
+	report check-prediction signoff signoff-preamp signoff-por pytest test study study-ac-coupling clean
 
 all: spec tables size netlists check-lengths layout check-layout report check-prediction
 
@@ -132,6 +132,10 @@ test:
 study:
 	bash benches/study/run_review_cases.sh
 	ngspice -b benches/study/pair_probe.sp | grep -E '^(w_um|gm_id|cgg_ff|pair_noise_uv) = '
+
+# the thesis's AC-coupling table beside the weak-inversion model and ngspice; needs make tables
+study-ac-coupling:
+	$(PYTHON) -m rockbed.study.ac_coupling --out doc/ac_coupling.md
 
 clean:
 	rm -rf $(BUILD)
