@@ -5,7 +5,7 @@ The rockbed architecture was read by three reviewers before work began, and thei
 findings DR-1 to DR-10 are in "Design review of the architecture". A second review of the plan later
 added three cases, R2-1 to R2-3, a review of the revised pseudoresistor, reset switch and Rz
 added R3-1 to R3-4, and a review of the reset through the pseudoresistor gates and the supply
-rejection at 1.08 V added R4-1 to R4-3. This table keeps each finding with the fix that the
+rejection at 1.08 V added R4-1 to R4-3, and a review of the well study, the 125 C corner and the compact floorplan added R5-1 to R5-5. This table keeps each finding with the fix that the
 project took and the test or run that covers it. Where that test or run does not
 exist yet, the row says so and names the row of ``signoff/pending`` that holds it.
 
@@ -365,3 +365,46 @@ Cases of the review of the reset through the pseudoresistor gates and the reject
        ``test_a_leakier_mirror_predicts_less_rejection``,
        ``test_search_takes_the_load_just_over_the_psrr_target``. The CMRR prediction is 18 dB
        under to 29 dB over the bench, so it only ranks loads (``rockbed:miss:cmrr_prediction``).
+
+Cases of the review of the well study, the 125 C corner and the compact floorplan
+-----------------------------------------------------------------------------------
+
+Rows R5-2 to R5-4 of that review are taken up with the compact floorplan and the power-up on the
+extracted block, and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The feedback chain's input element as nfet_01v8_lvt or nfet_03v3_nvt with its gate and
+       body on ``vss``: its n+ diffusion leaks into the substrate far more than its channel
+       conducts, so the DC loop opens and the gain falls to -46 dB (lvt) or -27 dB (native).
+     - serious
+     - Recorded as an analysed and rejected attempt at the 125 C stretch row, run as the
+       review ran it, beside C2 of three units and the minimum input diffusion.
+     - The attempt table of "n-well diodes of the pseudoresistors" (section "f_L at 125 C"),
+       made by ``make study-wells``: with the first element as nfet_01v8_lvt, W 0.42 um and
+       L 20 um, gate and body on ``vss``, the whole schematic has no -3 dB point at any of the
+       21 points at 125 C, the output sits 456 to 698 mV above ``vref``, and the noise and PSRR
+       rows fail at 85 C. The native was not run. The f_low_125c row stays open
+       (``rockbed:miss:stretch_rows``). ``tests/test_well_study.py``,
+       ``test_substrate_facing_element_is_an_nfet_on_vss``.
+   * - R5-5
+     - The least input diffusion that the rules allow (0.42 um by 0.265 um, against 0.29 um in
+       the schematic) lowers f_L at 125 C by about 5 % only.
+     - minor
+     - The bound is stated, and the attempt is also combined with C2 of three units.
+     - The same attempt table: the worst f_L at 125 C over every corner and supply of the lock
+       goes from 25.7 Hz to 24.4 Hz on the schematic with the minimum input diffusion alone,
+       and to 16.3 Hz with C2 of three units and C1 of 306 units a side, which holds every
+       binding row at 85 C on the schematic. The drawn chain cells already use the minimum
+       diffusion. C2 stays at two units, because the third costs about 13,400 um2 of array
+       against the 0.06 mm2 stretch row (the same section). ``tests/test_well_study.py``,
+       ``test_minimum_diffusion_cuts_only_the_input_drain`` and
+       ``test_c2_of_three_units_keeps_the_count_ratio``.

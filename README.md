@@ -69,6 +69,8 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 | Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop`, `psrr`, `cmrr`, `op` and `ac` benches at every corner, supply and temperature, the `powerup` bench at the extremes, the layout record (extents and drawn wells), Cpar measured on the extracted block (`signoff extract`, then `python3 -m rockbed.extracted`) and the `ac` bench on the extracted block at the lowest schematic point |
 | Prediction check | `make check-prediction` | pass or fail: every predicted gm, current and OTA pole within 15 % of ngspice at tt, 27 C, 1.2 V |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
+| Well study | `make study-wells` | `doc/well_diodes.md`, its per-point table `doc/well_diodes.csv` and the node of each well in `doc/well_diodes.json`, which the sizing reads; from runs of the whole schematic with each pseudoresistor well on each candidate node, and the attempts at f_L at 125 C; about 6 minutes on 8 cores, not run in CI |
+| AC-coupling comparison | `make study-ac-coupling` | `doc/ac_coupling.md`: table 5.1 of the reference thesis beside the weak-inversion model and ngspice on SKY130, a comparison and never a pass mark |
 
 The tables took 131 s on 8 cores in the run quoted in `doc/tables.md`. They are
 rebuilt only when their generator, the kit facts or the lock change. `make case-table`
@@ -99,4 +101,5 @@ and benches over the committed ones.
 | `benches/preamp/` | the preamplifier's benches, rendered from `templates/`: `ac`, `noise`, `op`, `psrr`, `cmrr` and `powerup` of the whole block, the OTA's `openloop`, and `well_diode.spice`, which brings in the kit's n-well diode model at the corner's multipliers |
 | `benches/study/` | study decks that are not sign-off benches |
 | `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere) and `faults/` (deliberate-bug patches) |
-| `doc/` | design notes, the device tables and the review table |
+| `rockbed/study/` | the n-well diode study and its choice of each well's node (`wells.py`), the attempts at f_L at 125 C (`hot.py`) and the AC-coupling comparison (`ac_coupling.py`) |
+| `doc/` | design notes, the device tables, the studies and the review table |
