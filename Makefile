@@ -80,8 +80,9 @@ report: netlists layout
 		--layout $(LAYOUT) --gain $(BUILD)/preamp/ac.txt --extracted $(BUILD)/preamp/extracted.json \
 		--extracted-gain $(BUILD)/preamp/ac_extracted.txt --out doc/preamp_sizing.md
 
-# every predicted gm, current and pole within 15 % of the typical run; the figures of the
-# sized design are predicted again with the code as it stands, so a broken gm shows here
+# every predicted gm, current and pole, f_L and the feedback chain's R in normal operation and in
+# reset within 15 % of ngspice at typical; the figures of the sized design are predicted again with
+# the code as it stands, so a broken gm shows here
 check-prediction:
 	$(PYTHON) -m rockbed.sizing.preamp $(SIZING) --again --predicted $(PREDICTED)
 	$(PYTHON) -m rockbed.report $(SIZING) $(BUILD)/cells --simulated $(SIMULATED)

@@ -7,6 +7,7 @@ import math
 import re
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -15,12 +16,14 @@ from scipy.optimize import least_squares
 
 from . import devices
 from .checks.prediction import PredictionError, compare, read_predicted, read_simulated, worst
-from .netlist import OTA_GROUPS, SIZING_GROUP, environment
+from .netlist import OTA_GROUPS, SIZING_GROUP, environment, render_benches
+from .sizing import feedback
 from .sizing.feedback import (BENCH_POINTS, F_LOW_NETWORK_MAX, F_LOW_TABLE_MAX, NETWORK_SUPPLIES, NETWORK_TEMPS,
                                PROCESS_CORNERS, R_NOISE_MIN, RESET_R_MAX, RESET_R_MIN, RESET_TEMP_MAX,
                                SWITCH_CAP_SHARE, SWITCH_OFF_POINTS, SWITCH_ON_POINT, SWITCH_SETTLE_MAX,
                                SWITCH_SETTLE_V)
-from .sizing.preamp import GAIN_INSIDE_DB, GAIN_TARGET_DB
+from .sizing.ota import Group
+from .sizing.preamp import GAIN_INSIDE_DB, GAIN_TARGET_DB, design_from
 from .spec import load as load_spec
 from .tables import TableError, run_ngspice
 from .layout.plan import pair_fingers
@@ -94,6 +97,105 @@ def read_open_loop(path):
     if data.ndim != 2 or data.shape[1] != 3 or len(data) < 50:
         raise ReportError(f"{path}: expected three columns of AC data, found shape {data.shape}")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+# f_L of the whole block and the feedback chain's R, at typical
+
+BLOCK_CELLS = ("preamp", "preamp_ota", "preamp_pair", "preamp_c1", "preamp_c2", "preamp_pseudo", "preamp_pseudo_ref",
+               "preamp_reset")
+WELL_DIODE = ROOT / "benches" / "preamp" / "well_diode.spice"
+JUNCTION_PARAMS = ("ps2nw_area_mult", "ps2nw_perim_mult")
+F_LOW_MARK = "f_low run done"
+
+
+def corner_of(name, limits=LIMITS):
+    """Library section and n-well junction multipliers of one corner of the lock."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{limits}: not readable ({error})") from None
+    found = [corner for corner in data.get("corner", []) if corner.get("name") == name]
+    if len(found) != 1:
+        raise ReportError(f"{limits}: {len(found)} corners named {name}, not one")
+    corner = found[0]
+    params = corner.get("params", {})
+    for key in JUNCTION_PARAMS:
+        if not is_number(params.get(key)):
+            raise ReportError(f"{limits}: corner {name} has {params.get(key)!r} for {key}, not a number")
+    if corner.get("res") is not None or not isinstance(corner.get("process"), str):
+        raise ReportError(f"{limits}: corner {name} is not a plain process corner")
+    return corner["process"], {key: params[key] for key in JUNCTION_PARAMS}
+
+
+def f_low_deck(sizing, cells, library, section, params, temp=27, vdd=1.2):
+    """The ac bench on the rendered block, with its well diodes at the corner's multipliers."""
+    bench = render_benches(sizing)["ac"]
+    title, body = bench.split("\n", 1)
+    if body.count(".endc") != 1:
+        raise ReportError("the ac bench has no single .endc")
+    lines = [f"* rockbed f_L of the whole block, {section}, {vdd} V, {temp} C", f"* from the ac bench: {title[2:]}",
+             f".lib {library} {section}", f".temp {temp}", f".param vdd={vdd}",
+             ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+             f".include {WELL_DIODE}"]
+    for cell in BLOCK_CELLS:
+        path = Path(cells).resolve() / f"{cell}.spice"
+        if not path.is_file():
+            raise ReportError(f"{path}: no such cell netlist")
+        lines.append(f".include {path}")
+    body = body.replace(".endc", f'echo "fl_hz = $&fl_hz"\necho {F_LOW_MARK}\n.endc')
+    return "\n".join(lines) + "\n" + body
+
+
+def run_f_low(sizing, cells, folder, corner="tt", temp=27, vdd=1.2):
+    section, params = corner_of(corner)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "f_low.sp"
+    deck.write_text(f_low_deck(sizing, cells, devices.library_path(), section, params, temp, vdd))
+    text = run_ngspice(deck, folder, F_LOW_MARK, failed_measure=True)
+    return feedback.printed(text, "fl_hz", f"f_L run at {corner} {vdd:g} V {temp:g} C")
+
+
+def run_chain(sizing, cells, folder, corner="tt", temp=27, vdd=1.2):
+    section, _ = corner_of(corner)
+    return feedback.simulated_chain(cells, devices.library_path(), section, vdd, temp, sizing["vref"], folder)
+
+
+def run_reset(sizing, cells, folder, corner="tt", temp=27, vdd=1.2):
+    section, _ = corner_of(corner)
+    chain = need(sizing, "pseudoresistor")
+    pseudo = feedback.Pseudo(chain["elements"], chain["width"], chain["length"], chain["vpr"])
+    groups = need(sizing, "reset", "groups")
+    reset = feedback.Reset(**{name: Group(**values) for name, values in groups.items()})
+    return feedback.simulated_reset(reset, pseudo, sizing["vref"], devices.library_path(), section, vdd, temp,
+                                    folder, design_from(sizing))["r_chain_ohm"]
+
+
+FEEDBACK_RUNS = {"f_low_hz": run_f_low, "chain.r_ohm": run_chain, "chain.r_reset_ohm": run_reset}
+
+
+def feedback_figures(sizing, cells, folder, runs=FEEDBACK_RUNS):
+    """f_L of the whole block and the feedback chain's R in normal operation and in reset, at typical,
+    as name = value lines. A run that fails leaves its figure out with a comment, and the
+    prediction check then fails on the missing figure."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {name: pool.submit(run, sizing, cells, folder / name.replace(".", "_"))
+                   for name, run in runs.items()}
+    lines = []
+    for name, future in futures.items():
+        try:
+            value = future.result()
+            if not (is_number(value) and value > 0):
+                raise ReportError(f"the run gave {value!r}")
+        # Any fault of these runs must only leave the figure out, since the check fails on that.
+        except Exception as error:
+            reason = " ".join(f"{type(error).__name__}: {error}".split())
+            print(f"report: {name} left out: {reason}", file=sys.stderr)
+            lines.append(f"# {name} left out: {reason}")
+        else:
+            lines.append(f"{name} = {value:.6g}")
+    return lines
 
 
 # poles and zeros of the simulated response
@@ -1477,6 +1579,7 @@ def main(argv=None):
     except (ReportError, ValueError) as error:
         print(f"report run failed: {error}", file=sys.stderr)
         return 1
+    lines += feedback_figures(sizing, args.cells, args.run)
     Path(args.simulated).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.simulated}")
     if not args.out:
@@ -1494,8 +1597,10 @@ def main(argv=None):
         print(f"report: {args.openloop} holds {len(openloop)} open-loop points, not {expected}", file=sys.stderr)
         return 1
     notes = {
-        "run": (f"The simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an "
-                f"open-loop `.ac` with the feedback network as load), made by `make report` on {stamp}."),
+        "run": (f"The OTA's simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an "
+                f"open-loop `.ac` with the feedback network as load), made by `make report` on {stamp}. f_L "
+                f"comes from the ac bench on the whole schematic, and the feedback chain's R from direct runs of "
+                f"the chain cell and of the reset cell at the same point."),
         "openloop": f"{len(openloop)} points, run by `make report` on {stamp}",
         "size": f" that wrote the sizing on {sized}",
     }

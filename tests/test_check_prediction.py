@@ -147,3 +147,81 @@ def test_module_entry_point(simulated, code, start):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == code
     assert result.stdout.strip().splitlines()[-1].startswith(start)
+
+
+# f_L and the feedback chain's resistance
+
+CHAIN_ITEMS = ["f_low_hz", "chain.r_ohm", "chain.r_reset_ohm"]
+
+
+@pytest.mark.parametrize("case, failed", [
+    ("over", CHAIN_ITEMS),
+    ("under", CHAIN_ITEMS),
+    ("inside_over", []),
+    ("inside_under", []),
+])
+def test_chain_items_either_side_of_the_limit(case, failed):
+    rows = rows_of("chain.json", f"chain_{case}.txt")
+    assert [row.name for row in rows] == CHAIN_ITEMS
+    assert [row.name for row in rows if not row.ok] == failed
+
+
+def test_chain_item_left_out_of_the_run_fails(capsys):
+    rows = rows_of("chain.json", "chain_missing.txt")
+    assert [row.name for row in rows if not row.ok] == ["f_low_hz"]
+    assert worst(rows).simulated is None
+    assert main([str(CASES / "chain.json"), str(CASES / "chain_missing.txt")]) == 1
+    output = capsys.readouterr().out
+    assert "worst f_low_hz: no simulated value" in output
+    assert output.strip().splitlines()[-1] == "PREDICTION FAIL: f_low_hz (1 of 3 items, limit 15 %)"
+
+
+def test_garbled_chain_figure_fails(capsys):
+    path = CASES / "chain_garbled.txt"
+    with pytest.raises(PredictionError, match="chain_garbled.txt:2: cannot read"):
+        read_simulated(path)
+    assert main([str(CASES / "chain.json"), str(path)]) == 1
+    assert last_line(capsys).startswith("PREDICTION FAIL:")
+
+
+def test_predicted_f_low_is_the_hand_figure():
+    from types import SimpleNamespace
+
+    from rockbed.sizing import feedback
+
+    # The case table at tt, 27 C, offset 0.58 V and 1 mV gives 2.80305e18 ohm an element and
+    # 3.95906e-15 S for the input junction, so two elements give R = 1/(1/5.6061e18 + 3.95906e-15)
+    # = 2.52574e14 ohm, and with C2 = 0.19994 pF f_L = 1/(2 pi R C2) = 3.15161 mHz.
+    side = SimpleNamespace(context=(feedback.Elements(ROOT / "tests" / "cases" / "tables"),),
+                           pseudo=feedback.Pseudo(2, 0.42, 20.0),
+                           reset_rows=[{"corner": "tt", "vdd": 1.2, "temp": 27, "r_chain_ohm": 5e8}])
+    items = feedback.typical_chain(side, 0.62, 1.9994e-13, "tt", 1.2, 27)
+    assert items["f_low_hz"] == pytest.approx(3.15161e-3, rel=1e-4)
+    assert items["chain.r_ohm"] == pytest.approx(2.52574e14, rel=1e-4)
+    assert items["chain.r_reset_ohm"] == 5e8
+
+
+def test_prediction_again_holds_the_chain_items(tmp_path):
+    sizing = ROOT / "build" / "preamp" / "sizing.json"
+    out = tmp_path / "predicted.json"
+    command = [sys.executable, "-m", "rockbed.sizing.preamp", str(sizing), "--again", "--predicted", str(out)]
+    subprocess.run(command, cwd=ROOT, check=True, capture_output=True)
+    predicted = read_predicted(out)
+    assert set(CHAIN_ITEMS) <= set(predicted)
+    assert 1e-4 < predicted["f_low_hz"] < 20
+    assert predicted["chain.r_reset_ohm"] < predicted["chain.r_ohm"]
+
+
+def test_prediction_again_refuses_a_sizing_without_the_chain(tmp_path):
+    import json
+
+    sizing = json.loads((ROOT / "build" / "preamp" / "sizing.json").read_text())
+    del sizing["pseudoresistor"]
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    command = [sys.executable, "-m", "rockbed.sizing.preamp", str(path), "--again", "--predicted",
+               str(tmp_path / "predicted.json")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "prediction failed" in result.stderr
+    assert not (tmp_path / "predicted.json").exists()

@@ -650,3 +650,39 @@ def test_bench_nulling_refuses_when_no_normal_margin_holds(tmp_path, monkeypatch
     candidate = feedback.Nulling(rz=base, replica=base, level=base, feed=base, replica_sink=base)
     with pytest.raises(FeedbackError, match="normal-mode margin"):
         feedback.bench_nulling({"groups": {}}, [candidate], tmp_path, "lib", jobs=1)
+
+
+# the chain's R in normal operation from a direct run of the chain cell
+
+@pytest.mark.parametrize("text, message", [
+    ("chain done\n", "0 lines of conductance"),
+    ("conductance = 4e-15\nconductance = 4e-15\n", "2 lines of conductance"),
+    ("conductance = 4e-15 S\n", "unparsed conductance"),
+    ("conductance = nan\n", "not a positive number"),
+    ("conductance = -4e-15\n", "not a positive number"),
+    ("conductance = 0\n", "not a positive number"),
+])
+def test_printed_refuses_a_missing_or_garbled_figure(text, message):
+    with pytest.raises(FeedbackError, match=message):
+        feedback.printed(text, "conductance", "chain run")
+
+
+def test_chain_run_with_a_garbled_conductance_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(feedback, "run_ngspice", lambda deck, folder, mark: "conductance = 4e-15?\nchain done\n")
+    with pytest.raises(FeedbackError, match="unparsed conductance"):
+        feedback.simulated_chain(tmp_path, "lib", "tt", 1.2, 27, 0.62, tmp_path)
+
+
+def test_chain_deck_holds_the_gates_on_vdd_and_both_ends_at_vref(tmp_path):
+    lines = feedback.chain_deck(tmp_path, "kit.lib", "tt", 1.2, 27, 0.62).splitlines()
+    assert {"vvpr vpr 0 1.2", "vdriven driven 0 0.62", "vin input 0 dc 0.62 ac 1",
+            "xchain input driven vpr preamp_pseudo", ".option gmin=1e-15 abstol=1e-18"} <= set(lines)
+
+
+def test_chain_run_agrees_with_the_table(chain_cells, tmp_path):
+    # at tt, 27 C the input junction carries nearly all of it, and the chain's ends sit at 0 V
+    # against the table's 1 mV
+    simulated = feedback.simulated_chain(chain_cells, devices.library_path(devices.KIT), "tt", 1.2, 27, 0.62,
+                                         tmp_path)
+    predicted, _ = feedback.table_f_low(feedback.Elements(TABLES), "tt", 27, CHAIN, None, 1.2 - 0.62, 2e-13)
+    assert simulated == pytest.approx(predicted, rel=0.05)

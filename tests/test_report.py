@@ -1,13 +1,15 @@
 import copy
 import json
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rockbed.checks.prediction import compare, read_simulated
-from rockbed.report import (FIT_DB_MAX, ReportError, cpar_section, extraction_section, fit_response, gain_section,
+from rockbed.report import (BLOCK_CELLS, FIT_DB_MAX, WELL_DIODE, ReportError, corner_of, cpar_section,
+                            extraction_section, f_low_deck, feedback_figures, fit_response, gain_section,
                             layout_section, listed, lowest_gain, main, margin_section, op_groups, powerup_section,
                             pseudoresistor_section, rational, read_ac, read_extracted, read_layout, read_open_loop,
                             read_openloop_sims, read_powerup, read_rejection, rejection_section, simulated_netlist,
@@ -18,6 +20,8 @@ SIZING = ROOT / "build" / "preamp" / "sizing.json"
 FEEDBACK = ROOT / "tests" / "cases" / "report_feedback"
 RESET = ROOT / "tests" / "cases" / "report_reset"
 EXTRACTION = ROOT / "tests" / "cases" / "report_extraction"
+F_LOW = ROOT / "tests" / "cases" / "report_f_low"
+BENCH_SIZING = ROOT / "tests" / "cases" / "preamp_bench_sizing.json"
 LIMITS = spec_limits(ROOT / "specs" / "preamp.yaml")
 FREQS = np.logspace(-2, math.log10(3e6), 340)
 POLES = [95, 1.7e6, 2.4e6]
@@ -1034,3 +1038,72 @@ def test_simulated_netlist_refuses_a_run_that_says_neither_or_both(tmp_path, lin
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ReportError, match="does not say whether"):
         simulated_netlist(path)
+
+
+# f_L of the whole block and the feedback chain's R at typical
+
+
+@pytest.fixture
+def stand_in_cells(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for cell in BLOCK_CELLS:
+        (cells / f"{cell}.spice").write_text(f"* {cell}\n")
+    return cells
+
+
+def test_f_low_deck_is_the_ac_bench_at_the_typical_junctions(stand_in_cells):
+    lock = tomllib.loads((ROOT / "signoff" / "preamp.limits.toml").read_text())
+    typical = next(corner for corner in lock["corner"] if corner["name"] == "tt")["params"]
+    section, params = corner_of("tt")
+    assert (section, params) == ("tt", typical)
+
+    deck = f_low_deck(json.loads(BENCH_SIZING.read_text()), stand_in_cells, "kit.lib", section, params)
+    lines = deck.splitlines()
+    assert lines[0].startswith("* rockbed f_L of the whole block, tt, 1.2 V, 27 C")
+    assert ".lib kit.lib tt" in lines and ".temp 27" in lines and ".param vdd=1.2" in lines
+    assert f".param ps2nw_area_mult={typical['ps2nw_area_mult']} ps2nw_perim_mult={typical['ps2nw_perim_mult']}" \
+        in lines
+    assert lines.index(f".include {WELL_DIODE}") < min(i for i, line in enumerate(lines) if line.startswith("dwell"))
+    for cell in BLOCK_CELLS:
+        assert f".include {stand_in_cells.resolve() / cell}.spice" in lines
+    assert ".option gmin=1e-15" in lines and "set num_threads=1" in lines
+    assert sum(line.startswith("dwell") for line in lines) == 3
+    assert lines.index('echo "fl_hz = $&fl_hz"') < lines.index(".endc")
+
+
+def test_f_low_deck_refuses_a_missing_cell(stand_in_cells):
+    (stand_in_cells / "preamp_pseudo_ref.spice").unlink()
+    with pytest.raises(ReportError, match="preamp_pseudo_ref.spice: no such cell netlist"):
+        f_low_deck(json.loads(BENCH_SIZING.read_text()), stand_in_cells, "kit.lib", "tt", {})
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bare", "None for ps2nw_area_mult"),
+    ("garbled", "'0.98' for ps2nw_area_mult"),
+    ("passive", "not a plain process corner"),
+    ("twice", "2 corners named twice"),
+    ("absent", "0 corners named absent"),
+])
+def test_corner_of_refuses_a_bad_corner(name, message):
+    with pytest.raises(ReportError, match=message):
+        corner_of(name, F_LOW / "limits.toml")
+
+
+def test_failed_feedback_run_leaves_its_figure_out(tmp_path, capsys):
+    def crash(*arguments):
+        raise ReportError("no fl_hz printed")
+
+    runs = {"f_low_hz": crash, "chain.r_ohm": lambda *arguments: 2.5e14,
+            "chain.r_reset_ohm": lambda *arguments: math.nan, "zero": lambda *arguments: 0.0}
+    lines = feedback_figures({}, tmp_path, tmp_path, runs)
+    assert lines[0] == "# f_low_hz left out: ReportError: no fl_hz printed"
+    assert lines[1] == "chain.r_ohm = 2.5e+14"
+    assert lines[2].startswith("# chain.r_reset_ohm left out") and lines[3].startswith("# zero left out")
+    assert "f_low_hz left out" in capsys.readouterr().err
+
+    path = tmp_path / "simulated.txt"
+    path.write_text("\n".join(lines) + "\n")
+    predicted = {"f_low_hz": 3e-3, "chain.r_ohm": 2.5e14, "chain.r_reset_ohm": 5e8, "zero": 1.0}
+    rows = compare(predicted, read_simulated(path))
+    assert [row.name for row in rows if not row.ok] == ["f_low_hz", "chain.r_reset_ohm", "zero"]

@@ -502,6 +502,57 @@ def table_f_low(elements, corner, temp, pseudo, switch, offset, c2, switch_offse
     return 1 / conductance, conductance / (2 * math.pi * c2)
 
 
+def typical_chain(side, vref, c2, corner, vdd, temp):
+    """f_L of the feedback side and its chain's R in normal operation, from the element table, and
+    the chain's R in reset from the reset rows, at one point, named as the prediction check reads them."""
+    elements = side.context[0]
+    r_normal, f_low = table_f_low(elements, corner, temp, side.pseudo, None, vdd - vref, c2)
+    return {"f_low_hz": f_low, "chain.r_ohm": r_normal,
+            "chain.r_reset_ohm": reset_resistance(side.reset_rows, corner, vdd, temp)}
+
+
+def printed(text, name, where):
+    """The one positive number that a run printed as `name = value`."""
+    found = re.findall(rf"^{re.escape(name)} = (.*)$", text, re.M)
+    if len(found) != 1:
+        raise FeedbackError(f"{where}: {len(found)} lines of {name}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise FeedbackError(f"{where}: unparsed {name} = {found[0].strip()}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise FeedbackError(f"{where}: {name} is {found[0].strip()}, not a positive number")
+    return value
+
+
+# far below f_L, so that the real part of the admittance is the chain's DC conductance
+CHAIN_FREQUENCY = 1e-3
+
+
+def chain_deck(cells, library, section, vdd, temp, vref):
+    """The rendered feedback chain in normal operation: gates on vdd, both ends at vref and the
+    well on the driven end, with AC on the input."""
+    lines = [f"* rockbed feedback chain, {section}, {vdd} V, {temp} C", f".lib {library} {section}",
+             f".include {Path(cells).resolve() / 'preamp_pseudo.spice'}",
+             ".option gmin=1e-15 abstol=1e-18", f".temp {temp}",
+             f"vvpr vpr 0 {vdd}", f"vdriven driven 0 {vref}", f"vin input 0 dc {vref} ac 1",
+             "xchain input driven vpr preamp_pseudo",
+             ".control", "set num_threads=1", f"ac lin 1 {CHAIN_FREQUENCY:g} {CHAIN_FREQUENCY:g}",
+             "let conductance = -real(i(vin))", "echo conductance = $&conductance", "echo chain done",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulated_chain(cells, library, section, vdd, temp, vref, folder):
+    """The chain's R with its input junction, from a direct ngspice run of the chain cell."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "chain.sp"
+    deck.write_text(chain_deck(cells, library, section, vdd, temp, vref))
+    text = run_ngspice(deck, folder, mark="chain done")
+    return 1 / printed(text, "conductance", f"chain run at {section} {vdd:g} V {temp:g} C")
+
+
 def choose_pseudo(elements, vref, switch, c2, supplies, corners, hot=85, counts=(2, 4), lengths=(4.0, 20.0),
                   r_min=R_NOISE_MIN):
     """The smallest chain with gates on vdd that holds f_L and R at the worst corner, hot."""

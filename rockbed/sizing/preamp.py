@@ -649,6 +649,8 @@ def predictions(result):
     c_ratio = sizer.c_ratio(design, op.points["pair_in"].cgg)
     parts = sizer.noise(design, op, c_ratio)
     items["noise_uv"] = math.sqrt(sum(value ** 2 for value in parts.values())) * 1e6
+    if result.side and result.side.pseudo:
+        items.update(feedback.typical_chain(result.side, vref, caps["c2"], *TYPICAL))
     roots = {"poles_hz": [abs(p.real) for p in poles[:3]], "zeros_hz": [z.real for z in zeros[:2]],
              "pair_hz": pair_hz, "pair_q": pair_hz / abs(poles[1].real + poles[2].real),
              "fourth_hz": fourth_hz}
@@ -749,10 +751,12 @@ def predict_again(sizing_path, spec_path=SPEC, tables_folder=TABLES):
     """Predicted figures of the design in a sizing JSON, worked again with the code as it is now."""
     sizing = json.loads(Path(sizing_path).read_text())
     sizer = Sizer(load(spec_path), Tables(tables_folder))
-    side = None
-    if "reset" in sizing:
-        side = feedback.Feedback(design_from(sizing).switch, nulling_from(sizing), None, [], [], [],
-                                 reset_rows=sizing["reset"]["rows"])
+    chain = sizing["pseudoresistor"]
+    pseudo = feedback.Pseudo(chain["elements"], chain["width"], chain["length"], chain["vpr"])
+    context = (feedback.Elements(tables_folder), sizing["vref"], sizing["capacitors"]["c2_f"], sizer.supplies,
+               sizer.all_temps)
+    side = feedback.Feedback(design_from(sizing).switch, nulling_from(sizing), pseudo, [], [], [], context=context,
+                             reset_rows=sizing["reset"]["rows"])
     result = Result(sizer, design_from(sizing), sizing["vref"], [], [], [], [], side)
     _, _, items, _ = predictions(result)
     return items
@@ -789,7 +793,7 @@ def main(argv=None):
             parser.error("--again needs --predicted")
         try:
             write_predicted(args.predicted, predict_again(args.out, args.spec, args.tables))
-        except (OSError, KeyError, ValueError, ota.TableError) as error:
+        except (OSError, KeyError, ValueError, ota.TableError, feedback.FeedbackError) as error:
             print(f"prediction failed: {error}", file=sys.stderr)
             return 1
         print(f"wrote {args.predicted}")
