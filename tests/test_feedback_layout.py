@@ -14,10 +14,9 @@ from rockbed.layout import tech
 from rockbed.layout.draw import Drawing, write_gds
 from rockbed.layout.feedback_cells import (RESET_PORTS, PSEUDO_PORTS, REFERENCE_PORTS, draw_pseudo,
                                            draw_pseudo_ref, draw_reset, free_x)
-from rockbed.layout.narrow import CONTACTED_END, INNER_NODE, Gate, contact_spot, series_row
+from rockbed.layout.narrow import Gate, contact_spot, series_row
+from rockbed.layout.plan import CONTACTED_END, INNER_NODE, replica_well
 from rockbed.netlist import render_pseudo, render_pseudo_ref, render_reset
-from rockbed.sizing.feedback import Reset, reset_well_geometry
-from rockbed.sizing.ota import Group
 
 ROOT = Path(__file__).resolve().parents[1]
 NWELL_SPACE = 1.27  # nwell.2a
@@ -326,14 +325,12 @@ def test_well_nodes_come_from_the_sizing(sizing):
 
 
 @pytest.mark.parametrize("copies", [10, 7, 1])
-def test_replica_well_lies_within_its_planned_well(sizing, copies):
+def test_replica_well_is_its_planned_well(sizing, copies):
     groups = sizing["reset"]["groups"]
     groups["replica"]["fingers"] = copies
-    area, perimeter = reset_well_geometry(Reset(**{name: Group(**group) for name, group in groups.items()}))
     drawn = draw_reset(sizing)[1]["wells"][0]
     assert drawn["net"] == "vref"
-    assert drawn["area_um2"] <= area
-    assert drawn["perimeter_um"] <= perimeter
+    assert (drawn["area_um2"], drawn["perimeter_um"]) == pytest.approx(replica_well(groups), abs=1e-3)
 
 
 def test_reset_wells_are_spaced_by_nwell_rule(tmp_path, sizing):

@@ -5,10 +5,7 @@ import math
 import gdstk
 
 from . import tech
-
-
-def snap(value):
-    return round(round(value / tech.GRID) * tech.GRID, 3)
+from .tech import snap
 
 
 class Box:

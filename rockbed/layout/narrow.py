@@ -6,16 +6,9 @@ import gdstk
 
 from . import tech
 from .draw import Box, snap
+from .plan import CONTACT_GATE_SPACE, CONTACT_SIDE, TAP_HEIGHT, TAP_SPACE, WELL_ENCLOSE, series_layout
 
-# contacted diffusion, as short as the contact rules allow
-CONTACT_GATE_SPACE = tech.LICON_GATE_SPACE    # licon.11
-CONTACT_SIDE = 0.06                           # licon.5c, met across the finger
-CONTACT_END = 0.04                            # licon.5a, at the outer end of a row
-CONTACTED_NODE = 2 * CONTACT_GATE_SPACE + tech.LICON_SIZE
-CONTACTED_END = max(CONTACT_GATE_SPACE + tech.LICON_SIZE + CONTACT_END, tech.DIFF_EXTENSION)
 CONTACT_PITCH = tech.LICON_SIZE + tech.LICON_SPACE
-INNER_NODE = tech.POLY_SPACE
-POLY_DIFF_SPACE = 0.075                       # poly.4
 LI_DROP = 0.1                                 # li1 below a lone licon, for li.6's area
 
 # nsd.5a and psd.5a at 0.125 rather than tech's 0.13, which would bring psdm within licon.9's
@@ -29,16 +22,12 @@ BAR_START = tech.POLY_ENDCAP
 LI_POLY_ENCLOSE = 0.08                        # li.5
 POLY_LICON_ENCLOSE = 0.05                     # licon.8
 
-# tap strip along the bottom of a row, licon.7's 0.12 taken along the strip
-TAP_HEIGHT = tech.LICON_SIZE + 2 * CONTACT_SIDE
-TAP_SPACE = tech.DIFFTAP_SPACE
 TAP_END = tech.LICON_TAP_ENCLOSE
 
 # mcon with met1 around it, large enough for m1.6
 PAD_HALF = tech.MCON_SIZE / 2 + 0.075
 VIA_HALF = tech.VIA1_SIZE / 2 + tech.MET1_ENCLOSE_VIA1
 
-WELL_ENCLOSE = 0.18                           # difftap.8 and difftap.10
 LVTN_ENCLOSE = tech.LVTN_ENCLOSE_GATE
 
 
@@ -114,35 +103,10 @@ def series_row(drawing, x0, y0, nets, gates, contacted):
         if gate.length < tech.POLY_WIDTH:
             raise ValueError(f"gate length {gate.length} um is under poly.1a")
 
-    channels, nodes, segments = [], [], []
-    x = x0
-    for index, net in enumerate(nets):
-        left = gates[index - 1] if index > 0 else None
-        right = gates[index] if index < len(gates) else None
-        if left is None or right is None:
-            length = CONTACTED_END
-        else:
-            length = CONTACTED_NODE if contacted[index] else INNER_NODE
-        narrow = min(g.width for g in (left, right) if g is not None)
-        wide = max(g.width for g in (left, right) if g is not None)
-        node = Box(x, y0, x + length, y0 + narrow)
-        nodes.append(node)
-        segments.append(drawing.rect(tech.DIFF, node))
-        if wide > narrow:
-            if not contacted[index]:
-                raise ValueError(f"node {net} joins gates of unequal width, so it must be contacted")
-            if left.width > right.width:
-                step = Box(node.x0, y0, node.x1 - POLY_DIFF_SPACE, y0 + wide)
-            else:
-                step = Box(node.x0 + POLY_DIFF_SPACE, y0, node.x1, y0 + wide)
-            segments.append(drawing.rect(tech.DIFF, step))
-            nodes[-1] = step.union(node)
-        x += length
-        if right is not None:
-            channel = Box(x, y0, x + right.length, y0 + right.width)
-            channels.append(channel)
-            segments.append(drawing.rect(tech.DIFF, channel))
-            x += right.length
+    nodes, channels, segments = ([Box(*box) for box in boxes] for boxes in
+                                 series_layout(x0, y0, [(gate.width, gate.length) for gate in gates], contacted))
+    for segment in segments:
+        drawing.rect(tech.DIFF, segment)
 
     row = SeriesRow(y0, list(nets), list(gates), channels, nodes, segments)
     for channel in channels:

@@ -7,6 +7,8 @@ into islands where they do not. Dummies have their gate and both diffusions on a
 
 import math
 
+from . import tech
+
 KIT_PREFIX = "sky130_fd_pr__"
 
 
@@ -172,6 +174,181 @@ def reset_dummies(groups):
         "substrate": [dummy(names("substrate"), "vss", groups["sink"]),
                       dummy(names("substrate"), "vss", groups["tie"])],
     }
+
+
+# narrow series rows and the wells of the pseudoresistor and replica rows
+
+# contacted diffusion, as short as the contact rules allow
+CONTACT_GATE_SPACE = tech.LICON_GATE_SPACE    # licon.11
+CONTACT_SIDE = 0.06                           # licon.5c, met across the finger
+CONTACT_END = 0.04                            # licon.5a, at the outer end of a row
+CONTACTED_NODE = 2 * CONTACT_GATE_SPACE + tech.LICON_SIZE
+CONTACTED_END = max(CONTACT_GATE_SPACE + tech.LICON_SIZE + CONTACT_END, tech.DIFF_EXTENSION)
+INNER_NODE = tech.POLY_SPACE
+POLY_DIFF_SPACE = 0.075                       # poly.4
+
+# tap strip along the bottom of a row, licon.7's 0.12 taken along the strip
+TAP_HEIGHT = tech.LICON_SIZE + 2 * CONTACT_SIDE
+TAP_SPACE = tech.DIFFTAP_SPACE
+
+WELL_ENCLOSE = 0.18                           # difftap.8 and difftap.10
+
+
+def grid_box(x0, y0, x1, y1):
+    return (tech.snap(x0), tech.snap(y0), tech.snap(x1), tech.snap(y1))
+
+
+def extent(boxes):
+    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
+            max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
+def series_layout(x0, y0, gates, contacted):
+    """The diffusion of a series row from x0 with bottoms at y0, as (x0, y0, x1, y1) boxes on the grid.
+
+    gates holds each gate's (width, length) in um, and contacted says which of the nodes carry a
+    licon. Uncontacted nodes are the poly spacing long. A contacted node between gates of unequal
+    width widens beside the wider gate, poly.4 away from the other. Returns the nodes, the channels
+    and every diffusion box in the order in which they are drawn.
+    """
+    if not gates or len(contacted) != len(gates) + 1:
+        raise ValueError("a series row needs one gate or more and one node more than it has gates")
+    nodes, channels, segments = [], [], []
+    x = x0
+    for index in range(len(gates) + 1):
+        left = gates[index - 1] if index > 0 else None
+        right = gates[index] if index < len(gates) else None
+        if left is None or right is None:
+            length = CONTACTED_END
+        else:
+            length = CONTACTED_NODE if contacted[index] else INNER_NODE
+        widths = [gate[0] for gate in (left, right) if gate is not None]
+        narrow, wide = min(widths), max(widths)
+        node = grid_box(x, y0, x + length, y0 + narrow)
+        segments.append(node)
+        if wide > narrow:
+            if not contacted[index]:
+                raise ValueError(f"diffusion node {index} joins gates of unequal width, so it must be contacted")
+            if left[0] > right[0]:
+                step = grid_box(node[0], y0, node[2] - POLY_DIFF_SPACE, y0 + wide)
+            else:
+                step = grid_box(node[0] + POLY_DIFF_SPACE, y0, node[2], y0 + wide)
+            segments.append(step)
+            node = extent([step, node])
+        nodes.append(node)
+        x += length
+        if right is not None:
+            channel = grid_box(x, y0, x + right[1], y0 + right[0])
+            channels.append(channel)
+            segments.append(channel)
+            x += right[1]
+    return nodes, channels, segments
+
+
+def tap_under(x0, x1, y0):
+    """The tap strip from x0 to x1 below a row whose bottom is at y0."""
+    top = y0 - TAP_SPACE
+    return grid_box(x0, top - TAP_HEIGHT, x1, top)
+
+
+def outline(boxes):
+    """Area (um2) and perimeter (um) of the union of boxes, which must form one piece.
+
+    The boxes are cut on a grid of their own edges, in whole grid steps so that the sums are exact.
+    """
+    steps = [tuple(round(value / tech.GRID) for value in box) for box in boxes]
+    steps = [box for box in steps if box[2] > box[0] and box[3] > box[1]]
+    if not steps:
+        raise ValueError("a well needs at least one box of some area")
+    xs = sorted({box[0] for box in steps} | {box[2] for box in steps})
+    ys = sorted({box[1] for box in steps} | {box[3] for box in steps})
+    column, row = {x: i for i, x in enumerate(xs)}, {y: j for j, y in enumerate(ys)}
+    covered = set()
+    for x0, y0, x1, y1 in steps:
+        covered |= {(i, j) for i in range(column[x0], column[x1]) for j in range(row[y0], row[y1])}
+
+    area = perimeter = 0
+    for i, j in covered:
+        width, height = xs[i + 1] - xs[i], ys[j + 1] - ys[j]
+        area += width * height
+        perimeter += sum(height for di in (-1, 1) if (i + di, j) not in covered)
+        perimeter += sum(width for dj in (-1, 1) if (i, j + dj) not in covered)
+
+    # one piece, cells joined through their edges
+    start = next(iter(covered))
+    reached, todo = {start}, [start]
+    while todo:
+        i, j = todo.pop()
+        for near in ((i - 1, j), (i + 1, j), (i, j - 1), (i, j + 1)):
+            if near in covered and near not in reached:
+                reached.add(near)
+                todo.append(near)
+    if len(reached) != len(covered):
+        raise ValueError("the well's boxes form more than one piece")
+    return round(area * tech.GRID ** 2, 4), round(perimeter * tech.GRID, 4)
+
+
+def rows_well(rows):
+    """The n-well around rows of diffusion boxes at y 0 and the tap strip under all of them."""
+    span = extent([box for segments in rows for box in segments])
+    tap = tap_under(span[0], span[2], 0.0)
+    boxes = [box for segments in rows for box in segments] + [tap]
+    return outline([grid_box(box[0] - WELL_ENCLOSE, box[1] - WELL_ENCLOSE, box[2] + WELL_ENCLOSE,
+                             box[3] + WELL_ENCLOSE) for box in boxes])
+
+
+def gate_size(group, name):
+    """(width, length) of a sized group, each a number above zero."""
+    size = []
+    for key in ("width", "length"):
+        value = group.get(key) if isinstance(group, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ValueError(f"{name} needs a {key} above zero in um, not {value!r}")
+        size.append(float(value))
+    return tuple(size)
+
+
+def whole_count(value, name):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"{name} must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def chain_well(pseudo, switch=None):
+    """Area (um2) and perimeter (um) of a pseudoresistor chain's n-well as the chain cells draw it.
+
+    pseudo holds the elements, width and length of the chain. The reference chain has its switch
+    after the last element, in the same row and well, and a switch wider than the elements widens
+    the row beside it.
+    """
+    count = whole_count(pseudo.get("elements") if isinstance(pseudo, dict) else None, "the chain's elements")
+    gates = [gate_size(pseudo, "the chain's element")] * count
+    contacted = [True] + [False] * (count - 1) + [True]
+    if switch is not None:
+        gates.append(gate_size(switch, "the reference switch"))
+        contacted.append(True)
+    return rows_well([series_layout(0.0, 0.0, gates, contacted)[2]])
+
+
+def replica_well(groups):
+    """Area (um2) and perimeter (um) of the reset cell's replica n-well as the reset cell draws it.
+
+    The row holds a dummy, the copies and, where an even count of copies ends it on vref, the
+    second dummy. An odd count ends it on g, so the second dummy takes an island of its own to the
+    right, in the same well.
+    """
+    replica = groups.get("replica") if isinstance(groups, dict) else None
+    copies = whole_count(replica.get("fingers") if isinstance(replica, dict) else None, "the replica's copies")
+    first, last = (gate_size(dummy, "the replica's dummy") for dummy in reset_dummies(groups)["replica"])
+    gates = [first] + [gate_size(replica, "the replica")] * copies
+    shared_end = copies % 2 == 0
+    if shared_end:
+        gates.append(last)
+    row = series_layout(0.0, 0.0, gates, [True] * (len(gates) + 1))[2]
+    rows = [row]
+    if not shared_end:
+        rows.append(series_layout(extent(row)[2] + TAP_SPACE, 0.0, [last], [True, True])[2])
+    return rows_well(rows)
 
 
 # capacitor arrays

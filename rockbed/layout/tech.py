@@ -37,6 +37,11 @@ LABEL = {
 
 GRID = 0.005  # x.1b, every vertex on a 5 nm grid
 
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
 # wells and implants
 NWELL_WIDTH = 0.84            # nwell.1
 NWELL_ENCLOSE_TAP = 0.18      # difftap.10, nwell around n+ tap
