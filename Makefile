@@ -37,7 +37,7 @@ bench-tables:
 # reuses it. make tables must come first on a fresh tree.
 SIZE_KEY := $(BUILD)/preamp/size.key
 SIZE_INPUTS := $(sort $(wildcard rockbed/sizing/*.py)) rockbed/devices.py rockbed/tables.py rockbed/spec.py \
-	rockbed/netlist.py rockbed/layout/plan.py $(sort $(wildcard templates/*.j2)) specs/preamp.yaml \
+	rockbed/netlist.py rockbed/layout/plan.py rockbed/layout/tech.py $(sort $(wildcard templates/*.j2)) specs/preamp.yaml \
 	signoff/preamp.limits.toml
 
 size:

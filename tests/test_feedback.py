@@ -497,31 +497,6 @@ def test_worst_hot_f_low_takes_the_largest_in_either_order():
     assert feedback.worst_hot_f_low(rows[::-1]) == 7.0
 
 
-def test_planned_well_by_hand():
-    area, perimeter = feedback.well_geometry(Pseudo(2, 0.42, 20.0), Group("pfet_01v8_lvt", 5.0, 1.0, 1))
-    along = 2 * 20 + 1 + 4 * 0.58 + 2 * 0.18
-    across = 5 + 2 * 0.18 + 1.0
-    assert area == pytest.approx(along * across)
-    assert perimeter == pytest.approx(2 * (along + across))
-
-
-def test_planned_well_of_a_chain_alone_by_hand():
-    area, perimeter = feedback.well_geometry(Pseudo(2, 0.42, 20.0))
-    along = 2 * 20 + 3 * 0.58 + 2 * 0.18
-    across = 0.42 + 2 * 0.18 + 1.0
-    assert area == pytest.approx(along * across)
-    assert perimeter == pytest.approx(2 * (along + across))
-
-
-def test_planned_well_of_the_replica_by_hand():
-    area, perimeter = feedback.reset_well_geometry(feedback.reset_cell(CHAIN, 8, 4))
-    # eight copies and a dummy at each end in one row share eleven diffusions
-    along = 10 * 20 + 11 * 0.58 + 2 * 0.18
-    across = 0.42 + 2 * 0.18 + 1.0
-    assert area == pytest.approx(along * across)
-    assert perimeter == pytest.approx(2 * (along + across))
-
-
 # the network run, on stand-in cells whose figures are known by hand
 
 @pytest.fixture(scope="module")

@@ -60,13 +60,6 @@ NORMAL_MARGIN_MIN = 60.0
 
 FREQS = np.logspace(0, 8, 601)
 
-# planned well of one pseudoresistor until it is drawn: n-well enclosure of p+ diffusion and
-# an n+ tap strip along one side
-WELL_ENCLOSURE = 0.18
-TAP_STRIP = 1.0
-CONTACTED_DIFFUSION = 0.58
-
-
 class FeedbackError(Exception):
     pass
 
@@ -522,33 +515,6 @@ def choose_pseudo(elements, vref, switch, c2, supplies, corners, hot=85, counts=
     best = min(fitting, key=lambda row: (row["area_um2"], row["elements"]))
     best["chosen"] = True
     return Pseudo(best["elements"], best["width"], best["length"]), rows
-
-
-def row_well(gates, gate_length, width):
-    """Area (um2) and perimeter (um) of a planned n-well around one row of gates that share their
-    diffusions, with the tap strip along one side."""
-    along = gate_length + (gates + 1) * CONTACTED_DIFFUSION + 2 * WELL_ENCLOSURE
-    across = width + 2 * WELL_ENCLOSURE + TAP_STRIP
-    return along * across, 2 * (along + across)
-
-
-def well_geometry(pseudo, switch=None):
-    """Planned n-well of a chain, with the reference side's switch in the row where it has one."""
-    if switch is None:
-        return row_well(pseudo.elements, pseudo.elements * pseudo.length, pseudo.width)
-    return row_well(pseudo.elements + 1, pseudo.elements * pseudo.length + switch.length,
-                    max(pseudo.width, switch.width))
-
-
-# a dummy copy of the replica at each end of its row, in the replica's well
-REPLICA_DUMMIES = 2
-
-
-def reset_well_geometry(reset):
-    """Planned n-well of the reset cell's replica, its copies and their end dummies in one row."""
-    replica = reset.replica
-    gates = replica.fingers + REPLICA_DUMMIES
-    return row_well(gates, gates * replica.length, replica.width)
 
 
 # ngspice runs of the feedback network

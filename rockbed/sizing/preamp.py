@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import devices
+from ..layout import plan
 from ..spec import load
 from ..tables import LIMITS, lock_corners, lock_temps
 from . import feedback, ota
@@ -704,9 +705,11 @@ def feedback_json(result):
     if side is None:
         return {}
     pseudo = side.pseudo
-    chain_area, chain_perimeter = feedback.well_geometry(pseudo)
-    ref_area, ref_perimeter = feedback.well_geometry(pseudo, side.switch)
-    reset_area, reset_perimeter = feedback.reset_well_geometry(side.reset)
+    element = {"elements": pseudo.elements, "width": pseudo.width, "length": pseudo.length}
+    chain_area, chain_perimeter = plan.chain_well(element)
+    ref_area, ref_perimeter = plan.chain_well(element, asdict(side.switch))
+    reset_groups = {name: asdict(group) for name, group in side.reset.groups().items()}
+    reset_area, reset_perimeter = plan.replica_well(reset_groups)
     data = {
         "pseudoresistor": {"device": feedback.ELEMENT, "elements": pseudo.elements, "width": pseudo.width,
                            "length": pseudo.length, "vpr": pseudo.vpr, "search": side.pseudo_rows},
@@ -718,7 +721,7 @@ def feedback_json(result):
         "c2": {"device": devices.KIT_PREFIX + devices.MIM, "unit_um": design.unit_um, "units": design.c2_units,
                "rows": 1, "cols": design.c2_units},
         "inverter": {name: asdict(group) for name, group in INVERTER.items()},
-        # the pseudoresistor and replica wells, each tied to its driven end; planned size until drawn
+        # the pseudoresistor and replica wells, each tied to its driven end, at the size that the cells draw
         "wells": [{"node": "out", "area_um2": chain_area, "perimeter_um": chain_perimeter},
                   {"node": "vref", "area_um2": ref_area, "perimeter_um": ref_perimeter},
                   {"node": "vref", "area_um2": reset_area, "perimeter_um": reset_perimeter}],
