@@ -478,6 +478,8 @@ NETWORK_FIELDS = ("vdd", "temp", "f_low_hz", "f_low_plus_hz", "f_low_minus_hz", 
 WELLS = (("out", "feedback", "chain from inn to out"), ("vref", "reference", "chain and switch from inp to vref"),
          ("vref", "reset replica", "diode-connected copies on vref"))
 SIGN_NAMES = {"plus": "+1 mV", "minus": "-1 mV"}
+# drawn and planned wells agree to this fraction of the drawn figure
+WELL_TOLERANCE = 0.01
 
 
 def network_points(sizing):
@@ -530,8 +532,9 @@ def pseudoresistor_section(sizing, limits, size_note):
         "that the specification asks for.\n")
     add("Each chain has an n-well of its own, tied to its driven end, and the reference side's switch shares "
         "its chain's well. The replica of the reset cell has a third well, on `vref`. Each well's junction to "
-        "the substrate then loads `out` or `vref`, which are driven, and not an OTA input. The wells are planned "
-        "sizes until the layout draws them, and the benches place them as diodes.\n")
+        "the substrate then loads `out` or `vref`, which are driven, and not an OTA input. The sizing works "
+        "out each well's area and perimeter from its rows as the cells draw them, and the benches place the "
+        "wells as diodes.\n")
     add(table(["Side", "Devices", "Well node", "Well area (um2)", "Well perimeter (um)"],
               [[side, devices_note, f"`{well['node']}`", f"{well['area_um2']:.1f}", f"{well['perimeter_um']:.1f}"]
                for (_, side, devices_note), well in zip(WELLS, wells)]) + "\n")
@@ -1172,10 +1175,10 @@ def layout_section(sizing, cells):
     if not wells:
         raise ReportError("the layout record holds no pseudoresistor well")
     planned = need_rows(sizing, ("wells",), ("area_um2", "perimeter_um"), ("node",))
-    add("The benches place one n-well diode per pseudoresistor well with the sizing's planned area and "
-        "perimeter. The feedback cells' drawn n-wells are these, each tied to the port that the block "
-        "connects to the node that the sizing names. The hold pfet's well on `vdd` has no diode in the "
-        "benches, because it sits on the supply.\n")
+    add("The benches place one n-well diode per pseudoresistor well, with the area and perimeter that the "
+        "sizing works out from the same row plan as the drawing. The feedback cells' drawn n-wells are these, "
+        "each tied to the port that the block connects to the node that the sizing names. The hold pfet's well "
+        "on `vdd` has no diode in the benches, because it sits on the supply.\n")
     well_rows = []
     for name, well in wells:
         plan = well.get("planned")
@@ -1187,15 +1190,23 @@ def layout_section(sizing, cells):
                           f"{well['perimeter_um']:.1f}", plan_cells[1]])
     add(table(["Cell", "Tied to", "Block node", "Drawn area (um2)", "Planned area (um2)", "Drawn perimeter (um)",
                "Planned perimeter (um)"], well_rows) + "\n")
-    larger = [f"{name} ({well['net']})" for name, well in wells
-              if well.get("planned") and (well["area_um2"] > well["planned"]["area_um2"]
-                                          or well["perimeter_um"] > well["planned"]["perimeter_um"])]
+
+    def past(well, sign):
+        return any(sign * (well[key] - well["planned"][key]) > WELL_TOLERANCE * well[key]
+                   for key in ("area_um2", "perimeter_um"))
+
+    planned_wells = [(name, well) for name, well in wells if well.get("planned")]
+    larger = [f"{name} ({well['net']})" for name, well in planned_wells if past(well, 1)]
+    smaller = [f"{name} ({well['net']})" for name, well in planned_wells if past(well, -1)]
     if larger:
         add(f"The drawn well is larger than planned in {', '.join(larger)}, so the benches' diodes understate "
             f"its junction there.\n")
-    else:
-        add(f"Every drawn well of the {len(planned)} planned is no larger than planned, so the benches' "
-            "diodes overstate rather than understate the junction leakage.\n")
+    if smaller:
+        add(f"The drawn well is smaller than planned in {', '.join(smaller)}, so the benches' diodes overstate "
+            f"its junction there.\n")
+    if not larger and not smaller:
+        add(f"Every drawn well of the {len(planned)} planned is within {WELL_TOLERANCE * 100:g} % of its planned area "
+            "and perimeter, so the benches' diodes are the drawn junctions.\n")
     return "\n".join(out)
 
 

@@ -807,17 +807,36 @@ def test_layout_section_tables_extent_and_wells():
     # 40 x 30 um by hand
     assert "| preamp_c2 | 40.0 x 30.0 | 1200 |" in text
     assert "| preamp_pseudo | driven | out | 55.0 |" in text
-    assert "no larger than planned" in text
+    assert "within 1 % of its planned area and perimeter" in text
 
 
 @pytest.mark.parametrize("key", ["area_um2", "perimeter_um"])
-def test_layout_section_names_a_well_larger_than_planned(key):
+@pytest.mark.parametrize("factor, verdict", [
+    (1.0102, "is larger than planned in preamp_pseudo (driven)"),
+    (0.9898, "is smaller than planned in preamp_pseudo (driven)"),
+    (1.0098, "within 1 % of its planned area"),
+    (0.9902, "within 1 % of its planned area"),
+])
+def test_layout_section_judges_each_well_against_its_plan(key, factor, verdict):
     sizing = json.loads(SIZING.read_text())
     cells = layout_case(sizing)
     well = cells["preamp_pseudo"]["wells"][0]
-    well[key] = well["planned"][key] + 0.01
+    well["area_um2"], well["perimeter_um"] = well["planned"]["area_um2"], well["planned"]["perimeter_um"]
+    well[key] = well["planned"][key] * factor
+    text = layout_section(sizing, cells)
+    assert verdict in text
+    assert sum(phrase in text for phrase in ("larger than planned", "smaller than planned", "within 1 %")) == 1
+
+
+def test_layout_section_names_larger_and_smaller_wells_apart():
+    sizing = json.loads(SIZING.read_text())
+    cells = layout_case(sizing)
+    well = cells["preamp_pseudo"]["wells"][0]
+    well["area_um2"] = well["planned"]["area_um2"] * 1.1
+    well["perimeter_um"] = well["planned"]["perimeter_um"] * 0.9
     text = layout_section(sizing, cells)
     assert "larger than planned in preamp_pseudo (driven)" in text
+    assert "smaller than planned in preamp_pseudo (driven)" in text
 
 
 def test_layout_section_refuses_a_record_without_wells():
