@@ -1206,7 +1206,7 @@ def layout_section(sizing, cells):
             f"its junction there.\n")
     if not larger and not smaller:
         add(f"Every drawn well of the {len(planned)} planned is within {WELL_TOLERANCE * 100:g} % of its planned area "
-            "and perimeter, so the benches' diodes are the drawn junctions.\n")
+            "and perimeter, so the benches' diodes take the drawn wells' area and perimeter.\n")
     return "\n".join(out)
 
 
