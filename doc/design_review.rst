@@ -39,10 +39,12 @@ Findings of the first review
        each pseudoresistor well to its driven port, and ``make check-layout`` fails a well on any
        other net, an open tie or a miscount (``tests/test_check_layout.py``,
        ``test_open_well_tie_fails``, ``test_well_on_vdd_fails``); the fault
-       ``well_to_vdd`` is caught by LVS in the ``signoff run`` of CI. The drawn wells are 26 to
-       44 % smaller in area than the planned ones that the diodes take (the drawn cells section
-       of "Preamplifier OTA sizing report"), so the diodes on the extracted block still take the
-       planned wells (``rockbed:report:preamp``).
+       ``well_to_vdd`` is caught by LVS in the ``signoff run`` of CI. The layout plan works out
+       each well's area and perimeter as the cells draw it, the sizing hands those to the
+       benches' diodes, and ``tests/test_well_plan.py`` holds the plan to the merged n-well of
+       the drawn GDS within 1 % over chains of 2 to 4 elements, three switch widths and odd and
+       even replica counts. Each well's node is the one that "n-well diodes of the
+       pseudoresistors" chose from runs of the whole block.
    * - DR-2
      - A short chain of pseudoresistor elements leaks so much at 85 C that f_L and the
        noise row fail at the fast corners.
@@ -79,7 +81,7 @@ Findings of the first review
      - serious
      - A width grid with a point in every bin the designs use, and every lookup at the
        device's own width per finger and L.
-     - In part. The full tables hold 10 to 16 widths per finger with at least one in
+     - The full tables hold 10 to 16 widths per finger with at least one in
        every bin (``tests/test_tables.py``, ``test_full_grid_has_a_width_in_every_bin``), and
        every lookup takes the device's own width per finger and L. The leakage per
        micron of a pfet_01v8_lvt at L 20 um differs between W 0.42 and 5 um as a direct
@@ -87,18 +89,22 @@ Findings of the first review
        a ratio of 1.85 at tt, 27 C), and table points match direct operating points
        within 1 % (``test_table_points_match_a_direct_operating_point``,
        ``test_full_table_point_at_fs_85_c_matches_a_direct_operating_point``). The 15 %
-       prediction check waits on ``rockbed:invariant:prediction``.
+       prediction check now holds f_L of the whole block, from the element table at its
+       operating point, C2 and the input junction, within 15 % of an ngspice AC run of the
+       schematic at tt, 27 C, 1.2 V (3.62 %), and the chain's resistance in normal operation
+       (2.09 %) and in reset (4.14 %), in ``make check-prediction`` of ``make all``
+       (``tests/test_check_prediction.py``).
    * - DR-5
      - Tables that start at 50 mV of VDS miss the few millivolts at which the elements
        sit, and f_L comes out 7.6 times too low.
      - serious
      - VDS points from 0 to 100 mV and a table of the element itself.
-     - In part. The tables have VDS points of 0, 1, 5, 10, 25, 50 and 100 mV, and the
+     - The tables have VDS points of 0, 1, 5, 10, 25, 50 and 100 mV, and the
        element table gives current and incremental resistance from -0.3 to 0.3 V with
        millivolt points. Its resistance at +1 and -1 mV matches an AC run of one element
        in ngspice within 1 % at 27 and 85 C
-       (``test_element_resistance_at_1_mv_matches_ngspice``). The f_L line of the
-       prediction check waits on ``rockbed:invariant:prediction``.
+       (``test_element_resistance_at_1_mv_matches_ngspice``). ``make check-prediction``
+       holds f_L of the whole block within 15 % of ngspice at typical (DR-4).
    * - DR-6
      - An element gated on the OTA input puts its gate-to-body capacitance across C2 and
        costs more than 1 dB of gain.
@@ -138,8 +144,8 @@ Findings of the first review
        ``test_operating_point_takes_gm_from_weak_inversion_gm``). ``make
        check-prediction`` holds every predicted gm, current and OTA pole within 15 % of
        ngspice at typical, and the fault ``zeta_dropped`` in ``signoff/preamp.toml``
-       makes it fail (15 of 24 figures off, in a run by hand and in the ``signoff
-       run`` of CI). f_H is centred with the kit's low and high MIM values (6.0 to 9.6 kHz
+       makes it fail (15 of 27 figures off, in a run of the patched copy and in the
+       ``signoff run`` of CI). f_H is centred with the kit's low and high MIM values (6.0 to 9.6 kHz
        over every point and MIM value in the sizing report). On the extracted block f_H is 5.77
        to 8.95 kHz at every point and 7.12 to 7.35 kHz on the 40 samples (``signoff run signoff/preamp.toml`` on the extracted block).
    * - DR-8

@@ -93,15 +93,15 @@ def diffusion(width, length=DIFFUSION_EXTENSION):
     return {"area": f"{area:.4g}", "perimeter": f"{perimeter:.4g}"}
 
 
-def chain_elements(pseudo, shared_input):
+def chain_elements(pseudo, shared_input=None):
     """The chain's elements from input to driven. Where the reset switch sits beside the first
-    element, the switch carries the one diffusion on input."""
+    element, shared_input is the first element's part of the one diffusion on input."""
     count = pseudo["elements"]
     nodes = ["input"] + [f"n{k}" for k in range(1, count)] + ["driven"]
     one = diffusion(pseudo["width"])
     elements = []
     for k in range(count):
-        drain = {"area": "0", "perimeter": "0"} if k == 0 and shared_input else one
+        drain = shared_input if k == 0 and shared_input else one
         elements.append({"a": nodes[k], "b": nodes[k + 1], "ad": drain["area"], "pd": drain["perimeter"],
                          "as_": one["area"], "ps": one["perimeter"]})
     return elements
@@ -110,18 +110,24 @@ def chain_elements(pseudo, shared_input):
 def render_pseudo(sizing):
     pseudo = sizing["pseudoresistor"]
     return environment().get_template("preamp_pseudo.spice.j2").render(
-        elements=chain_elements(pseudo, shared_input=False), device=KIT_PREFIX + pseudo["device"],
+        elements=chain_elements(pseudo), device=KIT_PREFIX + pseudo["device"],
         width=pseudo["width"], length=pseudo["length"])
 
 
 def render_pseudo_ref(sizing):
     pseudo, switch = sizing["pseudoresistor"], sizing["groups"]["switch"]
     own = diffusion(switch["width"])
+
+    # The switch and the first element split the input diffusion between them. BSIM4 gives a
+    # device with ad and pd of 0 a fixed junction current of its own, which at 27 C is some
+    # hundred times the real junction's and would set the reference side's corner.
+    area, perimeter = junction_geometry(switch["width"])
+    half = {"area": f"{area / 2:.4g}", "perimeter": f"{perimeter / 2:.4g}"}
     return environment().get_template("preamp_pseudo_ref.spice.j2").render(
-        elements=chain_elements(pseudo, shared_input=True), device=KIT_PREFIX + pseudo["device"],
+        elements=chain_elements(pseudo, shared_input=half), device=KIT_PREFIX + pseudo["device"],
         width=pseudo["width"], length=pseudo["length"],
-        switch={"width": switch["width"], "length": switch["length"], "ad": own["area"],
-                "as_": own["area"], "pd": own["perimeter"], "ps": own["perimeter"]})
+        switch={"width": switch["width"], "length": switch["length"], "ad": half["area"],
+                "as_": own["area"], "pd": half["perimeter"], "ps": own["perimeter"]})
 
 
 # the reset cell's switches: drain, gate, source and body

@@ -188,13 +188,17 @@ def test_block_netlist_holds_both_sides_the_reset_and_the_inverter(sizing):
     assert elements[0].split()[1] == "input" and "ad=0 " not in elements[0]
     assert not re.search(r"^XS ", pseudo, re.M)
 
-    # the reference side: the switch shares the input diffusion
+    # the reference side: the switch and the first element split the input diffusion, so neither
+    # has a zero drain, which BSIM4 would give a fixed junction current of its own
     reference = cells["preamp_pseudo_ref"]
     elements = [line for line in reference.splitlines() if line.startswith("XE")]
-    assert elements[0].split()[1] == "input" and "ad=0 " in elements[0]
     switch = sizing["groups"]["switch"]
-    assert re.search(rf"^XS input swg driven driven \S*pfet_01v8_lvt W={switch['width']} L={switch['length']} ",
-                     reference, re.M)
+    found = re.search(rf"^XS input swg driven driven \S*pfet_01v8_lvt W={switch['width']} L={switch['length']} "
+                      r"nf=1 ad=(\S+) as=(\S+) pd=(\S+) ps=(\S+)$", reference, re.M)
+    assert found
+    first = dict(item.split("=") for item in elements[0].split()[6:])
+    assert elements[0].split()[1] == "input" and first["ad"] == found.group(1) and first["pd"] == found.group(3)
+    assert float(first["ad"]) + float(found.group(1)) == pytest.approx(float(found.group(2)), rel=1e-3)
 
     c2 = cells["preamp_c2"]
     assert sum(line.startswith("XC") for line in c2.splitlines()) == sizing["capacitors"]["c2_units"]

@@ -15,7 +15,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..layout.narrow import CONTACTED_END
+from ..layout.plan import CONTACTED_END
 from ..netlist import render_benches, render_cells
 
 ROOT = Path(__file__).resolve().parents[2]

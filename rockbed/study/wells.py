@@ -623,8 +623,9 @@ def document(study, attempts, sizing):
         "`python3 -m rockbed.study.hot` as part of `make study-wells`.\n")
     add(attempt_table + "\n")
     best = verdicts["c2_three_units"]["worst_hot_fl_hz"]
-    add(f"The minimum input diffusion that the rules allow (0.265 um against the schematic's 0.29 um) lowers f_L "
-        f"by about 5 %, as review finding R5-5 expects. The drawn chain cells already use it, so the extracted "
+    today, thinner = verdicts["today"]["worst_hot_fl_hz"], verdicts["minimum_diffusion"]["worst_hot_fl_hz"]
+    add(f"The minimum input diffusion that the rules allow (0.265 um against the schematic's 0.29 um) lowers the "
+        f"worst f_L by {100 * (1 - thinner / today):.1f} %, as review finding R5-5 expects. The drawn chain cells already use it, so the extracted "
         f"block carries it. C2 of three units with C1 scaled to {by_name['c2_three_units']['c1_units']} units a "
         f"side brings the worst f_L at 125 C to {figure(best, '.1f')} Hz and keeps every binding row at 85 C on "
         f"the schematic. The substrate-facing element opens the DC loop, as review finding R5-1 explains: its n+ "
@@ -634,8 +635,8 @@ def document(study, attempts, sizing):
         f"of array at "
         f"{UNIT_SLOT_UM2:.1f} um2 a slot before the ring grows. The plan's compact block is about 64,000 um2 "
         "with two units, already over the 60,000 um2 stretch row, and three units would take it to about "
-        f"{64000 + extra_area:,.0f} um2, out of that row's reach. With two units the 125 C row misses by about "
-        "a fifth. We therefore keep C2 at two units, so that the area row keeps a path, and the 125 C row stays "
+        f"{64000 + extra_area:,.0f} um2, out of that row's reach. With two units the 125 C row misses by "
+        f"{100 * (today / F_LOW_MAX - 1):.0f} % on the schematic. We therefore keep C2 at two units, so that the area row keeps a path, and the 125 C row stays "
         "open with these three attempts and its best figure.\n")
     return "\n".join(out) + "\n", choice
 

@@ -24,7 +24,9 @@ feedback side (C2, its chain, C1) mirrored on the right, and the reset cell and 
 in a band under the C1 arrays. Every cell and the block pass DRC, LVS and extraction in
 `signoff run`, and the specification's benches run on the extracted block at every corner,
 supply and temperature and on 40 mismatch samples, where every binding row holds, so
-`signoff run signoff/preamp.toml` ends in `SIGNOFF PASS`. The project's own open items, the
+`signoff run signoff/preamp.toml` ends in `SIGNOFF PASS`. A study of the pseudoresistors' n-well
+diodes on the whole schematic (`doc/well_diodes.md`) chose the node of each well, which the sizing,
+the netlists and the layout check read, and records the attempts at the 125 C stretch row. The project's own open items, the
 POR among them, are listed, one row per item,
 in `signoff/pending`.
 
@@ -67,7 +69,7 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 | Layout | `make layout` | `build/gds/*.gds` (each cell, the inverter and the block `preamp.gds`), `build/preamp/layout.json` |
 | Own layout check | `make check-layout` | pass or fail for each drawn cell and the whole block, with the places: the pair's closed guard rings, a dummy on its supplies at both ends of the pair's and the OTA's rows, each n-well tied to its one net with the pseudoresistor wells counted and no pseudoresistor gate on an OTA input, and the dummy ring of every MIM array |
 | Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop`, `psrr`, `cmrr`, `op` and `ac` benches at every corner, supply and temperature, the `powerup` bench at the extremes, the layout record (extents and drawn wells), Cpar measured on the extracted block (`signoff extract`, then `python3 -m rockbed.extracted`) and the `ac` bench on the extracted block at the lowest schematic point |
-| Prediction check | `make check-prediction` | pass or fail: every predicted gm, current and OTA pole within 15 % of ngspice at tt, 27 C, 1.2 V |
+| Prediction check | `make check-prediction` | pass or fail: every predicted gm, current and OTA pole, f_L of the whole block and the feedback chain's resistance in normal operation and in reset, within 15 % of ngspice at tt, 27 C, 1.2 V |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
 | Well study | `make study-wells` | `doc/well_diodes.md`, its per-point table `doc/well_diodes.csv` and the node of each well in `doc/well_diodes.json`, which the sizing reads; from runs of the whole schematic with each pseudoresistor well on each candidate node, and the attempts at f_L at 125 C; about 6 minutes on 8 cores, not run in CI |
 | AC-coupling comparison | `make study-ac-coupling` | `doc/ac_coupling.md`: table 5.1 of the reference thesis beside the weak-inversion model and ngspice on SKY130, a comparison and never a pass mark |

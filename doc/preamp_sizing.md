@@ -29,7 +29,7 @@ The pair's fingers count one side, and both sides are drawn A B B A with a dummy
 
 ## Predicted against simulated at typical
 
-The simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an open-loop `.ac` with the feedback network as load), made by `make report` on 2026-12-24 15:39 UTC.
+The OTA's simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an open-loop `.ac` with the feedback network as load), made by `make report` on 2026-12-24 20:36 UTC. f_L comes from the ac bench on the whole schematic, and the feedback chain's R from direct runs of the chain cell and of the reset cell at the same point.
 
 | Figure | Predicted | Simulated | Error | Within 15 % |
 |---|---|---|---|---|
@@ -57,6 +57,9 @@ The simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then 
 | f_high_hz | 7.65e+03 | 8.13e+03 | 5.9 % | yes |
 | idd_a | 8.388e-06 | 8.393e-06 | 0.1 % | yes |
 | noise_uv | 3.06 | 3.11 | 1.7 % | yes |
+| f_low_hz | 0.00315 | 0.00304 | 3.6 % | yes |
+| chain.r_ohm | 2.526e+14 | 2.580e+14 | 2.1 % | yes |
+| chain.r_reset_ohm | 4.998e+08 | 4.800e+08 | 4.1 % | yes |
 
 The worst figure is zero1_hz at 6.6 %. The gains and currents are summed over each group's fingers. Poles and zeros are in Hz, and a positive zero lies in the right half plane. The second pole is taken as one over the sum of the time constants of the poles after the dominant one, less those of the left-half-plane zeros after the first zero, which sets the phase that the loop sees. The simulated figures come from a least-squares fit of one pole, one pole pair, one more pole and one zero to the simulated open-loop response up to 1 MHz, which stays within 0.31 dB and 1.3 degrees of it. The gain-bandwidth is the gain at 10000 Hz times that frequency, in the prediction and the run alike.
 
@@ -208,7 +211,7 @@ The loads tried for the chosen pair, with the noise factor at 85 C and their wor
 
 ## Open-loop gain, f_H and supply current
 
-Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 15:39 UTC). f_H is beta gm1/(2 pi Cc) with beta = C2/(C1 + C2 + Cin), at the lock corner's own capacitance and over the kit's low, nominal and high MIM values. The supply current counts the reference, the tail and the second stage.
+Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 20:36 UTC). f_H is beta gm1/(2 pi Cc) with beta = C2/(C1 + C2 + Cin), at the lock corner's own capacitance and over the kit's low, nominal and high MIM values. The supply current counts the reference, the tail and the second stage.
 
 | Point | Gain, tables (dB) | Gain, ngspice (dB) | f_H (Hz) | f_H, low MIM | f_H, high MIM | Supply (uA) |
 |---|---|---|---|---|---|---|
@@ -286,13 +289,15 @@ Each OTA input has C2 back to its driven node and, across C2, a pseudoresistor. 
 
 Each pseudoresistor is a chain of 2 pfet_01v8_lvt elements, W 0.42 um and L 20 um, in series. In normal operation the feedback chain's gates (`vpr`) sit on vdd, and the reference chain's gates are on vdd at all times, so every element is held off. The gate offset above the diffusions is smallest at the lowest supply. At 1.08 V, with the diffusions at `vref` (0.620 V), the offset is 0.460 V, above the 0.3 V that the specification asks for.
 
-Each chain has an n-well of its own, tied to its driven end, and the reference side's switch shares its chain's well. The replica of the reset cell has a third well, on `vref`. Each well's junction to the substrate then loads `out` or `vref`, which are driven, and not an OTA input. The wells are planned sizes until the layout draws them, and the benches place them as diodes.
+Each chain has an n-well of its own, tied to its driven end, and the reference side's switch shares its chain's well. The replica of the reset cell has a third well, on `vref`. Each well's junction to the substrate then loads `out` or `vref`, which are driven, and not an OTA input. The sizing works out each well's area and perimeter from its rows as the cells draw them, and the benches place the wells as diodes.
 
 | Side | Devices | Well node | Well area (um2) | Well perimeter (um) |
 |---|---|---|---|---|
-| feedback | chain from inn to out | `out` | 74.9 | 87.8 |
-| reference | chain and switch from inp to vref | `vref` | 104.3 | 93.1 |
-| reset replica | diode-connected copies on vref | `vref` | 441.3 | 499.4 |
+| feedback | chain from inn to out | `out` | 55.1 | 84.9 |
+| reference | chain and switch from inp to vref | `vref` | 58.8 | 89.6 |
+| reset replica | diode-connected copies on vref | `vref` | 326.9 | 490.6 |
+
+The node of each well is the one that the study of the n-well diodes chose from runs of the whole block with every well on each candidate node ("n-well diodes of the pseudoresistors", section "Choice"). The sizing reads that choice.
 
 The chain was picked in two steps. A pre-screen on the element tables takes chains of 2 to 4 elements at each length, at 85 C, at every section and at the lowest and highest supply. A chain fits when its f_L stays under 10 Hz and its R above 60 Gohm, which the pseudoresistor's noise budget needs. The chains that fit then go to the feedback-network run in order of gate area, and the first whose f_L stays under 15 Hz at 85 C is kept. The network run tried 2 x L 20 um, 1.06 Hz (highest f_L at 85 C).
 
@@ -302,7 +307,7 @@ The chain was picked in two steps. A pre-screen on the element tables takes chai
 | 3 | 0.42 | 20 | 25.20 | 801 Gohm | 0.993 | yes |
 | 4 | 0.42 | 20 | 33.60 | 809 Gohm | 0.984 | yes |
 
-The element figures below are at 1.08 V, where the offset is smallest, at every section and temperature. r is one element's incremental resistance at 1 mV across it, c its capacitance from the input diffusion to the well, and g that diffusion's junction conductance. R is the feedback chain and the junction of its input diffusion in parallel, which set f_L. The open switch column is the reference side's switch, which sits beside that side's chain and not in the feedback path. The table's f_L is 1/(2 pi R C2) with C2 at its nominal 200 fF. The network's f_L comes from the feedback-network ngspice run of `make size` that wrote the sizing on 2026-12-24 15:19 UTC. That run holds C2, the feedback chain and C1 with the OTA input kept at `vref`, as an ideal amplifier keeps it, and f_L is the worse of the two signs of the element voltage (1 mV either way).
+The element figures below are at 1.08 V, where the offset is smallest, at every section and temperature. r is one element's incremental resistance at 1 mV across it, c its capacitance from the input diffusion to the well, and g that diffusion's junction conductance. R is the feedback chain and the junction of its input diffusion in parallel, which set f_L. The open switch column is the reference side's switch, which sits beside that side's chain and not in the feedback path. The table's f_L is 1/(2 pi R C2) with C2 at its nominal 200 fF. The network's f_L comes from the feedback-network ngspice run of `make size` that wrote the sizing on 2026-12-24 20:34 UTC. That run holds C2, the feedback chain and C1 with the OTA input kept at `vref`, as an ideal amplifier keeps it, and f_L is the worse of the two signs of the element voltage (1 mV either way).
 
 | Section | Temp (C) | Offset (V) | r, element | c, element (fF) | g, junction | Open switch | R | f_L, table (Hz) | f_L, network (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -515,7 +520,7 @@ The switch from `inp` to `vref` is a pfet_01v8_lvt of W 1 um and L 1.5 um in the
 
 ### Parasitic capacitance at the input
 
-Cpar is the capacitance that the feedback chain adds at the OTA input, in parallel with C2, so it lowers the gain. It comes from the feedback-network run of `make size` that wrote the sizing on 2026-12-24 15:19 UTC, as the input's capacitance with C2 and the chain, less that of a lone C2, at 1 kHz and at either sign of the element voltage. It must stay within 2 % of C2. The table gives the largest value of each sign over every supply and temperature, and the largest share of C2, at each section.
+Cpar is the capacitance that the feedback chain adds at the OTA input, in parallel with C2, so it lowers the gain. It comes from the feedback-network run of `make size` that wrote the sizing on 2026-12-24 20:34 UTC, as the input's capacitance with C2 and the chain, less that of a lone C2, at 1 kHz and at either sign of the element voltage. It must stay within 2 % of C2. The table gives the largest value of each sign over every supply and temperature, and the largest share of C2, at each section.
 
 | Section | Cpar, +1 mV (fF) | At | Cpar, -1 mV (fF) | At | Largest (% of C2) | Against 2 % |
 |---|---|---|---|---|---|---|
@@ -555,7 +560,7 @@ C1 has 204 units, which puts the predicted gain at 39.97 to 40.06 dB, at least 0
 
 Cc runs straight from the first stage's output to `out`, with no nulling resistor. Rz is kept only where the `openloop` bench needs it for 45 degrees in reset and 60 in normal operation, and the sizing's run of that bench without Rz (63 points) gave at least 72.2 degrees in reset (ff 1.08 V 85 C) and 87.8 in normal operation (ll 1.32 V 85 C).
 
-The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' small-signal model and from the `openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 15:39 UTC). The reset column is the chain's resistance in the model. The specification asks for 45 degrees in reset and 60 in normal operation. Margins are in degrees.
+The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' small-signal model and from the `openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 20:36 UTC). The reset column is the chain's resistance in the model. The specification asks for 45 degrees in reset and 60 in normal operation. Margins are in degrees.
 
 | Point | Reset R | Reset, model | Reset, bench | Normal, model | Normal, bench | Under the limit |
 |---|---|---|---|---|---|---|
@@ -636,78 +641,78 @@ The normal margin holds 60 degrees at every point, in the model and on the bench
 
 ## Supply and common-mode rejection
 
-The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` on the schematic without mismatch (63 points, run by `make report` on 2026-12-24 15:39 UTC). The PSRR row asks for 50 dB at every point, and the design aims at 60 dB. CMRR has a stretch row of 60 dB, which sign-off notes only. The `op` bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells on `vref` and the reset cell.
+The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` on the schematic without mismatch (63 points, run by `make report` on 2026-12-24 20:36 UTC). The PSRR row asks for 50 dB at every point, and the design aims at 60 dB. CMRR has a stretch row of 60 dB, which sign-off notes only. The `op` bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells on `vref` and the reset cell.
 
 | Point | PSRR, model (dB) | PSRR, bench (dB) | CMRR, model (dB) | CMRR, bench (dB) | Drawn from vref (nA) | Under |
 |---|---|---|---|---|---|---|
-| tt 1.08 V -20 C | 76.4 | 76.3 | 68.3 | 80.0 | 4.86e-05 | none |
+| tt 1.08 V -20 C | 76.4 | 76.3 | 68.3 | 80.1 | 4.86e-05 | none |
 | tt 1.2 V -20 C | 77.5 | 77.3 | 69.0 | 79.2 | 4.86e-05 | none |
-| tt 1.32 V -20 C | 77.7 | 77.6 | 69.5 | 79.3 | 4.86e-05 | none |
-| tt 1.08 V 27 C | 76.4 | 76.4 | 70.6 | 81.0 | 0.000205 | none |
-| tt 1.2 V 27 C | 76.9 | 76.9 | 71.3 | 80.5 | 0.000205 | none |
-| tt 1.32 V 27 C | 77.0 | 77.1 | 71.8 | 80.7 | 0.000205 | none |
-| tt 1.08 V 85 C | 75.7 | 75.8 | 72.7 | 81.4 | 0.0134 | none |
-| tt 1.2 V 85 C | 75.9 | 76.1 | 73.2 | 81.4 | 0.0134 | none |
-| tt 1.32 V 85 C | 76.0 | 76.2 | 74.1 | 81.7 | 0.0134 | none |
-| ss 1.08 V -20 C | 74.6 | 74.1 | 67.0 | 81.9 | 4.55e-05 | none |
+| tt 1.32 V -20 C | 77.7 | 77.7 | 69.5 | 79.3 | 4.86e-05 | none |
+| tt 1.08 V 27 C | 76.4 | 76.4 | 70.6 | 80.2 | 0.000205 | none |
+| tt 1.2 V 27 C | 76.9 | 76.9 | 71.3 | 80.3 | 0.000205 | none |
+| tt 1.32 V 27 C | 77.0 | 77.1 | 71.8 | 80.6 | 0.000205 | none |
+| tt 1.08 V 85 C | 75.7 | 75.8 | 72.7 | 81.6 | 0.0124 | none |
+| tt 1.2 V 85 C | 75.9 | 76.1 | 73.2 | 81.5 | 0.0124 | none |
+| tt 1.32 V 85 C | 76.0 | 76.2 | 74.1 | 81.6 | 0.0124 | none |
+| ss 1.08 V -20 C | 74.6 | 74.1 | 67.0 | 82.0 | 4.55e-05 | none |
 | ss 1.2 V -20 C | 77.1 | 76.9 | 67.3 | 78.5 | 4.55e-05 | none |
-| ss 1.32 V -20 C | 77.6 | 77.4 | 68.0 | 78.4 | 4.55e-05 | none |
-| ss 1.08 V 27 C | 75.6 | 75.6 | 70.5 | 81.8 | 0.000102 | none |
-| ss 1.2 V 27 C | 76.7 | 76.7 | 70.9 | 80.1 | 0.000102 | none |
-| ss 1.32 V 27 C | 76.9 | 77.0 | 71.4 | 80.1 | 0.000102 | none |
-| ss 1.08 V 85 C | 75.4 | 75.5 | 72.1 | 81.9 | 0.0113 | none |
-| ss 1.2 V 85 C | 75.8 | 76.0 | 72.7 | 81.4 | 0.0113 | none |
-| ss 1.32 V 85 C | 75.9 | 76.1 | 73.2 | 81.5 | 0.0113 | none |
-| ff 1.08 V -20 C | 77.2 | 77.0 | 69.3 | 79.8 | 5.89e-05 | none |
-| ff 1.2 V -20 C | 77.7 | 77.5 | 70.1 | 79.9 | 5.89e-05 | none |
-| ff 1.32 V -20 C | 77.9 | 77.7 | 71.2 | 79.9 | 5.89e-05 | none |
-| ff 1.08 V 27 C | 76.7 | 76.7 | 71.2 | 80.6 | 0.000492 | none |
-| ff 1.2 V 27 C | 77.0 | 77.0 | 71.7 | 80.5 | 0.000492 | none |
-| ff 1.32 V 27 C | 77.1 | 77.2 | 72.7 | 80.7 | 0.000492 | none |
-| ff 1.08 V 85 C | 75.7 | 75.9 | 73.1 | 81.2 | 0.0185 | none |
-| ff 1.2 V 85 C | 75.9 | 76.1 | 74.0 | 80.8 | 0.0185 | none |
-| ff 1.32 V 85 C | 76.0 | 76.2 | 74.5 | 81.0 | 0.0185 | none |
-| sf 1.08 V -20 C | 63.1 | 63.6 | 99.6 | 70.3 | 6.58e-05 | none |
-| sf 1.2 V -20 C | 76.1 | 75.8 | 69.8 | 83.2 | 6.58e-05 | none |
-| sf 1.32 V -20 C | 77.5 | 77.3 | 70.0 | 80.9 | 6.58e-05 | none |
-| sf 1.08 V 27 C | 73.0 | 71.3 | 71.7 | 89.9 | 0.00065 | none |
-| sf 1.2 V 27 C | 76.3 | 76.3 | 71.5 | 83.0 | 0.00065 | none |
-| sf 1.32 V 27 C | 76.9 | 76.9 | 72.1 | 81.8 | 0.00065 | none |
-| sf 1.08 V 85 C | 74.4 | 74.5 | 73.4 | 86.7 | 0.0208 | none |
-| sf 1.2 V 85 C | 75.8 | 75.9 | 73.3 | 82.9 | 0.0208 | none |
-| sf 1.32 V 85 C | 76.0 | 76.1 | 74.0 | 82.6 | 0.0208 | none |
-| fs 1.08 V -20 C | 77.4 | 77.2 | 66.8 | 76.9 | 4.51e-05 | none |
-| fs 1.2 V -20 C | 77.7 | 77.5 | 67.2 | 77.0 | 4.51e-05 | none |
+| ss 1.32 V -20 C | 77.6 | 77.5 | 68.0 | 78.4 | 4.55e-05 | none |
+| ss 1.08 V 27 C | 75.6 | 75.6 | 70.5 | 81.0 | 0.000101 | none |
+| ss 1.2 V 27 C | 76.7 | 76.7 | 70.9 | 79.8 | 0.000101 | none |
+| ss 1.32 V 27 C | 76.9 | 77.0 | 71.4 | 80.1 | 0.000101 | none |
+| ss 1.08 V 85 C | 75.4 | 75.5 | 72.1 | 82.1 | 0.0102 | none |
+| ss 1.2 V 85 C | 75.8 | 76.0 | 72.7 | 81.6 | 0.0102 | none |
+| ss 1.32 V 85 C | 75.9 | 76.1 | 73.2 | 81.6 | 0.0102 | none |
+| ff 1.08 V -20 C | 77.2 | 77.0 | 69.3 | 79.7 | 5.89e-05 | none |
+| ff 1.2 V -20 C | 77.7 | 77.6 | 70.1 | 79.6 | 5.89e-05 | none |
+| ff 1.32 V -20 C | 77.9 | 77.8 | 71.2 | 79.8 | 5.89e-05 | none |
+| ff 1.08 V 27 C | 76.7 | 76.7 | 71.2 | 80.6 | 0.000491 | none |
+| ff 1.2 V 27 C | 77.0 | 77.0 | 71.7 | 80.5 | 0.000491 | none |
+| ff 1.32 V 27 C | 77.1 | 77.2 | 72.7 | 80.7 | 0.000491 | none |
+| ff 1.08 V 85 C | 75.7 | 75.9 | 73.1 | 81.3 | 0.0175 | none |
+| ff 1.2 V 85 C | 75.9 | 76.1 | 74.0 | 81.0 | 0.0175 | none |
+| ff 1.32 V 85 C | 76.0 | 76.2 | 74.5 | 81.1 | 0.0175 | none |
+| sf 1.08 V -20 C | 63.1 | 63.5 | 99.6 | 70.2 | 6.58e-05 | none |
+| sf 1.2 V -20 C | 76.1 | 75.8 | 69.8 | 83.3 | 6.58e-05 | none |
+| sf 1.32 V -20 C | 77.5 | 77.3 | 70.0 | 80.8 | 6.58e-05 | none |
+| sf 1.08 V 27 C | 73.0 | 71.3 | 71.7 | 90.1 | 0.000649 | none |
+| sf 1.2 V 27 C | 76.3 | 76.3 | 71.5 | 82.5 | 0.000649 | none |
+| sf 1.32 V 27 C | 76.9 | 76.9 | 72.1 | 81.9 | 0.000649 | none |
+| sf 1.08 V 85 C | 74.4 | 74.5 | 73.4 | 87.1 | 0.0198 | none |
+| sf 1.2 V 85 C | 75.8 | 75.9 | 73.3 | 83.1 | 0.0198 | none |
+| sf 1.32 V 85 C | 76.0 | 76.2 | 74.0 | 82.8 | 0.0198 | none |
+| fs 1.08 V -20 C | 77.4 | 77.2 | 66.8 | 76.8 | 4.51e-05 | none |
+| fs 1.2 V -20 C | 77.7 | 77.6 | 67.2 | 77.0 | 4.51e-05 | none |
 | fs 1.32 V -20 C | 77.8 | 77.7 | 68.2 | 77.3 | 4.51e-05 | none |
-| fs 1.08 V 27 C | 76.7 | 76.7 | 70.3 | 78.5 | 8.86e-05 | none |
-| fs 1.2 V 27 C | 76.9 | 77.0 | 71.4 | 78.8 | 8.86e-05 | none |
-| fs 1.32 V 27 C | 77.0 | 77.1 | 71.9 | 78.8 | 8.86e-05 | none |
-| fs 1.08 V 85 C | 75.5 | 75.7 | 71.8 | 78.0 | 0.011 | none |
-| fs 1.2 V 85 C | 75.7 | 75.9 | 72.6 | 79.0 | 0.011 | none |
-| fs 1.32 V 85 C | 75.8 | 76.0 | 73.0 | 78.9 | 0.011 | none |
-| ll 1.08 V -20 C | 76.9 | 76.7 | 68.2 | 79.9 | 4.86e-05 | none |
-| ll 1.2 V -20 C | 78.3 | 78.0 | 68.8 | 79.0 | 4.86e-05 | none |
-| ll 1.32 V -20 C | 78.6 | 78.4 | 69.3 | 79.1 | 4.86e-05 | none |
-| ll 1.08 V 27 C | 77.1 | 77.0 | 70.5 | 80.9 | 0.000205 | none |
-| ll 1.2 V 27 C | 77.7 | 77.7 | 71.1 | 80.3 | 0.000205 | none |
-| ll 1.32 V 27 C | 77.9 | 77.9 | 71.6 | 80.6 | 0.000205 | none |
-| ll 1.08 V 85 C | 76.5 | 76.6 | 72.5 | 81.3 | 0.0134 | none |
-| ll 1.2 V 85 C | 76.8 | 76.9 | 73.0 | 81.3 | 0.0134 | none |
-| ll 1.32 V 85 C | 76.9 | 77.0 | 73.9 | 81.6 | 0.0134 | none |
-| hh 1.08 V -20 C | 75.9 | 75.8 | 68.4 | 80.1 | 4.86e-05 | none |
+| fs 1.08 V 27 C | 76.7 | 76.7 | 70.3 | 78.6 | 8.81e-05 | none |
+| fs 1.2 V 27 C | 76.9 | 77.0 | 71.4 | 78.6 | 8.82e-05 | none |
+| fs 1.32 V 27 C | 77.0 | 77.1 | 71.9 | 78.9 | 8.81e-05 | none |
+| fs 1.08 V 85 C | 75.5 | 75.7 | 71.8 | 78.2 | 0.00996 | none |
+| fs 1.2 V 85 C | 75.7 | 76.0 | 72.6 | 78.8 | 0.00996 | none |
+| fs 1.32 V 85 C | 75.8 | 76.0 | 73.0 | 79.0 | 0.00996 | none |
+| ll 1.08 V -20 C | 76.9 | 76.7 | 68.2 | 80.0 | 4.86e-05 | none |
+| ll 1.2 V -20 C | 78.3 | 78.0 | 68.8 | 79.1 | 4.86e-05 | none |
+| ll 1.32 V -20 C | 78.6 | 78.4 | 69.3 | 79.2 | 4.86e-05 | none |
+| ll 1.08 V 27 C | 77.1 | 77.0 | 70.5 | 80.1 | 0.000205 | none |
+| ll 1.2 V 27 C | 77.7 | 77.7 | 71.1 | 80.2 | 0.000205 | none |
+| ll 1.32 V 27 C | 77.9 | 77.9 | 71.6 | 80.4 | 0.000205 | none |
+| ll 1.08 V 85 C | 76.5 | 76.6 | 72.5 | 81.5 | 0.0124 | none |
+| ll 1.2 V 85 C | 76.8 | 76.9 | 73.0 | 81.4 | 0.0124 | none |
+| ll 1.32 V 85 C | 76.9 | 77.1 | 73.9 | 81.5 | 0.0124 | none |
+| hh 1.08 V -20 C | 75.9 | 75.8 | 68.4 | 80.2 | 4.86e-05 | none |
 | hh 1.2 V -20 C | 76.7 | 76.6 | 69.1 | 79.3 | 4.86e-05 | none |
 | hh 1.32 V -20 C | 76.9 | 76.9 | 69.6 | 79.4 | 4.86e-05 | none |
-| hh 1.08 V 27 C | 75.7 | 75.7 | 70.7 | 81.1 | 0.000205 | none |
-| hh 1.2 V 27 C | 76.1 | 76.1 | 71.5 | 80.6 | 0.000205 | none |
-| hh 1.32 V 27 C | 76.2 | 76.2 | 72.0 | 80.8 | 0.000205 | none |
-| hh 1.08 V 85 C | 74.9 | 75.0 | 72.8 | 81.5 | 0.0134 | none |
-| hh 1.2 V 85 C | 75.0 | 75.2 | 73.4 | 81.4 | 0.0134 | none |
-| hh 1.32 V 85 C | 75.1 | 75.3 | 74.3 | 81.7 | 0.0134 | none |
+| hh 1.08 V 27 C | 75.7 | 75.7 | 70.7 | 80.3 | 0.000205 | none |
+| hh 1.2 V 27 C | 76.1 | 76.1 | 71.5 | 80.4 | 0.000205 | none |
+| hh 1.32 V 27 C | 76.2 | 76.2 | 72.0 | 80.6 | 0.000205 | none |
+| hh 1.08 V 85 C | 74.9 | 75.0 | 72.8 | 81.6 | 0.0124 | none |
+| hh 1.2 V 85 C | 75.0 | 75.2 | 73.4 | 81.5 | 0.0124 | none |
+| hh 1.32 V 85 C | 75.1 | 75.3 | 74.3 | 81.7 | 0.0124 | none |
 
 | Figure | Worst, model (dB) | At | Worst, bench (dB) | At |
 |---|---|---|---|---|
-| PSRR | 63.1 | sf 1.08 V -20 C | 63.6 | sf 1.08 V -20 C |
-| CMRR | 66.8 | fs 1.08 V -20 C | 70.3 | sf 1.08 V -20 C |
+| PSRR | 63.1 | sf 1.08 V -20 C | 63.5 | sf 1.08 V -20 C |
+| CMRR | 66.8 | fs 1.08 V -20 C | 70.2 | sf 1.08 V -20 C |
 
 PSRR holds the 50 dB row at every point, in the model and on the bench.
 
@@ -715,7 +720,7 @@ PSRR holds the 60 dB design target at every point, in the model and on the bench
 
 CMRR holds the 60 dB stretch row at every point, in the model and on the bench.
 
-The current drawn from `vref` runs from 4.51e-05 nA at fs 1.08 V -20 C to 0.0208 nA at sf 1.08 V 85 C.
+The current drawn from `vref` runs from 4.51e-05 nA at fs 1.08 V -20 C to 0.0198 nA at sf 1.08 V 85 C.
 
 ### Headroom
 
@@ -733,40 +738,40 @@ Every device keeps VDS above VDSAT at every point, by 82 mV at least (tail at fs
 
 ## Power-up
 
-The `powerup` bench ramps vdd, `vref` and the reference current together, holds `rst` high with vdd, and releases it 2 ms after the ramp ends, once for a fast ramp (1 us) and once for a slow one (10 ms). Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. Settling is the time from release until `out` stays within 1 mV of its final value, and "inside 1 mV" means that it never left. The bench ran at every corner, at 1.08 and 1.32 V and -20 and 85 C, with `signoff sim` on the schematic (28 points, run by `make report` on 2026-12-24 15:39 UTC). The step is what the release of `rst` puts on `out`, that is `out` at the end of the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project asks for settling in under 10 ms after release at every point.
+The `powerup` bench ramps vdd, `vref` and the reference current together, holds `rst` high with vdd, and releases it 2 ms after the ramp ends, once for a fast ramp (1 us) and once for a slow one (10 ms). Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. Settling is the time from release until `out` stays within 1 mV of its final value, and "inside 1 mV" means that it never left. The bench ran at every corner, at 1.08 and 1.32 V and -20 and 85 C, with `signoff sim` on the schematic (28 points, run by `make report` on 2026-12-24 20:36 UTC). The step is what the release of `rst` puts on `out`, that is `out` at the end of the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project asks for settling in under 10 ms after release at every point.
 
 | Point | Settling, fast (ms) | Settling, slow (ms) | Ringing, fast (mV) | Ringing, slow (mV) | Step, fast (mV) | Step, slow (mV) | Offset, fast (mV) | Offset, slow (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.08 V -20 C | 0.00121 | 0.00122 | 0.0202 | 0 | 0.976 | 1.01 | 0.929 | 0.963 |
-| tt 1.08 V 85 C | 0.0307 | 0.0307 | 0.104 | 0 | 4.18 | 4.18 | 4.16 | 4.15 |
-| tt 1.32 V -20 C | 0.00223 | 0.00124 | 0.0039 | 0 | 1.12 | 1.03 | 1.08 | 0.993 |
-| tt 1.32 V 85 C | 0.0312 | 0.0312 | 0.0078 | 0 | 4.25 | 4.25 | 4.23 | 4.22 |
+| tt 1.08 V -20 C | 0.00122 | 0.00122 | 0.0171 | 0 | 1.01 | 1.01 | 0.965 | 0.963 |
+| tt 1.08 V 85 C | 0.0307 | 0.0307 | 0.105 | 0 | 4.18 | 4.19 | 4.16 | 4.16 |
+| tt 1.32 V -20 C | 0.00123 | 0.00124 | 0.0034 | 0 | 1.03 | 1.03 | 0.995 | 0.993 |
+| tt 1.32 V 85 C | 0.0312 | 0.0312 | 0.012 | 0 | 4.25 | 4.25 | 4.23 | 4.23 |
 | ss 1.08 V -20 C | 0.00152 | 0.00152 | 2.79 | 0 | 0.192 | 0.189 | 0.121 | 0.133 |
-| ss 1.08 V 85 C | 0.0212 | 0.021 | 4.08 | 0 | 2.59 | 2.55 | 2.51 | 2.52 |
-| ss 1.32 V -20 C | 0.00145 | 0.00145 | 0.488 | 0 | 0.181 | 0.207 | 0.137 | 0.166 |
-| ss 1.32 V 85 C | 0.0213 | 0.0215 | 0.587 | 0 | 2.58 | 2.59 | 2.55 | 2.57 |
-| ff 1.08 V -20 C | 0.0148 | 0.015 | 0.0035 | 0 | 2.33 | 2.36 | 2.29 | 2.32 |
-| ff 1.08 V 85 C | 0.0357 | 0.0357 | 0.0032 | 0 | 5.84 | 5.84 | 5.81 | 5.81 |
-| ff 1.32 V -20 C | 0.0187 | 0.0187 | 0.003 | 0 | 2.61 | 2.61 | 2.58 | 2.57 |
-| ff 1.32 V 85 C | 0.0376 | 0.0379 | 0.0026 | 0 | 6.06 | 6.17 | 6.05 | 6.15 |
+| ss 1.08 V 85 C | 0.0212 | 0.0211 | 4.09 | 0 | 2.59 | 2.55 | 2.51 | 2.52 |
+| ss 1.32 V -20 C | 0.00145 | 0.00145 | 0.488 | 0 | 0.183 | 0.208 | 0.139 | 0.166 |
+| ss 1.32 V 85 C | 0.0214 | 0.0215 | 0.587 | 0 | 2.58 | 2.59 | 2.55 | 2.57 |
+| ff 1.08 V -20 C | 0.0148 | 0.015 | 0.001 | 0 | 2.38 | 2.36 | 2.34 | 2.32 |
+| ff 1.08 V 85 C | 0.0358 | 0.0358 | 0.0032 | 0 | 5.84 | 5.84 | 5.82 | 5.81 |
+| ff 1.32 V -20 C | 0.0187 | 0.0187 | 0.0031 | 0 | 2.61 | 2.61 | 2.58 | 2.58 |
+| ff 1.32 V 85 C | 0.0376 | 0.0379 | 0.0028 | 0 | 6.06 | 6.17 | 6.04 | 6.15 |
 | sf 1.08 V -20 C | 0.0017 | 0.00166 | 0.0087 | 0 | -0.299 | -0.28 | -0.364 | -0.345 |
-| sf 1.08 V 85 C | 0.00464 | 0.00456 | 0.0065 | 0 | 1.23 | 1.23 | 1.2 | 1.2 |
-| sf 1.32 V -20 C | 0.00155 | 0.00155 | 0.0035 | 0 | -0.124 | -0.112 | -0.16 | -0.151 |
-| sf 1.32 V 85 C | 0.00512 | 0.00511 | 0.0042 | 0 | 1.22 | 1.22 | 1.2 | 1.2 |
-| fs 1.08 V -20 C | 0.024 | 0.024 | 1.57 | 0 | 4.01 | 4.01 | 3.96 | 3.97 |
-| fs 1.08 V 85 C | 0.0378 | 0.0381 | 0.0382 | 0 | 7.08 | 7.27 | 7.05 | 7.24 |
-| fs 1.32 V -20 C | 0.0285 | 0.0285 | 0.0899 | 0 | 4.34 | 4.35 | 4.31 | 4.32 |
-| fs 1.32 V 85 C | 0.0422 | 0.0422 | 0.0004 | 0 | 7.68 | 7.68 | 7.66 | 7.66 |
-| ll 1.08 V -20 C | 0.00258 | 0.00266 | 0.0064 | 0 | 1.17 | 1.16 | 1.12 | 1.12 |
-| ll 1.08 V 85 C | 0.029 | 0.029 | 0.0052 | 0 | 4.77 | 4.77 | 4.74 | 4.74 |
-| ll 1.32 V -20 C | 0.00344 | 0.00306 | 0.0026 | 0 | 1.19 | 1.19 | 1.16 | 1.15 |
-| ll 1.32 V 85 C | 0.0296 | 0.0295 | 0.0031 | 0 | 4.9 | 4.85 | 4.89 | 4.83 |
-| hh 1.08 V -20 C | 0.00123 | 0.00123 | 0.292 | 0 | 0.886 | 0.884 | 0.837 | 0.836 |
-| hh 1.08 V 85 C | 0.032 | 0.032 | 0.507 | 0 | 3.73 | 3.69 | 3.7 | 3.66 |
+| sf 1.08 V 85 C | 0.00468 | 0.0046 | 0.0064 | 0 | 1.23 | 1.23 | 1.2 | 1.2 |
+| sf 1.32 V -20 C | 0.00155 | 0.00155 | 0.0034 | 0 | -0.124 | -0.112 | -0.16 | -0.151 |
+| sf 1.32 V 85 C | 0.00516 | 0.00515 | 0.0041 | 0 | 1.22 | 1.22 | 1.2 | 1.2 |
+| fs 1.08 V -20 C | 0.0239 | 0.024 | 1.57 | 0 | 4.11 | 4.01 | 4.06 | 3.97 |
+| fs 1.08 V 85 C | 0.0379 | 0.0382 | 0.0382 | 0 | 7.09 | 7.27 | 7.06 | 7.24 |
+| fs 1.32 V -20 C | 0.0286 | 0.0286 | 0.091 | 0 | 4.36 | 4.35 | 4.32 | 4.32 |
+| fs 1.32 V 85 C | 0.0422 | 0.0422 | 0.0012 | 0 | 7.68 | 7.68 | 7.66 | 7.66 |
+| ll 1.08 V -20 C | 0.00119 | 0.00267 | 0.0064 | 0 | 1.16 | 1.16 | 1.11 | 1.12 |
+| ll 1.08 V 85 C | 0.029 | 0.029 | 0.0053 | 0 | 4.77 | 4.77 | 4.74 | 4.74 |
+| ll 1.32 V -20 C | 0.0035 | 0.00306 | 0.0026 | 0 | 1.2 | 1.19 | 1.16 | 1.15 |
+| ll 1.32 V 85 C | 0.0296 | 0.0295 | 0.0031 | 0 | 4.91 | 4.85 | 4.89 | 4.83 |
+| hh 1.08 V -20 C | 0.00122 | 0.00123 | 0.29 | 0 | 0.855 | 0.884 | 0.806 | 0.836 |
+| hh 1.08 V 85 C | 0.0321 | 0.032 | 0.506 | 0 | 3.73 | 3.69 | 3.7 | 3.66 |
 | hh 1.32 V -20 C | 0.00124 | 0.00124 | 0.0295 | 0 | 0.9 | 0.9 | 0.865 | 0.863 |
 | hh 1.32 V 85 C | 0.0325 | 0.0325 | 0.107 | 0 | 3.74 | 3.74 | 3.72 | 3.72 |
 
-The longest settling after the fast ramp is 0.0422 ms, at fs 1.32 V 85 C. The longest settling after the slow ramp is 0.0422 ms, at fs 1.32 V 85 C. Settling stays under 10 ms in every run. The largest ringing in reset is 4.08 mV with the fast ramp, at ss 1.08 V 85 C, and 0 mV with the slow one, at tt 1.08 V -20 C. The largest step is 7.68 mV, at fs 1.32 V 85 C with the fast ramp. The largest offset is 7.66 mV, at fs 1.32 V 85 C with the fast ramp.
+The longest settling after the fast ramp is 0.0422 ms, at fs 1.32 V 85 C. The longest settling after the slow ramp is 0.0422 ms, at fs 1.32 V 85 C. Settling stays under 10 ms in every run. The largest ringing in reset is 4.09 mV with the fast ramp, at ss 1.08 V 85 C, and 0 mV with the slow one, at tt 1.08 V -20 C. The largest step is 7.68 mV, at fs 1.32 V 85 C with the slow ramp. The largest offset is 7.66 mV, at fs 1.32 V 85 C with the fast ramp.
 
 ## Drawn cells
 
@@ -784,20 +789,20 @@ The longest settling after the fast ramp is 0.0422 ms, at fs 1.32 V 85 C. The lo
 | preamp_pseudo_ref | 42.9 x 2.2 | 96 |
 | preamp_reset | 244.9 x 7.2 | 1760 |
 
-The benches place one n-well diode per pseudoresistor well with the sizing's planned area and perimeter. The feedback cells' drawn n-wells are these, each tied to the port that the block connects to the node that the sizing names. The hold pfet's well on `vdd` has no diode in the benches, because it sits on the supply.
+The benches place one n-well diode per pseudoresistor well, with the area and perimeter that the sizing works out from the same row plan as the drawing. The feedback cells' drawn n-wells are these, each tied to the port that the block connects to the node that the sizing names. The hold pfet's well on `vdd` has no diode in the benches, because it sits on the supply.
 
 | Cell | Tied to | Block node | Drawn area (um2) | Planned area (um2) | Drawn perimeter (um) | Planned perimeter (um) |
 |---|---|---|---|---|---|---|
-| preamp_pseudo | driven | out | 55.1 | 74.9 | 84.9 | 87.8 |
-| preamp_pseudo_ref | driven | vref | 58.8 | 104.3 | 89.6 | 93.1 |
-| preamp_reset | vref | vref | 326.9 | 441.3 | 490.6 | 499.4 |
+| preamp_pseudo | driven | out | 55.1 | 55.1 | 84.9 | 84.9 |
+| preamp_pseudo_ref | driven | vref | 58.8 | 58.8 | 89.6 | 89.6 |
+| preamp_reset | vref | vref | 326.9 | 326.9 | 490.6 | 490.6 |
 | preamp_reset | vdd | vdd | 28.0 | not planned | 44.5 | not planned |
 
-Every drawn well of the 3 planned is no larger than planned, so the benches' diodes overstate rather than understate the junction leakage.
+Every drawn well of the 3 planned is within 1 % of its planned area and perimeter, so the benches' diodes take the drawn wells' area and perimeter.
 
 ## Extraction
 
-The block's layout was extracted by `signoff extract` into a flat netlist (`build/extracted/preamp.spice`). Cpar was measured on it as the feedback-network run of the sizing measures it, on a copy of the netlist with `inn` brought out as a port. `inn` is held at `vref`, `out` is driven at `vref` and either sign of 1 mV with an AC source, and the other ports are held as in the benches: `vdd` at the point's supply, `vss`, `vin`, `vinref` and `rst` at 0 V, `vref` at 0.620 V and 0.5 uA into `ibias`. The OTA is left in the netlist. Cpar is the capacitance seen at `inn` at 1 kHz less that of a lone schematic C2 driven the same way (`python3 -m rockbed.extracted`, run by `make report` on 2026-12-24 15:39 UTC). The schematic's Cpar is that of the sizing's network run at the same point and sign. The table gives, at each section, the point and sign where the extracted Cpar is the largest share of C2.
+The block's layout was extracted by `signoff extract` into a flat netlist (`build/extracted/preamp.spice`). Cpar was measured on it as the feedback-network run of the sizing measures it, on a copy of the netlist with `inn` brought out as a port. `inn` is held at `vref`, `out` is driven at `vref` and either sign of 1 mV with an AC source, and the other ports are held as in the benches: `vdd` at the point's supply, `vss`, `vin`, `vinref` and `rst` at 0 V, `vref` at 0.620 V and 0.5 uA into `ibias`. The OTA is left in the netlist. Cpar is the capacitance seen at `inn` at 1 kHz less that of a lone schematic C2 driven the same way (`python3 -m rockbed.extracted`, run by `make report` on 2026-12-24 20:36 UTC). The schematic's Cpar is that of the sizing's network run at the same point and sign. The table gives, at each section, the point and sign where the extracted Cpar is the largest share of C2.
 
 | Section | At | Cpar, schematic (fF) | Schematic (% of C2) | Cpar, extracted (fF) | Extracted (% of C2) | Against 2 % |
 |---|---|---|---|---|---|---|
@@ -811,7 +816,7 @@ The largest Cpar on the extracted netlist is 10.317 fF, 5.16 % of C2, at tt 1.08
 
 ### Gain at the lowest point
 
-The `ac` bench was run with `signoff sim` on the schematic at 63 points (run by `make report` on 2026-12-24 15:39 UTC), and its lowest midband gain is at sf 1.08 V -20 C. The same bench was run at that point on the extracted netlist (run by `make report` on 2026-12-24 15:39 UTC).
+The `ac` bench was run with `signoff sim` on the schematic at 63 points (run by `make report` on 2026-12-24 20:36 UTC), and its lowest midband gain is at sf 1.08 V -20 C. The same bench was run at that point on the extracted netlist (run by `make report` on 2026-12-24 20:36 UTC).
 
 | Netlist | Point | Gain (dB) |
 |---|---|---|

@@ -8,44 +8,44 @@ Every pfet pseudoresistor sits in an n-well, and each well is a diode to the gro
 
 Each candidate moves one well alone from the plan's node, the other well staying on its plan node. The whole schematic of the sized block is run at the process sections tt, ss, ff, sf, fs, at 1.08 and 1.32 V and at -20, 85, 125 C, 30 points a candidate. The study's netlist brings each chain's well out through a 0 V source to its candidate node, so the current that the well draws from that node is measured, and places the three well diodes of the kit's `sky130_fd_pr__model__parasitic__diode_ps2nw` with the sizing's well areas and perimeters and the lock's junction multipliers of the corner. gmin is 1e-15 S, as in the benches. One ngspice deck a point runs the operating point (output offset from `vref`, well currents), a differential AC sweep from 1 uHz to 1 MHz (gain and f_L), the supply rejection at 1, 10 and 100 Hz (differential gain over VDD-to-out gain), and a power-up: VDD ramps in 1 us with `rst` high, `rst` is released 2 ms later, and the error of `out` against the normal-mode operating point is read 1 ms after release. The 10 ms ramp of the `powerup` bench is not run here.
 
-The 150 runs took 334 s on 5 parallel ngspice processes, one thread each, finished 2026-12-24 19:49 UTC. Each table gives, at each supply and temperature, the worst of the five process sections: the highest f_L, the offset and power-up error of largest magnitude, the least PSRR, and the largest well current (positive into the well).
+The 150 runs took 238 s on 7 parallel ngspice processes, one thread each, finished 2026-12-24 20:42 UTC. Each table gives, at each supply and temperature, the worst of the five process sections: the highest f_L, the offset and power-up error of largest magnitude, the least PSRR, and the largest well current (positive into the well).
 
 ## Plan: feedback well on `out`, reference well on `vref`
 
 | VDD (V) | Temp (C) | f_L (Hz) | Offset (mV) | PSRR 1 / 10 / 100 Hz (dB) | Error 1 ms after release (mV) | Feedback well (pA) | Reference well (pA) |
 |---|---|---|---|---|---|---|---|
-| 1.08 | -20 | 0.00215 | -0.15 | 63.7 / 63.7 / 63.6 | 4.1 | 0.000722 | 0.000644 |
-| 1.08 | 85 | 1.02 | -0.04 | 73.4 / 78.8 / 74.5 | 7.5 | 1.41 | 1.64 |
-| 1.08 | 125 | 23.4 | -0.03 | 52.6 / 70.4 / 73.4 | 6.3 | 102 | 116 |
-| 1.32 | -20 | 0.00215 | -0.07 | 83.7 / 83.6 / 77.3 | 4.4 | 0.000722 | 0.000642 |
-| 1.32 | 85 | 0.924 | -0.03 | 85.7 / 86.4 / 76.0 | 8.1 | 1.41 | 1.64 |
-| 1.32 | 125 | 22.3 | -0.02 | 67.2 / 81.4 / 74.7 | 696.1 | 102 | 116 |
+| 1.08 | -20 | 0.000789 | 0.18 | 63.7 / 63.7 / 63.5 | 4.1 | 0.000722 | 0.000642 |
+| 1.08 | 85 | 1.02 | -0.04 | 74.2 / 78.8 / 74.5 | 7.5 | 1.27 | 1.35 |
+| 1.08 | 125 | 23.4 | -0.03 | 53.5 / 71.3 / 73.5 | 6.3 | 92.9 | 98.3 |
+| 1.32 | -20 | 0.000788 | 0.21 | 83.8 / 83.6 / 77.3 | 4.1 | 0.000722 | 0.000642 |
+| 1.32 | 85 | 0.924 | -0.02 | 87.0 / 86.6 / 76.0 | 8.1 | 1.27 | 1.35 |
+| 1.32 | 125 | 22.3 | -0.02 | 77.3 / 83.6 / 74.8 | 696.1 | 92.9 | 98.3 |
 
-From -20 to 85 C it holds f_L, PSRR at 100 Hz, the offset and the power-up error at every point, with offsets of 0.15 mV at most.
+From -20 to 85 C it holds f_L, PSRR at 100 Hz, the offset and the power-up error at every point, with offsets of 0.21 mV at most.
 
 ## Feedback well on `vref`
 
 | VDD (V) | Temp (C) | f_L (Hz) | Offset (mV) | PSRR 1 / 10 / 100 Hz (dB) | Error 1 ms after release (mV) | Feedback well (pA) | Reference well (pA) |
 |---|---|---|---|---|---|---|---|
-| 1.08 | -20 | 3.88e+05 | -526.64 | -32.9 / -29.2 / -12.9 | -265.4 | 4.5e+05 | 1.5e+05 |
-| 1.08 | 85 | 0.0401 | -295.27 | 72.9 / 83.6 / 75.7 | -609.5 | 1.46 | 1.64 |
-| 1.08 | 125 | 0.51 | -253.40 | 52.1 / 69.9 / 73.4 | -498.4 | 103 | 116 |
-| 1.32 | -20 | 0.00176 | -515.67 | 92.0 / 91.6 / 78.2 | 500.7 | 0.00114 | 0.000638 |
-| 1.32 | 85 | 0.000248 | -243.77 | 87.1 / 88.1 / 76.1 | -450.9 | 1.46 | 1.64 |
-| 1.32 | 125 | 0.00803 | -198.53 | 67.1 / 81.5 / 74.7 | -565.7 | 103 | 116 |
+| 1.08 | -20 | 4.69e+05 | 382.82 | -27.9 / -7.8 / -3.2 | -1001.3 | -6.93e+05 | -4.65e+05 |
+| 1.08 | 85 | 0.0363 | -296.87 | 73.7 / 83.8 / 75.7 | -609.5 | 1.32 | 1.35 |
+| 1.08 | 125 | 0.441 | -253.28 | 52.9 / 70.8 / 73.5 | -498.4 | 94.3 | 98.3 |
+| 1.32 | -20 | 2.45e-05 | 634.12 | 44.5 / 44.5 / 44.5 | -1229.9 | -183 | 0.000642 |
+| 1.32 | 85 | 0.000136 | -242.48 | 88.9 / 88.3 / 76.1 | -450.3 | 1.32 | 1.35 |
+| 1.32 | 125 | 0.00541 | -198.56 | 77.3 / 83.7 / 74.8 | -565.6 | 94.2 | 98.3 |
 
-From -20 to 85 C it misses PSRR, f_L, offset, settling at 20 of 20 points, with offsets up to 527 mV.
+From -20 to 85 C it misses PSRR, f_L, offset, settling at 20 of 20 points, with offsets up to 634 mV.
 
 ## Feedback well on `vdd`
 
 | VDD (V) | Temp (C) | f_L (Hz) | Offset (mV) | PSRR 1 / 10 / 100 Hz (dB) | Error 1 ms after release (mV) | Feedback well (pA) | Reference well (pA) |
 |---|---|---|---|---|---|---|---|
-| 1.08 | -20 | 7.65e+05 | -620.00 | -44.5 / -44.5 / -44.5 | 0.0 | 0.00259 | 0.000644 |
-| 1.08 | 85 | 7.29e+05 | -620.00 | -42.6 / -44.2 / -44.3 | 10.0 | 1.61 | 1.64 |
-| 1.08 | 125 | 7.15e+05 | -619.99 | -44.9 / -44.0 / -44.1 | 13.4 | 107 | 116 |
+| 1.08 | -20 | 7.65e+05 | -620.00 | -44.5 / -44.5 / -44.5 | 0.0 | 0.00259 | 0.000642 |
+| 1.08 | 85 | 7.29e+05 | -620.00 | -42.6 / -44.2 / -44.3 | 10.0 | 1.47 | 1.35 |
+| 1.08 | 125 | 7.15e+05 | -619.99 | -41.8 / -43.9 / -44.1 | 13.4 | 98.2 | 98.3 |
 | 1.32 | -20 | 7.85e+05 | -620.00 | -44.7 / -44.7 / -44.7 | 668.9 | 0.00306 | 0.000642 |
-| 1.32 | 85 | 7.29e+05 | -620.00 | -60.9 / -48.6 / -44.5 | 0.7 | 1.61 | 1.64 |
-| 1.32 | 125 | 7.13e+05 | -619.99 | -49.1 / -47.6 / -44.7 | 3.2 | 107 | 116 |
+| 1.32 | 85 | 7.29e+05 | -620.00 | -60.9 / -48.6 / -44.5 | 0.7 | 1.47 | 1.35 |
+| 1.32 | 125 | 7.13e+05 | -619.99 | -49.1 / -47.6 / -44.7 | 3.2 | 98.2 | 98.3 |
 
 From -20 to 85 C it misses PSRR, f_L, offset, settling at 20 of 20 points, with offsets up to 620 mV.
 
@@ -53,33 +53,33 @@ From -20 to 85 C it misses PSRR, f_L, offset, settling at 20 of 20 points, with 
 
 | VDD (V) | Temp (C) | f_L (Hz) | Offset (mV) | PSRR 1 / 10 / 100 Hz (dB) | Error 1 ms after release (mV) | Feedback well (pA) | Reference well (pA) |
 |---|---|---|---|---|---|---|---|
-| 1.08 | -20 | 0.000789 | -178.94 | 47.0 / 47.0 / 47.0 | 196.9 | 0.000522 | 6.48e-05 |
-| 1.08 | 85 | 0.989 | -110.37 | 19.7 / 39.4 / 50.6 | 119.1 | 1.41 | 0.586 |
-| 1.08 | 125 | 29.4 | -165.61 | 12.2 / 15.8 / 33.2 | -53.6 | 102 | 13.6 |
-| 1.32 | -20 | 0.00079 | -179.15 | 44.7 / 44.7 / 44.7 | 204.9 | 0.000454 | 2.17e-07 |
-| 1.32 | 85 | 0.99 | -110.38 | 47.7 / 47.9 / 47.9 | 124.6 | 1.41 | 0.00325 |
-| 1.32 | 125 | 29.4 | -165.62 | 41.3 / 44.0 / 48.0 | 861.6 | 102 | 0.122 |
+| 1.08 | -20 | 0.000789 | -180.27 | 47.0 / 47.0 / 47.0 | 198.4 | 0.000487 | 6.46e-05 |
+| 1.08 | 85 | 0.971 | -102.81 | 20.6 / 40.3 / 50.6 | 112.9 | 1.27 | 0.523 |
+| 1.08 | 125 | 28 | -158.26 | 11.4 / 15.9 / 33.8 | -53.2 | 92.9 | 12.7 |
+| 1.32 | -20 | 0.00079 | -180.59 | 44.7 / 44.7 / 44.7 | 206.0 | 0.000516 | 4.34e-07 |
+| 1.32 | 85 | 0.972 | -102.83 | 47.9 / 48.0 / 48.0 | 118.4 | 1.27 | 0.00295 |
+| 1.32 | 125 | 28 | -158.27 | 41.2 / 44.5 / 48.1 | 854.3 | 92.9 | 0.113 |
 
-From -20 to 85 C it misses PSRR, offset, settling at 20 of 20 points, with offsets up to 179 mV.
+From -20 to 85 C it misses PSRR, offset, settling at 20 of 20 points, with offsets up to 181 mV.
 
 ## Reference well on `vdd`
 
 | VDD (V) | Temp (C) | f_L (Hz) | Offset (mV) | PSRR 1 / 10 / 100 Hz (dB) | Error 1 ms after release (mV) | Feedback well (pA) | Reference well (pA) |
 |---|---|---|---|---|---|---|---|
-| 1.08 | -20 | 0.0113 | 367.08 | -8.5 / -8.5 / -8.5 | -852.4 | 0.00111 | 0.0126 |
-| 1.08 | 85 | 1.55 | 307.83 | 10.2 / 10.3 / 10.3 | -307.8 | 1.42 | 1.96 |
-| 1.08 | 125 | 32 | 322.78 | 3.3 / 14.4 / 14.9 | -310.7 | 102 | 124 |
-| 1.32 | -20 | 0.0104 | 619.31 | -8.8 / -8.8 / -8.8 | -1213.8 | 0.00133 | 0.0134 |
-| 1.32 | 85 | 1.45 | 548.77 | 17.3 / 17.5 / 17.5 | -549.1 | 1.42 | 1.96 |
-| 1.32 | 125 | 30.4 | 561.30 | 3.2 / 20.9 / 23.2 | -510.6 | 102 | 124 |
+| 1.08 | -20 | 0.00236 | 322.41 | -8.1 / -8.1 / -8.1 | -851.5 | 0.000999 | 0.00282 |
+| 1.08 | 85 | 1.47 | 300.51 | 12.5 / 12.5 / 12.5 | -300.6 | 1.27 | 1.63 |
+| 1.08 | 125 | 31 | 315.74 | 4.6 / 16.9 / 17.4 | -306.2 | 93 | 106 |
+| 1.32 | -20 | 0.00221 | 582.87 | -7.8 / -7.8 / -7.8 | -1202.9 | 0.00144 | 0.0036 |
+| 1.32 | 85 | 1.37 | 540.39 | 19.9 / 20.1 / 20.1 | -540.9 | 1.27 | 1.64 |
+| 1.32 | 125 | 29.7 | 553.60 | 4.6 / 23.6 / 26.3 | -505.7 | 93 | 106 |
 
-From -20 to 85 C it misses PSRR, offset, settling at 20 of 20 points, with offsets up to 619 mV.
+From -20 to 85 C it misses PSRR, offset, settling at 20 of 20 points, with offsets up to 583 mV.
 
 ## What the runs show
 
-With both wells on driven nodes the block behaves: the offset stays within 0.15 mV and the wells draw picoamperes at 85 C, so a well diode on `out` or `vref` costs nothing that the benches can see. Moving a well onto a high-impedance node is what hurts, as section 4.1 of the thesis found. There the diodes on the positive input's pseudoresistor gave about -530 mV of output offset and those of the feedback one about +380 mV with transient instability. Here the reference well on `inp` gives offsets up to 179 mV and loses the supply rejection, because the well's junction current lands on `inp`, which only the reference chain holds. On `vdd` the same well reverse-biases the input diffusion by about half a volt and pulls `inp` up, with offsets up to 619 mV.
+With both wells on driven nodes the block behaves: the offset stays within 0.21 mV and the wells draw picoamperes at 85 C, so a well diode on `out` or `vref` costs nothing that the benches can see. Moving a well onto a high-impedance node is what hurts, as section 4.1 of the thesis found. There the diodes on the positive input's pseudoresistor gave about -530 mV of output offset and those of the feedback one about +380 mV with transient instability. Here the reference well on `inp` gives offsets up to 181 mV and loses the supply rejection, because the well's junction current lands on `inp`, which only the reference chain holds. On `vdd` the same well reverse-biases the input diffusion by about half a volt and pulls `inp` up, with offsets up to 583 mV.
 
-The feedback side differs from the thesis. At 1.2 V the elements are held off by their gates on `vdd`, and their channels carry femtoamperes, so the junctions of the chain's diffusions to its well carry the DC feedback. With the well on `vref`, the inner node's junction pins the middle of the chain to `vref`, the feedback path carries no DC and the OTA runs open loop: offsets reach 527 mV and the power-up leaves `out` hundreds of millivolts off. The low f_L of that candidate is the loss of feedback, not a higher resistance. With the well on `vdd`, the input diffusion's junction pulls `inn` towards `vdd` and the output sits at the lower rail (620 mV from `vref`) at every point, so its AC figures are those of a saturated block. On `out`, the input diffusion's junction sits across the whole chain and closes the DC loop, and f_L at 125 C is set by that junction, as review finding R3-4 expects.
+The feedback side differs from the thesis. At 1.2 V the elements are held off by their gates on `vdd`, and their channels carry femtoamperes, so the junctions of the chain's diffusions to its well carry the DC feedback. With the well on `vref`, the inner node's junction pins the middle of the chain to `vref`, the feedback path carries no DC and the OTA runs open loop: offsets reach 634 mV and the power-up leaves `out` hundreds of millivolts off. The low f_L of that candidate is the loss of feedback, not a higher resistance. With the well on `vdd`, the input diffusion's junction pulls `inn` towards `vdd` and the output sits at the lower rail (620 mV from `vref`) at every point, so its AC figures are those of a saturated block. On `out`, the input diffusion's junction sits across the whole chain and closes the DC loop, and f_L at 125 C is set by that junction, as review finding R3-4 expects.
 
 One weakness of the plan's nodes shows only at 125 C: at ff 1.32 V, sf 1.32 V, tt 1.32 V the output is at a rail 1 ms after release, having left `vref` during the reset after power-up. The reset's resistance is sized from -20 to 85 C only, so the reset loop is not designed for 125 C. No binding row is measured at 125 C, and the `powerup` bench runs from -20 to 85 C; the miss is listed in the open items.
 
@@ -99,12 +99,12 @@ The stretch row asks for f_L of 20 Hz or less at 125 C. On the feedback side f_L
 
 | Attempt | C1 / C2 units | Worst f_L at 125 C (Hz) | Offset at 125 C (mV) | Gain at 85 C (dB) | f_H at 85 C (Hz) | Noise at 85 C (uVrms) | PSRR at 85 C (dB) | Binding rows missed at 85 C |
 |---|---|---|---|---|---|---|---|---|
-| today's schematic | 204 / 2 | 25.7 | -0.03 | 40.01 to 40.05 | 6093 to 7688 | 3.657 to 3.742 | 74.48 to 77.05 | none |
-| minimum input diffusion | 204 / 2 | 24.4 | -0.03 | 40.02 to 40.05 | 6092 to 7688 | 3.657 to 3.742 | 74.48 to 77.05 | none |
+| today's schematic | 204 / 2 | 25.7 | -0.03 | 40.01 to 40.05 | 6093 to 7688 | 3.657 to 3.742 | 74.49 to 77.06 | none |
+| minimum input diffusion | 204 / 2 | 24.4 | -0.03 | 40.02 to 40.05 | 6092 to 7688 | 3.657 to 3.742 | 74.49 to 77.06 | none |
 | C2 of 3 units, C1 scaled, minimum input diffusion | 306 / 3 | 16.3 | -0.03 | 40.03 to 40.06 | 6258 to 7959 | 3.568 to 3.625 | 75.01 to 77.41 | none |
 | input element as nfet_01v8_lvt, gate and body on vss | 204 / 2 | no -3 dB point | 697.67 | none | none | 4.129e+04 to 1.926e+05 | -125.3 to -103.1 | fh_hz, fl_hz, gain_db, psrr_db, vin_rms_uv |
 
-The minimum input diffusion that the rules allow (0.265 um against the schematic's 0.29 um) lowers f_L by about 5 %, as review finding R5-5 expects. The drawn chain cells already use it, so the extracted block carries it. C2 of three units with C1 scaled to 306 units a side brings the worst f_L at 125 C to 16.3 Hz and keeps every binding row at 85 C on the schematic. The substrate-facing element opens the DC loop, as review finding R5-1 explains: its n+ diffusion leaks into the substrate far more than its channel conducts, so `out` goes to the upper rail, the `ac` bench finds no -3 dB point and the noise and PSRR rows fail. It is rejected.
+The minimum input diffusion that the rules allow (0.265 um against the schematic's 0.29 um) lowers the worst f_L by 5.0 %, as review finding R5-5 expects. The drawn chain cells already use it, so the extracted block carries it. C2 of three units with C1 scaled to 306 units a side brings the worst f_L at 125 C to 16.3 Hz and keeps every binding row at 85 C on the schematic. The substrate-facing element opens the DC loop, as review finding R5-1 explains: its n+ diffusion leaks into the substrate far more than its channel conducts, so `out` goes to the upper rail, the `ac` bench finds no -3 dB point and the noise and PSRR rows fail. It is rejected.
 
-The third C2 unit costs 206 more units (103 a side), about 13,428 um2 of array at 65.2 um2 a slot before the ring grows. The plan's compact block is about 64,000 um2 with two units, already over the 60,000 um2 stretch row, and three units would take it to about 77,428 um2, out of that row's reach. With two units the 125 C row misses by about a fifth. We therefore keep C2 at two units, so that the area row keeps a path, and the 125 C row stays open with these three attempts and its best figure.
+The third C2 unit costs 206 more units (103 a side), about 13,428 um2 of array at 65.2 um2 a slot before the ring grows. The plan's compact block is about 64,000 um2 with two units, already over the 60,000 um2 stretch row, and three units would take it to about 77,428 um2, out of that row's reach. With two units the 125 C row misses by 29 % on the schematic. We therefore keep C2 at two units, so that the area row keeps a path, and the 125 C row stays open with these three attempts and its best figure.
 
