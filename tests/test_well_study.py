@@ -70,10 +70,9 @@ def test_variant_refuses_an_unknown_well_or_a_short_well_list():
         wells.variant_cells(CELLS, {"feedback": "out", "reference": "vref"}, WELLS[:2])
 
 
-def test_corner_params_come_from_the_lock():
-    assert wells.corner_params("fs") == (1.1756, 1.0618)
-    with pytest.raises(StudyError):
-        wells.corner_params("nokit")
+def test_deck_takes_the_corner_multipliers_of_the_lock(sizing, tmp_path):
+    text = wells.deck(wells.Point("plan", "fs", 1.08, 85), tmp_path / "cells.spice", sizing, "kit.lib")
+    assert ".param vdd=1.08 ps2nw_area_mult=1.1756 ps2nw_perim_mult=1.0618\n" in text
 
 
 # reading a run

@@ -16,16 +16,15 @@ import os
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import devices
+from ..report import corner_of
 from ..tables import TableError, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "preamp.limits.toml"
 WELL_DIODE = ROOT / "benches" / "preamp" / "well_diode.spice"
 MODEL = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 
@@ -132,19 +131,9 @@ def variant_cells(cells, nodes, wells):
 
 # deck
 
-def corner_params(section, limits=LIMITS):
-    """The n-well diode's junction multipliers of the lock's corner for a process section."""
-    data = tomllib.loads(Path(limits).read_text())
-    for corner in data["corner"]:
-        if corner["process"] == section and "res" not in corner:
-            params = corner.get("params", {})
-            if {"ps2nw_area_mult", "ps2nw_perim_mult"} <= set(params):
-                return params["ps2nw_area_mult"], params["ps2nw_perim_mult"]
-    raise StudyError(f"{limits}: no corner of process {section} with the n-well diode's multipliers")
-
-
 def deck(point, cells_file, sizing, library):
-    area, perimeter = corner_params(point.section)
+    params = corner_of(point.section)[1]
+    area, perimeter = params["ps2nw_area_mult"], params["ps2nw_perim_mult"]
     vdd, vref, iref = point.vdd, sizing["vref"], sizing["reference_a"]
     stop = RELEASE + OBSERVE
     return f"""* rockbed well study, {point.candidate}, {point.section}, {vdd:g} V, {point.temp:g} C
