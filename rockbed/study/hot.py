@@ -8,7 +8,6 @@ study's reading of its figures, so that the document can say which rows an attem
 import argparse
 import copy
 import json
-import math
 import re
 import subprocess
 import sys

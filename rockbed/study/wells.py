@@ -378,13 +378,6 @@ def figure(value, form):
     return "below 1 uHz" if value is None else format(value, form)
 
 
-def worst(rows, key, pick):
-    values = [row[key] for row in rows]
-    if any(value is None for value in values):
-        return None
-    return pick(values, key=abs) if pick in (max, min) else pick(values)
-
-
 def table_rows(rows, candidate):
     """Per supply and temperature, the worst of the process sections."""
     out = []
@@ -396,7 +389,7 @@ def table_rows(rows, candidate):
         settle = [row["settle_ms"] for row in here]
         out.append({
             "vdd": vdd, "temp": temp,
-            "fl_hz": max(fl) if all(v is not None for v in fl) else max((v for v in fl if v is not None), default=None),
+            "fl_hz": max((v for v in fl if v is not None), default=None),
             "fl_below": sum(1 for v in fl if v is None),
             "offset_mv": max((row["offset_mv"] for row in here), key=abs),
             "psrr": [min(row[f"psrr_{f}hz_db"] for row in here) for f in (1, 10, 100)],
