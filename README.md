@@ -47,7 +47,7 @@ calling it.
 
 The project needs these on the machine: the SKY130 kit (sky130A under `$PDK_ROOT`),
 ngspice, Magic, netgen, KLayout and `signoff`. Python packages come from
-`pyproject.toml`: numpy, scipy, jinja2, gdstk, pyyaml, klayout and pytest. Each of
+`pyproject.toml`: numpy, scipy, jinja2, gdstk, pyyaml, klayout, matplotlib and pytest. Each of
 the packages that the specification names is served here, so none is replaced.
 
 `signoff` is the project's sign-off. It runs the kit's DRC in KLayout and Magic, LVS
