@@ -223,9 +223,18 @@ def render_benches(sizing):
                                 "perimeter_um": positive(well["perimeter_um"], f"wells[{index}].perimeter_um")})
 
     # power-up: hold in reset after the ramp, then watch out after release
-    hold, observe, ring_window = 2e-3, 10e-3, 0.5e-3
+    hold, observe, ring_window, kick, fall = 2e-3, 1e-3, 0.5e-3, 0.1e-3, 1e-6
     runs = [{"name": name, "ramp": ramp, "release": ramp + hold, "ring_from": ramp + hold - ring_window,
-             "stop": ramp + hold + observe} for name, ramp in (("fast", 1e-6), ("slow", 10e-3))]
+             "kicked": ramp + hold + fall + kick, "stop": ramp + hold + observe}
+            for name, ramp in (("fast", 1e-6), ("slow", 10e-3))]
+
+    # breakpoints every tick over the fast ramp and around each release
+    tick, settle, before, after = 1e-6, 20e-6, 10e-6, 150e-6
+    windows = [(0.0, runs[0]["ramp"] + settle)] + [(run["release"] - before, run["release"] + after) for run in runs]
+    ticks = sorted({round(start + k * tick, 9) for start, stop in windows
+                    for k in range(int(round((stop - start) / tick)) + 1)})
+    powerup = {"runs": runs, "fall": fall, "start": 0.3, "step": 10e-6, "tick": tick, "ticks": ticks,
+               "observe": observe}
 
     benches = {
         "openloop": env.get_template("openloop.sp.j2").render(
@@ -234,7 +243,7 @@ def render_benches(sizing):
     }
     for name in ("ac", "noise", "op", "psrr", "cmrr"):
         benches[name] = env.get_template(f"{name}.sp.j2").render(**common)
-    benches["powerup"] = env.get_template("powerup.sp.j2").render(**common, runs=runs, fall=1e-6)
+    benches["powerup"] = env.get_template("powerup.sp.j2").render(**common, **powerup)
     return benches
 
 
