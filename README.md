@@ -73,6 +73,7 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
 | Well study | `make study-wells` | `doc/well_diodes.md`, its per-point table `doc/well_diodes.csv` and the node of each well in `doc/well_diodes.json`, which the sizing reads; from runs of the whole schematic with each pseudoresistor well on each candidate node, and the attempts at f_L at 125 C; about 6 minutes on 8 cores, not run in CI |
 | AC-coupling comparison | `make study-ac-coupling` | `doc/ac_coupling.md`: table 5.1 of the reference thesis beside the weak-inversion model and ngspice on SKY130, a comparison and never a pass mark |
+| Crossings | `make crossings` | `doc/crossings.md`: the `ac` bench on the extracted block with the fets of each of tt, ss, ff, sf and fs against low and against high passives, at -20 C (1.08 and 1.32 V), 85 and 125 C (1.08 V) and 27 C (1.2 V), judged against the lock's rows on gain, f_H and f_L; about half a minute after `make layout`, not run in CI |
 
 The tables took 131 s on 8 cores in the run quoted in `doc/tables.md`. They are
 rebuilt only when their generator, the kit facts or the lock change. `make case-table`
