@@ -11,7 +11,7 @@ TABLES := $(BUILD)/tables
 
 .PHONY: all spec tables case-table bench-tables size netlists cells check-lengths layout check-layout \
 	report check-prediction signoff signoff-preamp signoff-por pytest test study study-wells study-ac-coupling \
-	clean
+	mc clean
 
 all: spec tables size netlists check-lengths layout check-layout report check-prediction
 
@@ -147,6 +147,14 @@ study:
 # the thesis's AC-coupling table beside the weak-inversion model and ngspice; needs make tables
 study-ac-coupling:
 	$(PYTHON) -m rockbed.study.ac_coupling --out doc/ac_coupling.md
+
+# 500 fixed-seed mismatch samples of every row with samples on the extracted block, then
+# doc/preamp_mc.md and its histograms; not part of CI, since the run takes all 8 cores
+MC_SAMPLES := 500
+MC_JOBS := 8
+mc: netlists layout
+	$(PYTHON) -m rockbed.study.mc run --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(BUILD)/mc
+	$(PYTHON) -m rockbed.study.mc doc --run $(BUILD)/mc --out doc/preamp_mc.md --figures doc/preamp_mc
 
 clean:
 	rm -rf $(BUILD)

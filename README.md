@@ -73,6 +73,7 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
 | Well study | `make study-wells` | `doc/well_diodes.md`, its per-point table `doc/well_diodes.csv` and the node of each well in `doc/well_diodes.json`, which the sizing reads; from runs of the whole schematic with each pseudoresistor well on each candidate node, and the attempts at f_L at 125 C; about 6 minutes on 8 cores, not run in CI |
 | AC-coupling comparison | `make study-ac-coupling` | `doc/ac_coupling.md`: table 5.1 of the reference thesis beside the weak-inversion model and ngspice on SKY130, a comparison and never a pass mark |
+| Mismatch study | `make mc` | `doc/preamp_mc.md` and its histograms in `doc/preamp_mc/`, from 500 fixed-seed samples of every row with samples on the extracted block through `signoff sim`: each figure's mean, sigma, least and greatest value and distance to its limits in sigmas, samples 1 to 40 beside them and compared with the sign-off run's values in `build/signoff/preamp/spec/values.csv` where that file exists, and the offset's sigma against the kit's threshold mismatch; not run in CI |
 
 The tables took 131 s on 8 cores in the run quoted in `doc/tables.md`. They are
 rebuilt only when their generator, the kit facts or the lock change. `make case-table`
