@@ -150,7 +150,6 @@ study-ac-coupling:
 
 # the ac bench on the extracted block with the fets of each corner against low and high passives,
 # run once and kept in doc/crossings.md; not part of CI
-.PHONY: crossings
 crossings: layout
 	$(PYTHON) -m rockbed.study.crossings --work $(BUILD)/crossings --results $(BUILD)/crossings/results.json
 	$(PYTHON) -m rockbed.study.crossings doc $(BUILD)/crossings/results.json --out doc/crossings.md
