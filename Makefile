@@ -11,7 +11,7 @@ TABLES := $(BUILD)/tables
 
 .PHONY: all spec tables case-table bench-tables size netlists cells check-lengths layout check-layout \
 	report check-prediction signoff signoff-preamp signoff-por pytest test study study-wells study-ac-coupling \
-	mc clean
+	crossings mc clean
 
 all: spec tables size netlists check-lengths layout check-layout report check-prediction
 
