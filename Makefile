@@ -61,12 +61,12 @@ cells: netlists
 	cp $(BUILD)/benches/preamp/*.sp benches/preamp/
 
 # the open-loop, supply-rejection, common-mode, operating-point and ac benches at every corner,
-# supply and temperature, the power-up bench at the extremes of both, all on the schematic, then
-# Cpar on the extracted block and the ac bench on it at the lowest schematic point, then the
-# typical run and the report
+# supply and temperature on the schematic, the power-up bench at the extremes of both on the
+# extracted block, then Cpar on the extracted block and the ac bench on it at the lowest schematic
+# point, then the typical run and the report
 report: netlists layout
 	signoff sim signoff/preamp.toml openloop --schematic --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 > $(OPENLOOP)
-	signoff sim signoff/preamp.toml powerup --schematic --at vdd=1.08,1.32 --at temp=-20,85 > $(BUILD)/preamp/powerup.txt
+	signoff sim signoff/preamp.toml powerup --at vdd=1.08,1.32 --at temp=-20,85 > $(BUILD)/preamp/powerup.txt
 	signoff sim signoff/preamp.toml psrr cmrr op --schematic --samples 0 --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 \
 		> $(BUILD)/preamp/rejection.txt
 	signoff sim signoff/preamp.toml ac --schematic --samples 0 --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 \

@@ -5,7 +5,8 @@ The rockbed architecture was read by three reviewers before work began, and thei
 findings DR-1 to DR-10 are in "Design review of the architecture". A second review of the plan later
 added three cases, R2-1 to R2-3, a review of the revised pseudoresistor, reset switch and Rz
 added R3-1 to R3-4, and a review of the reset through the pseudoresistor gates and the supply
-rejection at 1.08 V added R4-1 to R4-3, and a review of the well study, the 125 C corner and the compact floorplan added R5-1 to R5-5. This table keeps each finding with the fix that the
+rejection at 1.08 V added R4-1 to R4-3, and a review of the well study, the 125 C corner and the compact floorplan added R5-1 to R5-5.
+This table keeps each finding with the fix that the
 project took and the test or run that covers it. Where that test or run does not
 exist yet, the row says so and names the row of ``signoff/pending`` that holds it.
 
@@ -65,16 +66,16 @@ Findings of the first review
      - serious
      - A reset switch across each pseudoresistor, driven by ``rst``, with off leakage
        under 1 % of the chain's conductance at fs 85 C. R2-1 and R2-3 add to it.
-     - In part. The reset is in the schematic: the feedback chain's gates take a replica-biased
-       level while ``rst`` is high, and a switch brings ``inp`` to ``vref`` (R4-1, R4-2). The
-       ``powerup`` bench starts both OTA inputs at 0 V, ramps ``vdd`` in 1 us and in 10 ms with
-       ``rst`` high and releases it 2 ms later, and ``make report`` runs it at every corner at 1.08
-       and 1.32 V, -20 and 85 C. ``out`` settles within 1 mV of its final value in 0.042 ms or
-       less after release, the step that the release puts on ``out`` is 7.7 mV at most (fs, 85 C)
-       and the ringing at the end of reset is 4.1 mV at most (the power-up table of "Preamplifier
-       OTA sizing report"). The bench has no row of the specification, and the project's own
-       limit of 10 ms holds at all 28 points. These runs are of the schematic; no power-up run of
-       the extracted block is made yet (``rockbed:design_review``).
+     - In part. The reset is drawn: the feedback chain's gates take a replica-biased level while
+       ``rst`` is high, and a switch brings ``inp`` to ``vref`` (R4-1, R4-2). The ``powerup``
+       bench starts from a DC point at 0.3 V of ``vdd`` with both OTA inputs at 0 V, ramps
+       ``vdd`` in 1 us and in 10 ms with ``rst`` high, and releases it 2 ms later. Sign-off runs it
+       on the extracted block at every corner, supply and temperature of the lock in the
+       project's own rows ``powerup_error`` and ``powerup_reset`` (R5-3). In ``signoff run
+       signoff/preamp.toml``, ``out`` is within 8.05 mV of its normal-mode operating point 1 ms
+       after release (fs, 85 C, 1.32 V, against 10 mV) and within 0.40 mV of its reset-mode level
+       at release (ss, -20 C, 1.08 V, against 1 mV). The polarity of ``rst`` at chip level waits
+       on the POR (R2-1, ``rockbed:design_review``).
    * - DR-4
      - Tables swept at one width miss the width bins, and a narrow pseudoresistor
        element comes out 3.1 times too resistive.
@@ -351,9 +352,9 @@ Cases of the review of the reset through the pseudoresistor gates and the reject
      - W 1 um, L 1.5 um: 0.81 ms predicted by the settling estimate, which
        ``tests/test_feedback.py``, ``test_switch_settling_agrees_with_an_ngspice_transient``
        holds within 20 % of an ngspice transient for a W 5 um, L 0.7 um switch at a ``vref`` of
-       0.54 V (not the chosen switch). The ``powerup`` bench starts
-       both inputs at 0 V and settles in 0.042 ms or less after release, with a release step of
-       7.7 mV at most, at all 28 points (DR-3).
+       0.54 V (not the chosen switch). On the extracted block the ``powerup`` rows hold at
+       every point of the lock (DR-3): the release puts at most 7.9 mV on ``out`` (fs, 85 C,
+       1.32 V), and the error 1 ms after release is 8.05 mV at most.
    * - R4-3
      - The PSRR miss at sf, -20 C, 1.08 V was laid on the tail, while the slow pfet mirror
        squeezes the input pair; the tail in weak inversion lowers PSRR further.
@@ -375,8 +376,7 @@ Cases of the review of the reset through the pseudoresistor gates and the reject
 Cases of the review of the well study, the 125 C corner and the compact floorplan
 -----------------------------------------------------------------------------------
 
-Rows R5-2 to R5-4 of that review are taken up with the compact floorplan and the power-up on the
-extracted block, and are not in this table yet.
+Row R5-2 of that review is taken up with the compact floorplan and is not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -401,6 +401,45 @@ extracted block, and are not in this table yet.
        rows fail at 85 C. The native was not run. The f_low_125c row stays open
        (``rockbed:miss:stretch_rows``). ``tests/test_well_study.py``,
        ``test_substrate_facing_element_is_an_nfet_on_vss``.
+   * - R5-3
+     - The power-up settling was measured against ``out`` at the end of the run. After the
+       release of ``rst``, ``out`` decays with f_L (57 s at tt, 27 C), so on the extracted block
+       at tt, 27 C, 1.2 V a 2.70 mV step read as settled in 0.022 ms.
+     - serious
+     - The bench finds the normal-mode and the reset-mode DC operating points in its own deck
+       (``op`` with ``rst`` low, then high). It prints the error of ``out`` 1 ms after release
+       against the normal-mode point, the distance of ``out`` at release from the reset-mode
+       level and the step 0.1 ms after release, and sign-off holds the first two to 10 mV and
+       1 mV at every corner, supply and temperature. The charge injection was left as it is,
+       because the error holds.
+     - The rows ``powerup_error`` and ``powerup_reset`` of ``signoff/preamp.toml`` on the
+       extracted block, in ``signoff run signoff/preamp.toml``: 8.05 mV at worst (fs, 85 C,
+       1.32 V) and 0.40 mV at worst (ss, -20 C, 1.08 V). At the review's point, tt, 27 C,
+       1.2 V, the error is 2.67 mV, beside the review's 2.70 mV step. The power-up table of
+       "Preamplifier OTA sizing report" (``make report``, extracted block, 1.08 and 1.32 V,
+       -20 and 85 C). ``tests/test_preamp_benches.py`` on a behavioural stand-in:
+       ``test_powerup_reset_step_and_error_by_hand``,
+       ``test_powerup_rows_take_the_larger_magnitude_in_either_order``,
+       ``test_powerup_kick_just_over_ten_millivolts_at_one_millisecond_reads_over`` and
+       ``test_powerup_without_the_ota_inputs_is_voided``.
+   * - R5-4
+     - An extracted power-up run at hh, 85 C, 1.32 V took 517 s of analysis for 82,895 time
+       points, 74 % of them in the first 2 ms of the slow ramp with ``vdd`` under 0.27 V, and
+       the 1 us step cap forced 34,000 of them.
+     - serious
+     - The ramp starts from a DC point at 0.3 V with both OTA inputs held at 0 V by ``.ic``,
+       and the deck reads the inputs back at 0 s and fails if they are not there. The step cap
+       is 10 us, with breakpoints every 1 us over the fast ramp and from 0.5 ms before each
+       release to 0.15 ms after it. At fs, 85 C, 1.32 V the slow ramp still spent 161 s near
+       0.5 V of ``vdd``, rejecting one step in four on Newton's 1 uV voltage tolerance, so the
+       deck sets that tolerance to 10 uV.
+     - The 63 extracted runs of the ``powerup`` bench took 27 s on 8 cores in a ``signoff sim``
+       run of every corner, supply and temperature, the longest 7 s; the step time of
+       ``signoff-preamp`` in ``.ci/run`` shows the whole. At ff, 85 C, 1.32 V one run with a
+       1 us cap over the whole run gave an error of 6.462 mV, against 6.468 mV with the bench's
+       settings, and the 10 uV tolerance changed the error at fs, 85 C, 1.32 V by 5 uV
+       (8.0506 against 8.0553 mV). ``tests/test_preamp_benches.py``,
+       ``test_powerup_breakpoints_sit_around_the_fast_ramp_and_each_release``.
    * - R5-5
      - The least input diffusion that the rules allow (0.42 um by 0.265 um, against 0.29 um in
        the schematic) lowers f_L at 125 C by about 5 % only.

@@ -228,9 +228,9 @@ def render_benches(sizing):
              "kicked": ramp + hold + fall + kick, "stop": ramp + hold + observe}
             for name, ramp in (("fast", 1e-6), ("slow", 10e-3))]
 
-    # breakpoints every tick over the fast ramp and around each release
-    tick, settle, before, after = 1e-6, 20e-6, 10e-6, 150e-6
-    windows = [(0.0, runs[0]["ramp"] + settle)] + [(run["release"] - before, run["release"] + after) for run in runs]
+    # breakpoints every tick over the fast ramp, and from the ringing window to past each step
+    tick, settle, after = 1e-6, 20e-6, 150e-6
+    windows = [(0.0, runs[0]["ramp"] + settle)] + [(run["ring_from"], run["release"] + after) for run in runs]
     ticks = sorted({round(start + k * tick, 9) for start, stop in windows
                     for k in range(int(round((stop - start) / tick)) + 1)})
     powerup = {"runs": runs, "fall": fall, "start": 0.3, "step": 10e-6, "tick": tick, "ticks": ticks,

@@ -35,10 +35,11 @@ FIT_DB_MAX = 1.0
 FIT_DEGREES_MAX = 3.0
 POWERUP_SUPPLIES = (1.08, 1.32)
 POWERUP_TEMPS = (-20, 85)
-POWERUP_FIGURES = ("settle_fast_ms", "settle_slow_ms", "ring_fast_mv", "ring_slow_mv", "step_fast_mv",
-                   "step_slow_mv", "offset_fast_mv", "offset_slow_mv")
-# the project's own power-up limit, no row of the specification
-SETTLE_MAX_MS = 10.0
+POWERUP_RAMPS = ("fast", "slow")
+POWERUP_FIGURES = ("ring_fast_mv", "ring_slow_mv", "reset_fast_mv", "reset_slow_mv", "step_fast_mv",
+                   "step_slow_mv", "error_fast_mv", "error_slow_mv")
+POWERUP_ROWS = {"error": "powerup_error", "reset": "powerup_reset"}
+CONFIG = ROOT / "signoff" / "preamp.toml"
 LIMITS = ROOT / "signoff" / "preamp.limits.toml"
 
 
@@ -1190,7 +1191,23 @@ def gain_section(sizing, limits):
     return "\n".join(out)
 
 
-def powerup_section(sizing, powerup, powerup_note, netlist="schematic"):
+def powerup_limits(path=CONFIG):
+    """The project's own power-up limits, in mV, from the rows of the sign-off configuration."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{path}: cannot read the power-up rows ({error})") from None
+    limits = {}
+    for figure, name in POWERUP_ROWS.items():
+        found = [row for row in rows if row.get("name") == name]
+        if len(found) != 1 or found[0].get("figure") != f"powerup.{figure}_mv" or not is_number(found[0].get("max")):
+            raise ReportError(f"{path}: no row {name} with figure powerup.{figure}_mv and a max")
+        limits[figure] = float(found[0]["max"])
+    return limits
+
+
+def powerup_section(sizing, powerup, powerup_note, netlist="schematic", limits=None):
+    limits = powerup_limits() if limits is None else limits
     loop = need_rows(sizing, ("figures", "loop"), (), ("point",))
     corners = list(dict.fromkeys(row["point"].split()[0] for row in loop))
     points = [point_name(corner, vdd, temp)
@@ -1200,50 +1217,47 @@ def powerup_section(sizing, powerup, powerup_note, netlist="schematic"):
         raise ReportError(f"the powerup bench has no figures at {', '.join(missing)}")
     rows = [{"point": point, **powerup[point]} for point in points]
 
-    def settle(value):
-        return "inside 1 mV" if value == 0 else f"{value:.3g}"
-
     out = []
     add = out.append
     add("## Power-up\n")
-    add("The `powerup` bench ramps vdd, `vref` and the reference current together, holds `rst` high with vdd, "
-        "and releases it 2 ms after the ramp ends, once for a fast ramp (1 us) and once for a slow one (10 ms). "
-        "Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. Settling is the time from release "
-        "until `out` stays within 1 mV of its final value, and \"inside 1 mV\" means that it never left. The "
-        f"bench ran at every corner, at {' and '.join(f'{vdd:g}' for vdd in POWERUP_SUPPLIES)} V and "
+    add("The `powerup` bench starts from a DC point at a VDD of 0.3 V, with both OTA inputs held at 0 V, and ramps "
+        "vdd, `vref` and the reference current to their full values, once in 1 us and once in 10 ms. `rst` follows "
+        "vdd and is released 2 ms after the ramp ends. The same deck first finds two DC operating points, one in "
+        "normal mode (`rst` low) and one in reset. The reset column is `out` at release less its reset-mode level, "
+        "the step is `out` 0.1 ms after release less `out` at release, and the error is `out` 1 ms after release "
+        "less its normal-mode level. We compare with those operating points and not with `out` at the end of the "
+        "run, because after release `out` decays with f_L and has not settled by then. Ringing is the "
+        "peak-to-peak of `out` over the last 0.5 ms of reset. The bench ran at every corner, at "
+        f"{' and '.join(f'{vdd:g}' for vdd in POWERUP_SUPPLIES)} V and "
         f"{' and '.join(f'{temp:g}' for temp in POWERUP_TEMPS)} C, with `signoff sim` on the {netlist} "
-        f"({powerup_note}). The step is what the release of `rst` puts on `out`, that is `out` at the end of "
-        "the run less `out` at release, and the offset is `out` less `vref` at the end of the run. The project "
-        f"asks for settling in under {SETTLE_MAX_MS:g} ms after release at every point.\n")
-    add(table(["Point", "Settling, fast (ms)", "Settling, slow (ms)", "Ringing, fast (mV)", "Ringing, slow (mV)",
-               "Step, fast (mV)", "Step, slow (mV)", "Offset, fast (mV)", "Offset, slow (mV)"],
-              [[row["point"], settle(row["settle_fast_ms"]), settle(row["settle_slow_ms"]),
-                f"{row['ring_fast_mv']:.3g}", f"{row['ring_slow_mv']:.3g}", f"{row['step_fast_mv']:.3g}",
-                f"{row['step_slow_mv']:.3g}", f"{row['offset_fast_mv']:.3g}", f"{row['offset_slow_mv']:.3g}"]
-               for row in rows]) + "\n")
+        f"({powerup_note}). The project asks for an error under {limits['error']:g} mV and a reset within "
+        f"{limits['reset']:g} mV after both ramps. Sign-off holds the extracted block to both at every corner, "
+        f"supply and temperature, in the rows {POWERUP_ROWS['error']} and {POWERUP_ROWS['reset']}.\n")
+    add(table(["Point", "Error, fast (mV)", "Error, slow (mV)", "Reset, fast (mV)", "Reset, slow (mV)",
+               "Step, fast (mV)", "Step, slow (mV)", "Ringing, fast (mV)", "Ringing, slow (mV)"],
+              [[row["point"], *(f"{row[f'{figure}_{ramp}_mv']:.3g}" for figure in ("error", "reset", "step", "ring")
+                                for ramp in POWERUP_RAMPS)] for row in rows]) + "\n")
     sentences = []
-    for ramp in ("fast", "slow"):
-        longest = highest(rows, f"settle_{ramp}_ms")
-        if longest[f"settle_{ramp}_ms"] == 0:
-            sentences.append(f"After the {ramp} ramp `out` never left 1 mV of its final value.")
-        else:
-            sentences.append(f"The longest settling after the {ramp} ramp is {longest[f'settle_{ramp}_ms']:.3g} ms, "
-                             f"at {longest['point']}.")
-    misses = [f"{row['point']} after the {ramp} ramp ({row[f'settle_{ramp}_ms']:.4g} ms)"
-              for row in rows for ramp in ("fast", "slow") if row[f"settle_{ramp}_ms"] >= SETTLE_MAX_MS]
-    if misses:
-        sentences.append(f"Settling misses the {SETTLE_MAX_MS:g} ms limit at {len(misses)} of {2 * len(rows)} runs: "
+    for figure, what in (("error", "error 1 ms after release"), ("reset", "distance from the reset-mode level")):
+        runs = [(abs(row[f"{figure}_{ramp}_mv"]), row[f"{figure}_{ramp}_mv"], row["point"], ramp)
+                for row in rows for ramp in POWERUP_RAMPS]
+        _, value, point, ramp = max(runs, key=lambda run: run[0])
+        misses = [f"{run_point} after the {run_ramp} ramp ({run_value:.4g} mV)"
+                  for magnitude, run_value, run_point, run_ramp in runs if magnitude > limits[figure]]
+        sentence = f"The largest {what} is {value:.3g} mV, at {point} with the {ramp} ramp"
+        if misses:
+            sentence += (f", and it misses the {limits[figure]:g} mV limit at {len(misses)} of {len(runs)} runs: "
                          f"{', '.join(misses)}.")
-    else:
-        sentences.append(f"Settling stays under {SETTLE_MAX_MS:g} ms in every run.")
+        else:
+            sentence += f", under the {limits[figure]:g} mV limit in every run."
+        sentences.append(sentence)
+    runs = [(abs(row[f"step_{ramp}_mv"]), row[f"step_{ramp}_mv"], row["point"], ramp)
+            for row in rows for ramp in POWERUP_RAMPS]
+    _, value, point, ramp = max(runs, key=lambda run: run[0])
+    sentences.append(f"The largest step at release is {value:.3g} mV, at {point} with the {ramp} ramp.")
     fast, slow = highest(rows, "ring_fast_mv"), highest(rows, "ring_slow_mv")
     sentences.append(f"The largest ringing in reset is {fast['ring_fast_mv']:.3g} mV with the fast ramp, at "
                      f"{fast['point']}, and {slow['ring_slow_mv']:.3g} mV with the slow one, at {slow['point']}.")
-    for figure, what in (("step", "step"), ("offset", "offset")):
-        runs = [(abs(row[f"{figure}_{ramp}_mv"]), row[f"{figure}_{ramp}_mv"], row["point"], ramp)
-                for row in rows for ramp in ("fast", "slow")]
-        _, value, point, ramp = max(runs, key=lambda run: run[0])
-        sentences.append(f"The largest {what} is {value:.3g} mV, at {point} with the {ramp} ramp.")
     add(" ".join(sentences) + "\n")
     return "\n".join(out)
 

@@ -25,18 +25,22 @@ FIGURES = {
     "op": ("idd_ua", "vout_offset_mv", "ivref_na"),
     "psrr": ("psrr_db",),
     "cmrr": ("cmrr_db",),
-    "powerup": ("ring_fast_mv", "settle_fast_ms", "step_fast_mv", "offset_fast_mv",
-                "ring_slow_mv", "settle_slow_ms", "step_slow_mv", "offset_slow_mv"),
+    "powerup": ("normal_offset_mv", "reset_offset_mv", "ring_fast_mv", "reset_fast_mv", "step_fast_mv",
+                "error_fast_mv", "ring_slow_mv", "reset_slow_mv", "step_slow_mv", "error_slow_mv", "reset_mv",
+                "error_mv"),
 }
 VDD = 1.2
 TEMP = 27
 BOLTZMANN = 1.380649e-23
 
-# power-up plan of the bench: ramp, release 2 ms after it, ringing over the last 0.5 ms of reset
+# power-up plan of the bench: ramp, release 2 ms after it, ringing over the last 0.5 ms of reset,
+# the step 0.1 ms after the fall of rst and the error 1 ms after release
 RAMPS = {"fast": 1e-6, "slow": 10e-3}
 HOLD = 2e-3
 RING_WINDOW = 0.5e-3
 RELEASE_FALL = 1e-6
+KICKED = 0.1e-3
+OBSERVE = 1e-3
 
 # kit's ps2nw junction capacitance, per um2 and per um
 AREA_F_PER_UM2 = 9.155e-17
@@ -144,16 +148,15 @@ def expected_ring_mv(values, run):
     return (ripple.max() - ripple.min()) * 1e3
 
 
-def expected_settle_ms(values, run):
-    """Time from release to the kick's last crossing of 1 mV; the kick starts half the fall late."""
-    release = release_time(run)
+def ripple_mv(values, time):
+    return values["ring"] * np.exp(-time / values["fade"]) * np.sin(2 * np.pi * values["fring"] * time) * 1e3
+
+
+def kick_mv(values, run, delay):
+    """The kick on out, delay after release; it starts half the fall late and fades with the ripple."""
+    start = release_time(run) + delay
     constant = values["rkick"] * values["ckick"]
-
-    def excess(delay):
-        start = release + delay
-        return values["kick"] * np.exp(-start / values["fade"] - (delay - RELEASE_FALL / 2) / constant) - 1e-3
-
-    return brentq(excess, RELEASE_FALL, 20 * constant) * 1e3
+    return values["kick"] * np.exp(-start / values["fade"] - (delay - RELEASE_FALL / 2) / constant) * 1e3
 
 
 # rendering
@@ -183,9 +186,24 @@ def test_figure_names_match_the_locked_table():
 
 def test_powerup_deck_runs_both_ramps():
     text = render_benches(sizing())["powerup"]
-    assert ".param ramp=1e-06 release=0.002001" in text
+    assert ".param start=0.3 ramp=1e-06 release=0.002001" in text
     assert "alterparam ramp=0.01\nalterparam release=0.012\nreset" in text
-    assert "vrst rst 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release + 1e-06} 0)" in text
+    assert "vdd vdd 0 dc {vdd} pwl(0 {start} {ramp} {vdd})" in text
+    assert "vrst rst 0 dc 0 pwl(0 {start} {ramp} {vdd} {release} {vdd} {release + 1e-06} 0)" in text
+    assert ".ic v(xdut.inp)=0 v(xdut.inn)=0" in text
+    assert re.findall(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", text) == [("1e-05", "0.003001", "1e-05"),
+                                                                  ("1e-05", "0.013", "1e-05")]
+
+
+def test_powerup_breakpoints_sit_around_the_fast_ramp_and_each_release():
+    text = render_benches(sizing())["powerup"]
+    ticks = [float(value) for value in re.findall(r"(?m)^\+ (\S+) 0$", text)]
+    assert ticks == sorted(set(ticks))
+    assert np.allclose(np.diff(ticks)[np.diff(ticks) < 5e-6], 1e-6)
+    for start, stop in ((0, 21e-6), (1.501e-3, 2.151e-3), (11.5e-3, 12.15e-3)):
+        inside = [tick for tick in ticks if start - 1e-12 <= tick <= stop + 1e-12]
+        assert len(inside) == round((stop - start) / 1e-6) + 1, (start, stop)
+    assert len(ticks) == 22 + 651 + 651
 
 
 def test_missing_wells_are_refused():
@@ -280,34 +298,77 @@ def test_cmrr_matches_the_input_mismatch(runs):
     assert 75 < runs["cmrr"]["cmrr_db"] < 85
 
 
-def test_powerup_matches_the_planted_ringing_and_kick(runs):
+def test_powerup_matches_the_planted_ringing(runs):
     values = stand_in_values()
     figures = runs["powerup"]
     for run in RAMPS:
         assert figures[f"ring_{run}_mv"] == pytest.approx(expected_ring_mv(values, run), rel=0.01), run
-        assert figures[f"settle_{run}_ms"] == pytest.approx(expected_settle_ms(values, run), rel=0.01), run
     assert figures["ring_fast_mv"] > 2 * figures["ring_slow_mv"]
 
 
-def test_powerup_step_and_offset_by_hand(runs):
-    """The kick has died out by the end of each run, so out then sits at the op bench's offset from
-    vref; at release it carries the faded ripple, which the step takes away again."""
+def test_powerup_operating_points_match_the_op_bench(runs):
+    """The stand-in's reset switches leave its offset as it is, so both DC points sit at the op bench's."""
+    figures = runs["powerup"]
+    assert figures["normal_offset_mv"] == pytest.approx(runs["op"]["vout_offset_mv"], abs=1e-4)
+    assert figures["reset_offset_mv"] == pytest.approx(runs["op"]["vout_offset_mv"], abs=1e-4)
+
+
+def test_powerup_reset_step_and_error_by_hand(runs):
+    """At release out carries the faded ripple, 0.1 ms later the kick less that ripple, and 1 ms
+    after release only the kick's tail, all against DC points at the same level."""
     values = stand_in_values()
     figures = runs["powerup"]
     for run in RAMPS:
-        release = release_time(run)
-        ripple = values["ring"] * np.exp(-release / values["fade"]) * np.sin(2 * np.pi * values["fring"] * release)
-        assert figures[f"offset_{run}_mv"] == pytest.approx(runs["op"]["vout_offset_mv"], abs=0.002), run
-        assert figures[f"step_{run}_mv"] == pytest.approx(-ripple * 1e3, abs=0.002), run
+        ripple = ripple_mv(values, release_time(run))
+        assert figures[f"reset_{run}_mv"] == pytest.approx(ripple, abs=0.002), run
+        kicked = kick_mv(values, run, RELEASE_FALL + KICKED)
+        assert figures[f"step_{run}_mv"] == pytest.approx(kicked - ripple, abs=0.01), run
+        assert figures[f"error_{run}_mv"] == pytest.approx(kick_mv(values, run, OBSERVE), abs=0.002), run
+    for figure in ("reset", "error"):
+        worst = max(abs(figures[f"{figure}_fast_mv"]), abs(figures[f"{figure}_slow_mv"]))
+        assert figures[f"{figure}_mv"] == pytest.approx(worst, abs=1e-4), figure
 
 
-def test_quiet_release_settles_at_once(tmp_path):
-    quiet = STAND_IN.read_text().replace("kick=0.05", "kick=0.5e-3")
-    assert "kick=0.5e-3" in quiet
-    result, _ = run_bench(tmp_path, "powerup", stand_in=quiet)
+@pytest.mark.parametrize("fade, ring, larger", [("fade=10e-3", "fring=10e3", "fast"),
+                                                ("fade=-10e-3", "fring=10020.833", "slow")])
+def test_powerup_rows_take_the_larger_magnitude_in_either_order(tmp_path, fade, ring, larger):
+    """A negative kick that grows with time makes the slow ramp's error the larger one, and a ripple
+    at its crest at the slow release makes that ramp's reset figure the larger one, so the rows
+    must pick by magnitude from whichever ramp holds it."""
+    text = STAND_IN.read_text().replace("kick=0.05", "kick=-2").replace("fade=10e-3", fade)
+    text = text.replace("fring=10e3", ring)
+    assert "kick=-2" in text and fade in text and ring in text
+    result, _ = run_bench(tmp_path, "powerup", stand_in=text)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = printed_figures(result.stdout)
-    assert figures["settle_fast_ms"] == figures["settle_slow_ms"] == 0
+    smaller = "slow" if larger == "fast" else "fast"
+    assert figures[f"error_{larger}_mv"] < figures[f"error_{smaller}_mv"] < 0
+    assert figures["error_mv"] == pytest.approx(-figures[f"error_{larger}_mv"], rel=1e-4)
+    assert abs(figures[f"reset_{larger}_mv"]) > abs(figures[f"reset_{smaller}_mv"])
+    assert figures["reset_mv"] == pytest.approx(abs(figures[f"reset_{larger}_mv"]), rel=1e-3)
+
+
+def test_powerup_kick_just_over_ten_millivolts_at_one_millisecond_reads_over(tmp_path):
+    """A kick sized to leave 10.5 mV on out 1 ms after the fast release reads as such, so that the
+    row's 10 mV limit sees it."""
+    values = stand_in_values()
+    kick = 10.5 / kick_mv(values, "fast", OBSERVE) * values["kick"]
+    text = STAND_IN.read_text().replace("kick=0.05", f"kick={kick:.6g}")
+    result, _ = run_bench(tmp_path, "powerup", stand_in=text)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = printed_figures(result.stdout)
+    assert figures["error_fast_mv"] == pytest.approx(10.5, abs=0.02)
+    assert figures["error_mv"] > 10
+
+
+def test_powerup_without_the_ota_inputs_is_voided(tmp_path):
+    """The deck holds inp and inn by .ic; a block without those nets must fail, never run from
+    another start."""
+    text = STAND_IN.read_text().replace(" inp", " inq").replace(" inn", " inm")
+    result, _ = run_bench(tmp_path, "powerup", stand_in=text)
+    assert result.returncode != 0
+    assert "error: the OTA inputs did not start at 0 V" in result.stdout
+    assert "error_mv" not in printed_figures(result.stdout)
 
 
 # failures

@@ -12,8 +12,8 @@ from rockbed.report import (BLOCK_CELLS, FIT_DB_MAX, WELL_DIODE, ReportError, co
                             extraction_section, f_low_deck, feedback_figures, fit_response, gain_section,
                             layout_section, listed, lowest_gain, main, margin_section, op_groups, powerup_section,
                             pseudoresistor_section, rational, read_ac, read_extracted, read_layout, read_open_loop,
-                            read_openloop_sims, read_powerup, read_rejection, rejection_section, simulated_netlist,
-                            reset_section, simulated_figures, spec_limits, switch_section)
+                            read_openloop_sims, read_powerup, powerup_limits, read_rejection, rejection_section,
+                            simulated_netlist, reset_section, simulated_figures, spec_limits, switch_section)
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "build" / "preamp" / "sizing.json"
@@ -194,9 +194,8 @@ def test_feedback_sections_render(case):
             "(1.08 V). On the bench: sf at -20 C (1.08 V).") in text
     assert "nan" not in text
     powerup = powerup_section(case, read_powerup(FEEDBACK / "powerup.txt"), "case")
-    assert table_row(powerup, "tt 1.08 V -20 C")[1:] == ["inside 1 mV", "inside 1 mV", "0.0006", "0", "-0.5", "-0.4",
-                                                        "0.2", "0.19"]
-    assert table_row(powerup, "sf 1.32 V -20 C")[1:5] == ["0.25", "0.3", "1.9", "0.6"]
+    assert table_row(powerup, "tt 1.08 V -20 C")[1:] == ["-0.3", "-0.21", "0", "0", "-0.5", "-0.4", "0.0006", "0"]
+    assert table_row(powerup, "sf 1.32 V -20 C")[1:5] == ["-0.84", "-0.75", "0.05", "0.06"]
     assert sum(line.startswith(("| tt ", "| sf ")) for line in powerup.splitlines()) == 8
 
 
@@ -285,24 +284,24 @@ def test_openloop_without_a_margin_fails(case):
 def test_read_powerup_names_points():
     results = read_powerup(FEEDBACK / "powerup.txt")
     assert len(results) == 8
-    assert results["tt 1.08 V 85 C"] == {"settle_fast_ms": 0.000742, "settle_slow_ms": 0.00074,
-                                         "ring_fast_mv": 0.0001, "ring_slow_mv": 0.0, "step_fast_mv": -0.6,
-                                         "offset_fast_mv": 0.21, "step_slow_mv": -0.5, "offset_slow_mv": 0.2}
+    assert results["tt 1.08 V 85 C"] == {"ring_fast_mv": 0.0001, "ring_slow_mv": 0.0, "reset_fast_mv": 0.00015,
+                                         "reset_slow_mv": 0.00015, "step_fast_mv": -0.6, "step_slow_mv": -0.5,
+                                         "error_fast_mv": -0.39, "error_slow_mv": -0.3}
+
+
+FULL_POWERUP = ("ring_fast_mv=0.1, reset_fast_mv=0.2, step_fast_mv=-1, error_"
+                "fast_mv=-1.2, ring_slow_mv=0.1, reset_slow_mv=0.2, step_slow_mv=-1, error_slow_mv=-1.1")
 
 
 @pytest.mark.parametrize("line, message", [
-    ("powerup ss temp=85.0 vdd=1.08: simulation failed", "no settle_fast_ms"),
-    ("powerup ss temp=85.0 vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=0.2, ring_slow_mv=0.1", "no settle_slow_ms"),
-    ("powerup ss temp=85.0 vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=nan, ring_slow_mv=0.1, settle_slow_ms=0.2",
-     "settle_fast_ms is nan"),
-    ("powerup ss vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=0.2, ring_slow_mv=0.1, settle_slow_ms=0.2",
-     "unparsed power-up line"),
-    ("powerup ss temp=85.0 vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=0.2, ring_slow_mv=0.1, settle_slow_ms=0.2, "
-     "step_fast_mv=-1, offset_fast_mv=0.2, step_slow_mv=-1", "no offset_slow_mv"),
-    ("powerup ss temp=85.0 vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=0.2, ring_slow_mv=0.1, settle_slow_ms=0.2, "
-     "step_fast_mv=none, offset_fast_mv=0.2, step_slow_mv=-1, offset_slow_mv=0.2", "no step_fast_mv"),
-    ("powerup tt temp=-20.0 vdd=1.08: ring_fast_mv=0.1, settle_fast_ms=0.2, ring_slow_mv=0.1, settle_slow_ms=0.2, "
-     "step_fast_mv=-1, offset_fast_mv=0.2, step_slow_mv=-1, offset_slow_mv=0.2", "tt 1.08 V -20 C a second time"),
+    ("powerup ss temp=85.0 vdd=1.08: simulation failed", "no ring_fast_mv"),
+    ("powerup ss temp=85.0 vdd=1.08: " + FULL_POWERUP.replace(", error_slow_mv=-1.1", ""), "no error_slow_mv"),
+    ("powerup ss temp=85.0 vdd=1.08: " + FULL_POWERUP.replace("reset_fast_mv=0.2", "reset_fast_mv=nan"),
+     "reset_fast_mv is nan"),
+    ("powerup ss vdd=1.08: " + FULL_POWERUP, "unparsed power-up line"),
+    ("powerup ss temp=85.0 vdd=1.08: " + FULL_POWERUP.replace("error_fast_mv=-1.2", "error_fast_mv=none"),
+     "no error_fast_mv"),
+    ("powerup tt temp=-20.0 vdd=1.08: " + FULL_POWERUP, "tt 1.08 V -20 C a second time"),
 ])
 def test_unparsed_powerup_line_fails(tmp_path, line, message):
     path = tmp_path / "powerup.txt"
@@ -378,14 +377,58 @@ def test_worst_margin_either_order(case, turned):
 
 
 @pytest.mark.parametrize("turned", [False, True])
-def test_longest_settling_either_order(tmp_path, case, turned):
+def test_worst_power_up_either_order(tmp_path, case, turned):
     lines = (FEEDBACK / "powerup.txt").read_text().splitlines()
     path = tmp_path / "powerup.txt"
     path.write_text("\n".join(lines[::-1] if turned else lines) + "\n")
     text = powerup_section(case, read_powerup(path), "case")
-    assert "The longest settling after the fast ramp is 0.31 ms, at sf 1.08 V -20 C." in text
-    assert "The longest settling after the slow ramp is 0.3 ms, at sf 1.32 V -20 C." in text
+    assert ("The largest error 1 ms after release is -0.93 mV, at sf 1.32 V 85 C with the fast ramp, under the "
+            "10 mV limit in every run.") in text
+    assert ("The largest distance from the reset-mode level is 0.062 mV, at sf 1.08 V -20 C with the fast ramp, "
+            "under the 1 mV limit in every run.") in text
+    assert "The largest step at release is -1.2 mV, at sf 1.32 V 85 C with the fast ramp." in text
     assert "2.4 mV with the fast ramp, at sf 1.08 V -20 C, and 0.8 mV with the slow one, at sf 1.08 V -20 C" in text
+
+
+@pytest.mark.parametrize("figure, value, limit, missed", [("error", 10.01, 10, True), ("error", -10.01, 10, True),
+                                                          ("error", 9.99, 10, False), ("reset", 1.001, 1, True),
+                                                          ("reset", -0.999, 1, False)])
+def test_power_up_just_past_its_limits(case, figure, value, limit, missed):
+    powerup = read_powerup(FEEDBACK / "powerup.txt")
+    powerup["tt 1.32 V 85 C"][f"{figure}_slow_mv"] = value
+    text = powerup_section(case, powerup, "case")
+    what = "error 1 ms after release" if figure == "error" else "distance from the reset-mode level"
+    assert f"The largest {what} is {value:.3g} mV, at tt 1.32 V 85 C with the slow ramp" in text
+    if missed:
+        assert (f"misses the {limit} mV limit at 1 of 16 runs: tt 1.32 V 85 C after the slow ramp "
+                f"({value:.4g} mV).") in text
+    else:
+        assert f"under the {limit} mV limit in every run." in text
+
+
+def test_power_up_limits_come_from_the_sign_off_rows(tmp_path, case):
+    assert powerup_limits() == {"error": 10.0, "reset": 1.0}
+    config = tmp_path / "preamp.toml"
+    config.write_text('[[spec]]\nname = "powerup_error"\nfigure = "powerup.error_mv"\nmax = 12\n\n'
+                      '[[spec]]\nname = "powerup_reset"\nfigure = "powerup.reset_mv"\nmax = 0.5\n')
+    assert powerup_limits(config) == {"error": 12.0, "reset": 0.5}
+    text = powerup_section(case, read_powerup(FEEDBACK / "powerup.txt"), "case", limits=powerup_limits(config))
+    assert "an error under 12 mV and a reset within 0.5 mV" in text
+
+
+@pytest.mark.parametrize("body", ['[[spec]]\nname = "powerup_error"\nfigure = "powerup.error_mv"\nmax = 10\n',
+                                  '[[spec]]\nname = "powerup_error"\nfigure = "powerup.error_mv"\n\n'
+                                  '[[spec]]\nname = "powerup_reset"\nfigure = "powerup.reset_mv"\nmax = 1\n',
+                                  '[[spec]]\nname = "powerup_error"\nfigure = "powerup.step_mv"\nmax = 10\n\n'
+                                  '[[spec]]\nname = "powerup_reset"\nfigure = "powerup.reset_mv"\nmax = 1\n',
+                                  "[[spec]\nname = powerup_error\n"])
+def test_power_up_limits_without_their_rows_fail(tmp_path, body):
+    config = tmp_path / "preamp.toml"
+    config.write_text(body)
+    with pytest.raises(ReportError, match="power-?up"):
+        powerup_limits(config)
+    with pytest.raises(ReportError):
+        powerup_limits(tmp_path / "missing.toml")
 
 
 # values just past a limit
@@ -499,9 +542,9 @@ def test_reset_sections_against_hand_figures(reset_case):
     assert table_row(headroom, "sf 1.08 V 27 C")[1:] == ["130", "165", "310", "360", "340", "pair"]
 
     powerup = powerup_section(reset_case, reset_bench("powerup"), "case")
-    assert table_row(powerup, "sf 1.08 V -20 C")[1:] == ["2.1", "1.89", "0.324", "0.018", "-1.64", "-1.54", "0.39",
-                                                        "-0.38"]
-    assert "Settling stays under 10 ms in every run." in powerup
+    assert table_row(powerup, "sf 1.08 V -20 C")[1:] == ["-1.25", "-1.92", "0.42", "0.378", "-1.64", "-1.54",
+                                                        "0.324", "0.018"]
+    assert "under the 10 mV limit in every run" in powerup
     assert "nan" not in text
 
 
@@ -675,10 +718,9 @@ def test_powerup_worst_either_order(tmp_path, reset_case, turned):
     path = tmp_path / "powerup.txt"
     path.write_text("\n".join(lines[::-1] if turned else lines) + "\n")
     text = powerup_section(reset_case, read_powerup(path), "case")
-    assert "The longest settling after the fast ramp is 2.2 ms, at sf 1.32 V -20 C." in text
-    assert "The longest settling after the slow ramp is 1.91 ms, at sf 1.32 V -20 C." in text
-    assert "The largest step is -1.65 mV, at sf 1.08 V 85 C with the fast ramp." in text
-    assert "The largest offset is 0.41 mV, at sf 1.32 V -20 C with the fast ramp." in text
+    assert "The largest error 1 ms after release is -1.96 mV, at sf 1.32 V -20 C with the slow ramp" in text
+    assert "The largest distance from the reset-mode level is 0.44 mV, at sf 1.32 V -20 C with the fast ramp" in text
+    assert "The largest step at release is -1.65 mV, at sf 1.08 V 85 C with the fast ramp." in text
 
 
 # the new limits, just past and just inside
@@ -714,16 +756,17 @@ def test_cmrr_near_the_stretch_row(reset_case, cmrr, flagged):
     assert ("at 2 of 18 on the bench" in text) == flagged
 
 
-@pytest.mark.parametrize("settle, missed", [(10.01, True), (10.0, True), (9.99, False)])
-def test_settling_near_the_limit(reset_case, settle, missed):
+@pytest.mark.parametrize("error, missed", [(10.01, True), (10.0, False), (9.99, False)])
+def test_error_near_the_limit(reset_case, error, missed):
     powerup = reset_bench("powerup")
-    powerup["tt 1.32 V 85 C"]["settle_slow_ms"] = settle
+    powerup["tt 1.32 V 85 C"]["error_slow_mv"] = error
     text = powerup_section(reset_case, powerup, "case")
     if missed:
-        assert (f"Settling misses the 10 ms limit at 1 of 16 runs: tt 1.32 V 85 C after the slow ramp "
-                f"({settle:g} ms).") in text
+        assert (f"misses the 10 mV limit at 1 of 16 runs: tt 1.32 V 85 C after the slow ramp "
+                f"({error:g} mV).") in text
     else:
-        assert "Settling stays under 10 ms in every run." in text
+        assert (f"error 1 ms after release is {error:.3g} mV, at tt 1.32 V 85 C with the slow ramp, under the "
+                "10 mV") in text
 
 
 @pytest.mark.parametrize("low, high, inside", [(39.29, 40.0, False), (39.3, 40.0, True), (39.5, 40.71, False),

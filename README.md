@@ -68,7 +68,7 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 | Own length check | `make check-lengths` | pass or fail, with the places |
 | Layout | `make layout` | `build/gds/*.gds` (each cell, the inverter and the block `preamp.gds`), `build/preamp/layout.json` |
 | Own layout check | `make check-layout` | pass or fail for each drawn cell and the whole block, with the places: the pair's closed guard rings, a dummy on its supplies at both ends of the pair's and the OTA's rows, each n-well tied to its one net with the pseudoresistor wells counted and no pseudoresistor gate on an OTA input, and the dummy ring of every MIM array |
-| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop`, `psrr`, `cmrr`, `op` and `ac` benches at every corner, supply and temperature, the `powerup` bench at the extremes, the layout record (extents and drawn wells), Cpar measured on the extracted block (`signoff extract`, then `python3 -m rockbed.extracted`) and the `ac` bench on the extracted block at the lowest schematic point |
+| Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop`, `psrr`, `cmrr`, `op` and `ac` benches at every corner, supply and temperature, the `powerup` bench on the extracted block at the extremes, the layout record (extents and drawn wells), Cpar measured on the extracted block (`signoff extract`, then `python3 -m rockbed.extracted`) and the `ac` bench on the extracted block at the lowest schematic point |
 | Prediction check | `make check-prediction` | pass or fail: every predicted gm, current and OTA pole, f_L of the whole block and the feedback chain's resistance in normal operation and in reset, within 15 % of ngspice at tt, 27 C, 1.2 V |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |
 | Well study | `make study-wells` | `doc/well_diodes.md`, its per-point table `doc/well_diodes.csv` and the node of each well in `doc/well_diodes.json`, which the sizing reads; from runs of the whole schematic with each pseudoresistor well on each candidate node, and the attempts at f_L at 125 C; about 6 minutes on 8 cores, not run in CI |
@@ -105,5 +105,5 @@ and benches over the committed ones.
 | `benches/preamp/` | the preamplifier's benches, rendered from `templates/`: `ac`, `noise`, `op`, `psrr`, `cmrr` and `powerup` of the whole block, the OTA's `openloop`, and `well_diode.spice`, which brings in the kit's n-well diode model at the corner's multipliers |
 | `benches/study/` | study decks that are not sign-off benches |
 | `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere) and `faults/` (deliberate-bug patches) |
-| `rockbed/study/` | the n-well diode study and its choice of each well's node (`wells.py`), the attempts at f_L at 125 C (`hot.py`) and the AC-coupling comparison (`ac_coupling.py`) |
+| `rockbed/study/` | the n-well diode study and its choice of each well's node (`wells.py`), the attempts at f_L at 125 C (`hot.py`), the AC-coupling comparison (`ac_coupling.py`), the crossings (`crossings.py`) and the 500-sample mismatch study (`mc.py`) |
 | `doc/` | design notes, the device tables, the studies and the review table |
