@@ -14,12 +14,12 @@ Each crossing (tt, ss, ff, sf, fs against low and high passives) was run with th
 
 | Run | Command | Points | Time (s) |
 |---|---|---|---|
-| cold | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=-20 --at vdd=1.08,1.32 -j 3 --out build/crossings/cold` | 20 | 9.2 |
-| hot | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=85,125 --at vdd=1.08 -j 3 --out build/crossings/hot` | 20 | 8.3 |
-| nominal | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=27 --at vdd=1.2 -j 3 --out build/crossings/nominal` | 10 | 6.1 |
-| lock | `signoff sim signoff/preamp.toml ac --samples 0 --corner ll,hh --at temp=27 --at vdd=1.2 -j 3 --out build/crossings/lock` | 2 | 4.3 |
+| cold | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=-20 --at vdd=1.08,1.32 -j 3 --out build/crossings/cold` | 20 | 7.4 |
+| hot | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=85,125 --at vdd=1.08 -j 3 --out build/crossings/hot` | 20 | 7.9 |
+| nominal | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=27 --at vdd=1.2 -j 3 --out build/crossings/nominal` | 10 | 5.6 |
+| lock | `signoff sim signoff/preamp.toml ac --samples 0 --corner ll,hh --at temp=27 --at vdd=1.2 -j 3 --out build/crossings/lock` | 2 | 3.7 |
 
-The 4 runs took 28 s of wall time with 3 parallel ngspice processes, one thread each, and finished 2026-12-24 22:37 UTC. `make crossings` runs them and writes this document. The configuration (`build/crossings/crossings.toml`) is written by the module from `signoff/preamp.toml` (library, cells, `[spice]` and the `ac` bench) and the lock's corners, one corner for each crossing. It has no rows, so signoff sim only simulates and prints the figures, which are judged here.
+The 4 runs took 25 s of wall time with 3 parallel ngspice processes, one thread each, and finished 2026-12-24 23:09 UTC. `make crossings` runs them and writes this document. The configuration (`build/crossings/crossings.toml`) is written by the module from `signoff/preamp.toml` (library, cells, `[spice]` and the `ac` bench) and the lock's corners, one corner for each crossing. It has no rows, so signoff sim only simulates and prints the figures, which are judged here.
 
 Every deck that signoff wrote (`run.sp` in each run's folder, 50 of them) is read back. It must include exactly one fet, one res and one cap parameter file, those of its crossing, and the continuous `models_global`, `models_fet`, `models_diodes`, `models_resistors`, `models_capacitors`. The kit's discrete corner and rescap files that it also includes must be of the same corners, and it must set the temperature, supply and junction multipliers of its point. A deck that does not, or a point without a deck, fails the run. For example, `build/crossings/cold/spec/ac/tt_low_temp_-20.0_vdd_1.08/run.sp` (tt_low at -20 C, 1.08 V) includes:
 
