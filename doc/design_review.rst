@@ -430,15 +430,16 @@ Row R5-2 of that review is taken up with the compact floorplan and is not in thi
      - The ramp starts from a DC point at 0.3 V with both OTA inputs held at 0 V by ``.ic``,
        and the deck reads the inputs back at 0 s and fails if they are not there. The step cap
        is 10 us, with breakpoints every 1 us over the fast ramp and from 0.5 ms before each
-       release to 0.15 ms after it. At fs, 85 C, 1.32 V the slow ramp still spent 161 s near
-       0.5 V of ``vdd``, rejecting one step in four on Newton's 1 uV voltage tolerance, so the
-       deck sets that tolerance to 10 uV.
+       release to 0.15 ms after it. In a trial of that deck at fs, 85 C, 1.32 V the slow ramp
+       still spent 161 s near 0.5 V of ``vdd``, rejecting 8,136 of 35,382 steps on Newton's
+       1 uV voltage tolerance, so the deck sets that tolerance to 10 uV.
      - The 63 extracted runs of the ``powerup`` bench took 27 s on 8 cores in a ``signoff sim``
        run of every corner, supply and temperature, the longest 7 s; the step time of
-       ``signoff-preamp`` in ``.ci/run`` shows the whole. At ff, 85 C, 1.32 V one run with a
-       1 us cap over the whole run gave an error of 6.462 mV, against 6.468 mV with the bench's
-       settings, and the 10 uV tolerance changed the error at fs, 85 C, 1.32 V by 5 uV
-       (8.0506 against 8.0553 mV). ``tests/test_preamp_benches.py``,
+       ``signoff-preamp`` in ``.ci/run`` shows the whole. Two single runs of the deck that
+       ``signoff sim`` wrote, changed in one setting: at ff, 85 C, 1.32 V a 1 us cap over the
+       whole run gave an error of 6.481 mV against 6.499 mV with the bench's settings, and at fs,
+       85 C, 1.32 V the 1 uV tolerance gave 8.1248 mV against 8.1228 mV, in 227 s of run time
+       against a few seconds. ``tests/test_preamp_benches.py``,
        ``test_powerup_breakpoints_sit_around_the_fast_ramp_and_each_release``.
    * - R5-5
      - The least input diffusion that the rules allow (0.42 um by 0.265 um, against 0.29 um in
