@@ -72,9 +72,9 @@ Findings of the first review
        ``vdd`` in 1 us and in 10 ms with ``rst`` high, and releases it 2 ms later. Sign-off runs it
        on the extracted block at every corner, supply and temperature of the lock in the
        project's own rows ``powerup_error`` and ``powerup_reset`` (R5-3). In ``signoff run
-       signoff/preamp.toml``, ``out`` is within 8.05 mV of its normal-mode operating point 1 ms
-       after release (fs, 85 C, 1.32 V, against 10 mV) and within 0.40 mV of its reset-mode level
-       at release (ss, -20 C, 1.08 V, against 1 mV). The polarity of ``rst`` at chip level waits
+       signoff/preamp.toml``, ``out`` is within 8.12 mV of its normal-mode operating point 1 ms
+       after release (fs, 85 C, 1.32 V, against 10 mV) and within 0.15 mV of its reset-mode level
+       at release (ss, 27 C, 1.08 V, against 1 mV). The polarity of ``rst`` at chip level waits
        on the POR (R2-1, ``rockbed:design_review``).
    * - DR-4
      - Tables swept at one width miss the width bins, and a narrow pseudoresistor
@@ -353,8 +353,9 @@ Cases of the review of the reset through the pseudoresistor gates and the reject
        ``tests/test_feedback.py``, ``test_switch_settling_agrees_with_an_ngspice_transient``
        holds within 20 % of an ngspice transient for a W 5 um, L 0.7 um switch at a ``vref`` of
        0.54 V (not the chosen switch). On the extracted block the ``powerup`` rows hold at
-       every point of the lock (DR-3): the release puts at most 7.9 mV on ``out`` (fs, 85 C,
-       1.32 V), and the error 1 ms after release is 8.05 mV at most.
+       every point of the lock (DR-3): the release puts at most 8.0 mV on ``out`` (fs, 85 C,
+       1.32 V, in the power-up table of "Preamplifier OTA sizing report"), and the error 1 ms
+       after release is 8.12 mV at most.
    * - R4-3
      - The PSRR miss at sf, -20 C, 1.08 V was laid on the tail, while the slow pfet mirror
        squeezes the input pair; the tail in weak inversion lowers PSRR further.
@@ -413,8 +414,8 @@ Row R5-2 of that review is taken up with the compact floorplan and is not in thi
        1 mV at every corner, supply and temperature. The charge injection was left as it is,
        because the error holds.
      - The rows ``powerup_error`` and ``powerup_reset`` of ``signoff/preamp.toml`` on the
-       extracted block, in ``signoff run signoff/preamp.toml``: 8.05 mV at worst (fs, 85 C,
-       1.32 V) and 0.40 mV at worst (ss, -20 C, 1.08 V). At the review's point, tt, 27 C,
+       extracted block, in ``signoff run signoff/preamp.toml``: 8.12 mV at worst (fs, 85 C,
+       1.32 V) and 0.15 mV at worst (ss, 27 C, 1.08 V). At the review's point, tt, 27 C,
        1.2 V, the error is 2.67 mV, beside the review's 2.70 mV step. The power-up table of
        "Preamplifier OTA sizing report" (``make report``, extracted block, 1.08 and 1.32 V,
        -20 and 85 C). ``tests/test_preamp_benches.py`` on a behavioural stand-in:
@@ -433,8 +434,8 @@ Row R5-2 of that review is taken up with the compact floorplan and is not in thi
        release to 0.15 ms after it. In a trial of that deck at fs, 85 C, 1.32 V the slow ramp
        still spent 161 s near 0.5 V of ``vdd``, rejecting 8,136 of 35,382 steps on Newton's
        1 uV voltage tolerance, so the deck sets that tolerance to 10 uV.
-     - The 63 extracted runs of the ``powerup`` bench took 27 s on 8 cores in a ``signoff sim``
-       run of every corner, supply and temperature, the longest 7 s; the step time of
+     - The 63 extracted runs of the ``powerup`` bench took 50 s on 8 cores in a ``signoff sim``
+       run of every corner, supply and temperature, the longest 15 s; the step time of
        ``signoff-preamp`` in ``.ci/run`` shows the whole. Two single runs of the deck that
        ``signoff sim`` wrote, changed in one setting: at ff, 85 C, 1.32 V a 1 us cap over the
        whole run gave an error of 6.481 mV against 6.499 mV with the bench's settings, and at fs,
