@@ -211,7 +211,9 @@ for the part when it is built, with a row in ``signoff/pending``.
        benches miss it because they drive ``rst`` themselves.
      - holds
      - At chip level ``rst`` is the inverse of ``resetb``. It rises at once when
-       ``resetb`` falls and falls a delay after ``resetb`` rises. The block's port and
+       ``resetb`` falls and falls after ``resetb`` rises, no sooner than 2 ms after ``vdd``
+       reaches its final value, as in the ``powerup`` bench. A shorter reset was seen to
+       leave ``out`` at a rail, where the held-off chain keeps it. The block's port and
        the benches keep ``rst`` active high.
      - Not yet: a power-up run with the POR driving ``rst`` comes with the POR
        (``rockbed:miss:r2_rst_polarity``).

@@ -24,9 +24,9 @@ feedback side (C2, its chain, C1) mirrored on the right, and the reset cell and 
 in a band under the C1 arrays. Every cell and the block pass DRC, LVS and extraction in
 `signoff run`, and the specification's benches run on the extracted block at every corner,
 supply and temperature and on 40 mismatch samples, where every binding row holds. The
-project's own power-up rows run there too: after a power-up in reset, `out` must be within
-1 mV of its reset-mode level at release and within 10 mV of its normal-mode operating point
-1 ms later. So `signoff run signoff/preamp.toml` ends in `SIGNOFF PASS`. Outside CI, `make mc`
+project's own power-up rows run there too: after a power-up in reset, with `rst` released 2 ms
+after the supply ramp, `out` must be within 1 mV of its reset-mode level at release and within
+10 mV of its normal-mode operating point 1 ms later. So `signoff run signoff/preamp.toml` ends in `SIGNOFF PASS`. Outside CI, `make mc`
 runs the rows with samples on 500 samples (`doc/preamp_mc.md`) and `make crossings` runs the
 `ac` bench with the fets of each corner against low and high passives (`doc/crossings.md`). A study of the pseudoresistors' n-well
 diodes on the whole schematic (`doc/well_diodes.md`) chose the node of each well, which the sizing,
