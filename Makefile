@@ -98,17 +98,20 @@ layout: size
 # the pair first, so that the guard-ring fault stops here; the chain cells' wells sit on their
 # driven port, which the block connects to the nodes that the sizing's wells name. The
 # reset replica's dummies sit on vref, the net of its well, so vref counts as a supply there and
-# in the block; the pair and the OTA are held to vdd and vss alone.
+# in the block; the pair and the OTA are held to vdd and vss alone. Every cell with gates, the
+# inverter and the block are held to poly.7's diffusion beyond each gate.
 check-layout: layout
-	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --wells vdd $(GDS)/preamp_pair.gds
+	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --wells vdd --extension $(GDS)/preamp_pair.gds
 	$(PYTHON) -m rockbed.checks.layout --arrays $(GDS)/preamp_c1.gds
 	$(PYTHON) -m rockbed.checks.layout --arrays $(GDS)/preamp_c2.gds
-	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --rows 3 --wells vdd --arrays $(GDS)/preamp_ota.gds
-	$(PYTHON) -m rockbed.checks.layout --pseudo driven --inputs input $(GDS)/preamp_pseudo.gds
-	$(PYTHON) -m rockbed.checks.layout --pseudo driven --inputs input $(GDS)/preamp_pseudo_ref.gds
-	$(PYTHON) -m rockbed.checks.layout --rows 3 --supplies vdd,vss,vref --pseudo vref --wells vdd $(GDS)/preamp_reset.gds
+	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --rows 3 --wells vdd --arrays --extension $(GDS)/preamp_ota.gds
+	$(PYTHON) -m rockbed.checks.layout --pseudo driven --inputs input --extension $(GDS)/preamp_pseudo.gds
+	$(PYTHON) -m rockbed.checks.layout --pseudo driven --inputs input --extension $(GDS)/preamp_pseudo_ref.gds
+	$(PYTHON) -m rockbed.checks.layout --rows 3 --supplies vdd,vss,vref --pseudo vref --wells vdd --extension \
+		$(GDS)/preamp_reset.gds
+	$(PYTHON) -m rockbed.checks.layout --extension $(GDS)/preamp_inv.gds
 	$(PYTHON) -m rockbed.checks.layout --pair inp,inn --inputs inp,inn --rows 3 --supplies vdd,vss,vref --wells vdd \
-		--pseudo $$($(PYTHON) -m rockbed.layout.plan wells $(SIZING)) --arrays $(GDS)/preamp.gds
+		--pseudo $$($(PYTHON) -m rockbed.layout.plan wells $(SIZING)) --arrays --extension $(GDS)/preamp.gds
 
 signoff-preamp: netlists layout
 	signoff run -v signoff/preamp.toml

@@ -125,8 +125,8 @@ Findings of the first review
        drawn chain cells both gates sit on a poly bar labelled ``vpr``, and ``make check-layout``
        fails a gate in a pseudoresistor well whose poly is on an OTA input
        (``tests/test_check_layout.py``, ``test_pseudo_gate_on_input_fails``), which
-       ``make check-layout`` also runs on the whole block. On the extracted block Cpar is 10.3 fF
-       at most, 5.2 % of C2 and over the 2 % of the fix, almost all of it the C2 array's own
+       ``make check-layout`` also runs on the whole block. On the extracted block Cpar is 10.2 fF
+       at most, 5.1 % of C2 and over the 2 % of the fix, almost all of it the C2 array's own
        plate-to-plate wiring capacitance as Magic extracts it (the extraction section of
        "Preamplifier OTA sizing report"; ``rockbed:miss:cpar_extracted``). C1's units carry the
        same, and the gain rows hold.
@@ -148,7 +148,7 @@ Findings of the first review
        makes it fail (15 of 27 figures off, in a run of the patched copy and in the
        ``signoff run`` of CI). f_H is centred with the kit's low and high MIM values (6.0 to 9.6 kHz
        over every point and MIM value in the sizing report). On the extracted block f_H is 5.77
-       to 8.95 kHz at every point and 7.12 to 7.35 kHz on the 40 samples (``signoff run signoff/preamp.toml`` on the extracted block).
+       to 8.95 kHz at every point and 7.13 to 7.36 kHz on the 40 samples (``signoff run signoff/preamp.toml`` on the extracted block).
    * - DR-8
      - Noise budgeted honestly at 85 C exceeds 6 uVrms with a load noise factor of 2.2.
      - serious
@@ -339,7 +339,7 @@ Cases of the review of the reset through the pseudoresistor gates and the reject
        ``test_reset_cell_holds_the_replica_sink_and_switches``). The ``op`` bench prints the
        current drawn from ``vref`` (``ivref_na``): 0.02 nA at most over every corner, supply and
        temperature on the schematic, and the supply-current rows hold on the extracted block at
-       8.50 uA at most, 1.32 V and 85 C included, and 8.48 uA on the samples (``signoff run signoff/preamp.toml`` on the extracted block). In reset the replica's gate
+       8.50 uA at most, 1.32 V and 85 C included, and 8.49 uA on the samples (``signoff run signoff/preamp.toml`` on the extracted block). In reset the replica's gate
        stays below ``vref`` up to 85 C and at 125 C (0.61 V against 0.62 V at fs, the reset
        table of "Preamplifier OTA sizing report").
    * - R4-2
@@ -369,7 +369,7 @@ Cases of the review of the reset through the pseudoresistor gates and the reject
      - The psrr rows hold on the schematic at every point (63.6 dB at worst, sf, -20 C,
        1.08 V) and on the 40 samples (76.7 dB at least), and on the extracted block (64.3 dB at
        worst at the same point, 76.9 dB on the samples, ``signoff run signoff/preamp.toml`` on the extracted block); the stretch row cmrr is met
-       there too (67.4 dB at worst). The rejection table of "Preamplifier OTA sizing report" puts the prediction beside
+       there too (67.3 dB at worst). The rejection table of "Preamplifier OTA sizing report" puts the prediction beside
        both benches at every point. ``tests/test_sizing.py``: ``test_psrr_bench_agrees_with_the_model``
        (sf, -20 C, 1.08 V), ``test_rejection_matches_the_hand_calculation_on_a_tiny_ota``,
        ``test_a_leakier_mirror_predicts_less_rejection``,

@@ -648,7 +648,8 @@ def test_no_rule_fails(pair):
     path, _ = pair
     code, lines = check(path)
     assert code == 2
-    assert lines == ["check-layout ERROR no rule asked for: give --pair, --rows, --wells, --pseudo or --arrays"]
+    assert lines == ["check-layout ERROR no rule asked for: give --pair, --rows, --wells, --pseudo, --arrays "
+                     "or --extension"]
 
 
 @pytest.mark.parametrize("options, option", [
@@ -724,3 +725,69 @@ def test_input_without_gates_fails(pair):
     code, lines = check(path, ["dp", "inn"])
     assert code == 2
     assert "no transistor gate" in lines[-1]
+
+
+# diffusion beyond the gates (poly.7)
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_step_reaching_poly7_beyond_the_wider_gate_passes(tmp_path, turned):
+    path = small.stepped_cell(tmp_path, 0.25)
+    if turned:
+        path = small.rotated(path, tmp_path / "stepped_turned.gds")
+    assert_passes(path, "2 gates: the diffusion reaches at least 0.25 um beyond each (poly.7)", extension=True)
+
+
+@pytest.mark.parametrize("turned", [False, True])
+def test_step_just_short_of_poly7_fails(tmp_path, turned):
+    path = small.stepped_cell(tmp_path, 0.245)
+    if turned:
+        path = small.rotated(path, tmp_path / "stepped_turned.gds")
+    found = assert_fails(path, "gate.extension", "reaches 0.245 um beyond the gate", "under poly.7's 0.25 um",
+                         cell="stepped", extension=True)
+    assert len(found) == 1
+
+
+def test_step_fault_names_its_place(tmp_path):
+    # the step of 0.245 um stands beside the wide gate, whose left edge is at
+    # 0.3 + 1.0 + 0.075 + 0.245 = 1.62 um, and covers the wide gate's height above the narrow one
+    path = small.stepped_cell(tmp_path, 0.245)
+    assert_fails(path, "gate.extension", "at (1.375, 0.420) to (1.620, 1.000) um", cell="stepped", extension=True)
+
+
+@pytest.mark.parametrize("end, passes", [(0.25, True), (0.245, False)])
+def test_end_diffusion_is_held_to_poly7(tmp_path, end, passes):
+    path = small.stepped_cell(tmp_path, 0.25, end=end)
+    if passes:
+        assert_passes(path, extension=True)
+    else:
+        found = assert_fails(path, "gate.extension", "reaches 0.245 um beyond the gate", cell="stepped",
+                             extension=True)
+        assert len(found) == 2
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_diffusion_ending_at_the_gate_fails(tmp_path, side):
+    path = small.stepped_cell(tmp_path, 0.25, flush=side)
+    found = assert_fails(path, "gate.extension", "ends at the gate's edge", cell="stepped", extension=True)
+    assert len(found) == 1
+
+
+def test_extension_without_gates_fails(tmp_path, sizing):
+    drawing, _ = draw_c1(sizing["c1"])
+    path = tmp_path / "preamp_c1.gds"
+    write_gds([drawing], path)
+    code, lines = check(path, extension=True)
+    assert code == 2
+    assert lines == ["check-layout ERROR no transistor gate in preamp_c1"]
+
+
+def test_extension_on_the_command_line(tmp_path):
+    command = [sys.executable, "-m", "rockbed.checks.layout", "--extension"]
+    passed = subprocess.run(command + [str(small.stepped_cell(tmp_path, 0.25, name="near"))],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    assert passed.stdout.splitlines()[-1] == "check-layout PASS near"
+    failed = subprocess.run(command + [str(small.stepped_cell(tmp_path, 0.245, name="short"))],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert failed.returncode == 1
+    assert failed.stdout.splitlines()[-1] == "check-layout FAIL short, 1 fault"

@@ -2,6 +2,9 @@
 
 import json
 import re
+import shutil
+import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -14,8 +17,8 @@ from rockbed.layout import tech
 from rockbed.layout.draw import Drawing, write_gds
 from rockbed.layout.feedback_cells import (RESET_PORTS, PSEUDO_PORTS, REFERENCE_PORTS, draw_pseudo,
                                            draw_pseudo_ref, draw_reset, free_x)
-from rockbed.layout.narrow import Gate, contact_spot, series_row
-from rockbed.layout.plan import CONTACTED_END, INNER_NODE, replica_well
+from rockbed.layout.narrow import Gate, column, contact_spot, series_row, tap_strip
+from rockbed.layout.plan import CONTACTED_END, CONTACTED_NODE, INNER_NODE, POLY_DIFF_SPACE, replica_well
 from rockbed.netlist import render_pseudo, render_pseudo_ref, render_reset
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -220,6 +223,62 @@ def test_switch_shares_the_input_diffusion(tmp_path, sizing):
     assert cell.um(switch.height()) == 1.0 and cell.um(element.height()) == 0.42
     between = db.Region(db.Box(element.right, 0, switch.left, switch.top))
     assert not (cell.region(tech.LICON) & between).is_empty()
+
+
+def test_switch_step_reaches_poly7_beyond_the_switch(tmp_path, sizing):
+    path, _ = write(tmp_path, "preamp_pseudo_ref", sizing)
+    cell = Readback(path)
+    gates = sorted((cell.region(tech.POLY) & cell.region(tech.DIFF)).merged().each(),
+                   key=lambda gate: gate.bbox().left)
+    switch = gates[-1].bbox()
+    step = cell.region(tech.DIFF) & db.Region(db.Box(0, gates[-2].bbox().top, switch.left, switch.top))
+    assert cell.um(switch.left - step.bbox().left) == pytest.approx(tech.DIFF_EXTENSION)
+    code, lines = check(path, extension=True)
+    assert code == 0, lines
+
+
+@pytest.mark.parametrize("length", [20.0, 20.005, 20.045, 7.385])
+def test_tap_strip_licons_keep_size_and_spacing_off_a_grid_centre(length):
+    # a strip an odd count of grid steps long has its centre between two grid points
+    drawing = Drawing("strip")
+    tap_strip(drawing, 0.0, length, 0.0, tech.NSDM)
+    licons = sorted((polygon.bounding_box() for polygon in drawing.cell.polygons
+                     if (polygon.layer, polygon.datatype) == tech.LICON), key=lambda box: box[0][0])
+    assert len(licons) > 10
+    assert {round(box[1][0] - box[0][0], 3) for box in licons} == {tech.LICON_SIZE}
+    assert {round(b[0][0] - a[1][0], 3) for a, b in zip(licons, licons[1:])} == {tech.LICON_SPACE}
+
+
+@pytest.mark.parametrize("height", [1.0, 1.005, 2.545])
+def test_node_licons_keep_size_and_spacing_off_a_grid_centre(height):
+    cuts = column(0.0, 0.0, height)
+    assert len(cuts) > 1
+    assert {cut.height for cut in cuts} == {tech.LICON_SIZE}
+    assert {round(b.y0 - a.y1, 3) for a, b in zip(cuts, cuts[1:])} == {tech.LICON_SPACE}
+
+
+def test_short_step_fault_is_caught(tmp_path, sizing):
+    # the planted plan draws the contacted node at its plain length, so the step reaches
+    # 0.28 - 0.075 = 0.205 um beyond the switch
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rockbed", copy / "rockbed", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "stepped_node_short.patch"
+    run = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    (tmp_path / "sizing.json").write_text(json.dumps(sizing))
+    script = ("import json, sys; from rockbed.layout.draw import write_gds; "
+              "from rockbed.layout.feedback_cells import draw_pseudo_ref; "
+              "write_gds([draw_pseudo_ref(json.load(open(sys.argv[1])))[0]], sys.argv[2])")
+    path = tmp_path / "preamp_pseudo_ref.gds"
+    drawn = subprocess.run([sys.executable, "-c", script, str(tmp_path / "sizing.json"), str(path)],
+                           cwd=copy, capture_output=True, text=True)
+    assert drawn.returncode == 0, drawn.stderr
+    code, lines = check(path, extension=True)
+    assert code == 1, lines
+    assert CONTACTED_NODE - POLY_DIFF_SPACE == pytest.approx(0.205)
+    assert [line for line in lines if line.startswith("FAIL")] == [
+        line for line in lines if line.startswith("FAIL gate.extension: the diffusion reaches 0.205 um")]
+    assert lines[-1] == "check-layout FAIL preamp_pseudo_ref, 1 fault"
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))

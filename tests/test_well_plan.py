@@ -39,16 +39,17 @@ def test_chain_well_by_hand():
 
 
 def test_reference_well_by_hand():
-    # the 1 um switch after the elements; the input node between them is contacted and steps up
-    # to the switch's width 0.075 um after the last element
-    low = 2 * plan.CONTACTED_END + plan.INNER_NODE + plan.CONTACTED_NODE + 2 * 20.0 + 1.5 + 2 * 0.18
-    high = plan.CONTACTED_NODE - plan.POLY_DIFF_SPACE + 1.5 + plan.CONTACTED_END + 2 * 0.18
-    assert (low, high) == pytest.approx((42.88, 2.33))
+    # the 1 um switch after the elements; the input node between them is contacted, 0.325 um
+    # long, and steps up to the switch's width 0.075 um after the last element, 0.25 um before
+    # the switch
+    low = 2 * plan.CONTACTED_END + plan.INNER_NODE + 0.325 + 2 * 20.0 + 1.5 + 2 * 0.18
+    high = 0.25 + 1.5 + plan.CONTACTED_END + 2 * 0.18
+    assert (low, high) == pytest.approx((42.925, 2.375))
     area = low * 1.34 + high * (1.0 - 0.42)
     perimeter = 2 * (low + 1.34 + 1.0 - 0.42)
     switch = {"width": 1.0, "length": 1.5}
     assert plan.chain_well(ELEMENT, switch) == pytest.approx((area, perimeter))
-    assert plan.chain_well(ELEMENT, switch) == pytest.approx((58.8106, 89.6))
+    assert plan.chain_well(ELEMENT, switch) == pytest.approx((58.897, 89.69))
 
 
 def test_replica_well_of_an_even_count_by_hand():
@@ -82,6 +83,24 @@ def test_step_sits_beside_the_wider_gate_in_either_order():
     node, step = falling[2], falling[3]
     assert (step[0], step[2], step[3]) == pytest.approx((node[0], node[2] - plan.POLY_DIFF_SPACE, 1.0))
     assert plan.outline(rising) == plan.outline(falling)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_step_reaches_poly7_beyond_the_wider_gate(order):
+    narrow, wide = (0.42, 1.0), (1.0, 1.0)
+    gates = [narrow, wide] if order == "rising" else [wide, narrow]
+    nodes, channels, _ = plan.series_layout(0.0, 0.0, gates, [True, True, True])
+    middle = nodes[1]
+    assert middle[2] - middle[0] == pytest.approx(0.325)
+    if order == "rising":
+        assert channels[1][0] - (middle[0] + plan.POLY_DIFF_SPACE) == pytest.approx(0.25)
+    else:
+        assert (middle[2] - plan.POLY_DIFF_SPACE) - channels[0][2] == pytest.approx(0.25)
+
+
+def test_node_between_equal_gates_keeps_the_contacted_length():
+    nodes, _, _ = plan.series_layout(0.0, 0.0, [(1.0, 1.0), (1.0, 1.0)], [True, True, True])
+    assert nodes[1][2] - nodes[1][0] == pytest.approx(plan.CONTACTED_NODE) == pytest.approx(0.28)
 
 
 def test_uncontacted_node_between_unequal_gates_is_refused():

@@ -1,4 +1,5 @@
-"""Layout structure rules checked on the GDS alone: guard rings, dummies, well ties and MIM dummy rings."""
+"""Layout structure rules checked on the GDS alone: guard rings, dummies, well ties, MIM dummy rings and
+the diffusion beyond each gate."""
 
 import argparse
 import sys
@@ -22,6 +23,10 @@ SUPPLY_NETS = ("vdd", "vss")
 CONTACT_GAP = 1.0
 
 TAP_WIDTH_MIN = 0.15  # difftap.1
+
+# poly.7. The kit's KLayout deck that sign-off runs has no such rule, and Magic's leaves out the
+# lvt devices, so this check is the only one that holds our gates to it.
+DIFF_EXTENSION = tech.DIFF_EXTENSION
 
 # closing radii, tried in turn, that place the gap of an open ring
 GAP_SEARCH = (0.5, 2.5)
@@ -101,11 +106,13 @@ class Rules:
     wells: list = field(default_factory=list)
     pseudo: list = field(default_factory=list)
     arrays: bool = False
+    extension: bool = False
     substrate: str = SUBSTRATE_NET
     well: str = WELL_NET
 
     def asked(self):
-        return bool(self.pair or self.rows is not None or self.wells or self.pseudo or self.arrays)
+        return bool(self.pair or self.rows is not None or self.wells or self.pseudo or self.arrays
+                    or self.extension)
 
 
 def derive(regions):
@@ -716,11 +723,39 @@ def check_arrays(cell, supplies):
     return faults, notes
 
 
+# diffusion beyond the gates
+
+def check_extension(cell):
+    """Every gate edge across the diffusion needs DIFF_EXTENSION of diffusion beyond it.
+
+    Gate edges on the diffusion's outline are the width edges and need none, except where the
+    poly ends there too, which leaves no source or drain at all.
+    """
+    gates, diff, poly = cell.gates, cell.flat["diff"], cell.flat["poly"]
+    if gates.is_empty():
+        raise Trouble(f"no transistor gate in {cell.top.name}")
+    limit = round(DIFF_EXTENSION / cell.dbu)
+    short = diff.enclosing_check(gates, limit, False, db.Metrics.Projection, None, None, None, True,
+                                 db.Region.NoOppositeFilter, db.Region.NoRectFilter, False,
+                                 db.Region.NoPropertyConstraint, db.ZeroDistanceMode.NeverIncludeZeroDistance)
+    faults = []
+    for pair in short.each():
+        faults.append(("gate.extension", f"the diffusion reaches {cell.um(pair.distance())} um beyond the "
+                                         f"gate at {cell.place(pair.bbox())}, under poly.7's "
+                                         f"{DIFF_EXTENSION} um"))
+    for edge in (gates.edges() & diff.edges() & poly.edges()).each():
+        faults.append(("gate.extension", f"the diffusion ends at the gate's edge at {cell.place(edge.bbox())}, "
+                                         f"with no source or drain beyond it"))
+    if faults:
+        return faults, []
+    return [], [f"{gates.count()} gates: the diffusion reaches at least {DIFF_EXTENSION} um beyond each (poly.7)"]
+
+
 # the whole check
 
 def judge(path, rules):
     if not rules.asked():
-        raise Trouble("no rule asked for: give --pair, --rows, --wells, --pseudo or --arrays")
+        raise Trouble("no rule asked for: give --pair, --rows, --wells, --pseudo, --arrays or --extension")
     if rules.inputs and not rules.pseudo:
         raise Trouble("--inputs needs --pseudo, which names the wells whose gates it checks")
     layout, top = read_gds(path)
@@ -756,6 +791,10 @@ def judge(path, rules):
             notes += told
     if rules.arrays:
         found, told = check_arrays(cell, supplies)
+        faults += found
+        notes += told
+    if rules.extension:
+        found, told = check_extension(cell)
         faults += found
         notes += told
 
@@ -797,7 +836,8 @@ def net_list(text):
 
 def main(argv=None):
     parser = Parser(prog="python3 -m rockbed.checks.layout",
-                    description="Guard rings, row dummies, well ties and MIM dummy rings, from the GDS.")
+                    description="Guard rings, row dummies, well ties, MIM dummy rings and the diffusion beyond "
+                                "each gate, from the GDS.")
     parser.add_argument("gds")
     parser.add_argument("--pair", type=net_list, metavar="A,B", default=[], help="the input pair's two gate nets")
     parser.add_argument("--inputs", type=net_list, metavar="NETS", default=[],
@@ -808,6 +848,8 @@ def main(argv=None):
     parser.add_argument("--pseudo", type=net_list, metavar="NETS", default=[],
                         help="the pseudoresistor wells' nets, one entry per well")
     parser.add_argument("--arrays", action="store_true", help="every MIM array has its dummy ring")
+    parser.add_argument("--extension", action="store_true",
+                        help=f"the diffusion reaches {DIFF_EXTENSION} um beyond every gate (poly.7)")
     parser.add_argument("--substrate", metavar="NET", help=f"net of the pair's p+ ring (default {SUBSTRATE_NET})")
     parser.add_argument("--well", metavar="NET", help=f"net of the pair's n-well ring (default {WELL_NET})")
     args = parser.parse_args(argv)
@@ -815,8 +857,8 @@ def main(argv=None):
     if args.inputs and not args.pseudo:
         parser.error("--inputs needs --pseudo, which names the wells whose gates it checks "
                      "(the input pair's rule is --pair)")
-    if not (args.pair or args.rows is not None or args.wells or args.pseudo or args.arrays):
-        parser.error("no rule asked for: give --pair, --rows, --wells, --pseudo or --arrays")
+    if not (args.pair or args.rows is not None or args.wells or args.pseudo or args.arrays or args.extension):
+        parser.error("no rule asked for: give --pair, --rows, --wells, --pseudo, --arrays or --extension")
     if args.pair and len(set(args.pair)) != 2:
         parser.error(f"--pair names two nets, not {','.join(args.pair)}")
     if args.rows is not None and args.rows < 1:
@@ -825,7 +867,7 @@ def main(argv=None):
         parser.error("--substrate and --well name the pair's rings, so they need --pair")
 
     code, lines = check(args.gds, args.pair, inputs=args.inputs, rows=args.rows, supplies=args.supplies,
-                        wells=args.wells, pseudo=args.pseudo, arrays=args.arrays,
+                        wells=args.wells, pseudo=args.pseudo, arrays=args.arrays, extension=args.extension,
                         substrate=args.substrate or SUBSTRATE_NET, well=args.well or WELL_NET)
     stream = sys.stderr if code == 2 else sys.stdout
     for line in lines:

@@ -81,7 +81,7 @@ def column(x0, y0, height):
     """licons at x0 stacked across a band of diffusion from y0, centred."""
     count = int((height - 2 * CONTACT_SIDE - tech.LICON_SIZE) / CONTACT_PITCH + 1e-9) + 1
     span = count * tech.LICON_SIZE + (count - 1) * tech.LICON_SPACE
-    start = y0 + (height - span) / 2
+    start = snap(y0 + (height - span) / 2)
     return [Box(x0, start + k * CONTACT_PITCH, x0 + tech.LICON_SIZE, start + k * CONTACT_PITCH + tech.LICON_SIZE)
             for k in range(count)]
 
@@ -209,7 +209,7 @@ def tap_strip(drawing, x0, x1, top, implant):
     if count < 1:
         raise ValueError(f"a tap strip {tap.width} um long has no room for a licon")
     span = count * tech.LICON_SIZE + (count - 1) * tech.LICON_SPACE
-    start = tap.cx - span / 2
+    start = snap(tap.cx - span / 2)
     for k in range(count):
         cx0 = start + k * CONTACT_PITCH
         drawing.rect(tech.LICON, Box(cx0, tap.y0 + CONTACT_SIDE, cx0 + tech.LICON_SIZE, tap.y1 - CONTACT_SIDE))

@@ -187,6 +187,10 @@ CONTACTED_END = max(CONTACT_GATE_SPACE + tech.LICON_SIZE + CONTACT_END, tech.DIF
 INNER_NODE = tech.POLY_SPACE
 POLY_DIFF_SPACE = 0.075                       # poly.4
 
+# A node that steps between gates of unequal width is longer, so that its step reaches poly.7's
+# 0.25 um beyond the wider gate and still keeps poly.4 from the narrower one.
+STEPPED_NODE = max(CONTACTED_NODE, POLY_DIFF_SPACE + tech.DIFF_EXTENSION)
+
 # tap strip along the bottom of a row, licon.7's 0.12 taken along the strip
 TAP_HEIGHT = tech.LICON_SIZE + 2 * CONTACT_SIDE
 TAP_SPACE = tech.DIFFTAP_SPACE
@@ -208,8 +212,8 @@ def series_layout(x0, y0, gates, contacted):
 
     gates holds each gate's (width, length) in um, and contacted says which of the nodes carry a
     licon. Uncontacted nodes are the poly spacing long. A contacted node between gates of unequal
-    width widens beside the wider gate, poly.4 away from the other. Returns the nodes, the channels
-    and every diffusion box in the order in which they are drawn.
+    width widens beside the wider gate for poly.7's 0.25 um, and stays poly.4 away from the other.
+    Returns the nodes, the channels and every diffusion box in the order in which they are drawn.
     """
     if not gates or len(contacted) != len(gates) + 1:
         raise ValueError("a series row needs one gate or more and one node more than it has gates")
@@ -218,12 +222,14 @@ def series_layout(x0, y0, gates, contacted):
     for index in range(len(gates) + 1):
         left = gates[index - 1] if index > 0 else None
         right = gates[index] if index < len(gates) else None
-        if left is None or right is None:
-            length = CONTACTED_END
-        else:
-            length = CONTACTED_NODE if contacted[index] else INNER_NODE
         widths = [gate[0] for gate in (left, right) if gate is not None]
         narrow, wide = min(widths), max(widths)
+        if left is None or right is None:
+            length = CONTACTED_END
+        elif not contacted[index]:
+            length = INNER_NODE
+        else:
+            length = STEPPED_NODE if wide > narrow else CONTACTED_NODE
         node = grid_box(x, y0, x + length, y0 + narrow)
         segments.append(node)
         if wide > narrow:

@@ -172,3 +172,38 @@ def array_cell(folder, rows=3, cols=3, name="array", spares=0, second_at=None):
         drawing.label(tech.MET3, "vss", array.frame.cx, array.frame.y0 + 0.6)
         arrays.append(array)
     return write(drawing, folder), arrays[0]
+
+
+# diffusion beyond the gates
+
+STEP_NARROW = 0.42
+STEP_WIDE = 1.0
+STEP_END = 0.3
+POLY_TO_DIFF = 0.075  # poly.4
+
+
+def stepped_cell(folder, reach, name="stepped", flush=None, end=STEP_END):
+    """A narrow and a wide nfet in series, the node between them stepping up to the wide gate's
+    width for reach um beyond it and staying poly.4 from the narrow gate's poly.
+
+    end is the length of the diffusion at each end of the row. flush names a side ("left" or
+    "right") where the diffusion stops at the gate's poly edge, with no end diffusion beyond it.
+    """
+    drawing = Drawing(name)
+    node = POLY_TO_DIFF + reach
+    x = 0.0 if flush == "left" else end
+    narrow = Box(x, 0.0, x + LENGTH, STEP_NARROW)
+    middle = Box(narrow.x1, 0.0, narrow.x1 + node, STEP_NARROW)
+    step = Box(middle.x1 - reach, 0.0, middle.x1, STEP_WIDE)
+    wide = Box(middle.x1, 0.0, middle.x1 + LENGTH, STEP_WIDE)
+    boxes = [narrow, middle, step, wide]
+    if flush != "left":
+        boxes.append(Box(0.0, 0.0, end, STEP_NARROW))
+    if flush != "right":
+        boxes.append(Box(wide.x1, 0.0, wide.x1 + end, STEP_WIDE))
+    for box in boxes:
+        drawing.rect(tech.DIFF, box)
+    for gate in (narrow, wide):
+        drawing.rect(tech.POLY, Box(gate.x0, gate.y0 - tech.POLY_ENDCAP, gate.x1, gate.y1 + tech.POLY_ENDCAP))
+    drawing.rect(tech.NSDM, Box(0.0, 0.0, wide.x1 + end, STEP_WIDE).grow(tech.IMPLANT_ENCLOSE))
+    return write(drawing, folder)

@@ -59,7 +59,9 @@ with netgen, extraction and the benches over every corner, and judges the result
 against the specification tables in `signoff/*.limits.toml`, which are copied
 unchanged from the lock. Only a last line of `SIGNOFF PASS` is signed off. A last
 line of `SIGNOFF OPEN` means that every failing item is one of the rows of
-`signoff/pending`.
+`signoff/pending`. The kit's KLayout deck that `signoff` runs has no rule for poly.7
+(diffusion 0.25 um beyond a gate), and Magic's poly.7 leaves out the lvt devices, so
+`make check-layout` holds every drawn gate to it.
 
 ## Flow
 
@@ -71,7 +73,7 @@ line of `SIGNOFF OPEN` means that every failing item is one of the rows of
 | Netlists | `make netlists` | `build/cells/*.spice` and `build/benches/preamp/*.sp`, compared by sign-off with the committed `cells/*.spice` and `benches/preamp/*.sp` |
 | Own length check | `make check-lengths` | pass or fail, with the places |
 | Layout | `make layout` | `build/gds/*.gds` (each cell, the inverter and the block `preamp.gds`), `build/preamp/layout.json` |
-| Own layout check | `make check-layout` | pass or fail for each drawn cell and the whole block, with the places: the pair's closed guard rings, a dummy on its supplies at both ends of the pair's and the OTA's rows, each n-well tied to its one net with the pseudoresistor wells counted and no pseudoresistor gate on an OTA input, and the dummy ring of every MIM array |
+| Own layout check | `make check-layout` | pass or fail for each drawn cell and the whole block, with the places: the pair's closed guard rings, a dummy on its supplies at both ends of the pair's and the OTA's rows, each n-well tied to its one net with the pseudoresistor wells counted and no pseudoresistor gate on an OTA input, the dummy ring of every MIM array, and diffusion reaching 0.25 um beyond every gate (poly.7) in every cell with gates, the inverter and the block |
 | Sizing report | `make report` | `doc/preamp_sizing.md`, from one typical ngspice run, the `openloop`, `psrr`, `cmrr`, `op` and `ac` benches at every corner, supply and temperature, the `powerup` bench on the extracted block at the extremes, the layout record (extents and drawn wells), Cpar measured on the extracted block (`signoff extract`, then `python3 -m rockbed.extracted`) and the `ac` bench on the extracted block at the lowest schematic point |
 | Prediction check | `make check-prediction` | pass or fail: every predicted gm, current and OTA pole, f_L of the whole block and the feedback chain's resistance in normal operation and in reset, within 15 % of ngspice at tt, 27 C, 1.2 V |
 | Sign-off | `make signoff` | `build/signoff/preamp/`, `build/signoff/por/` |

@@ -14,12 +14,12 @@ Each crossing (tt, ss, ff, sf, fs against low and high passives) was run with th
 
 | Run | Command | Points | Time (s) |
 |---|---|---|---|
-| cold | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=-20 --at vdd=1.08,1.32 -j 3 --out build/crossings/cold` | 20 | 7.4 |
-| hot | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=85,125 --at vdd=1.08 -j 3 --out build/crossings/hot` | 20 | 7.9 |
-| nominal | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=27 --at vdd=1.2 -j 3 --out build/crossings/nominal` | 10 | 5.6 |
-| lock | `signoff sim signoff/preamp.toml ac --samples 0 --corner ll,hh --at temp=27 --at vdd=1.2 -j 3 --out build/crossings/lock` | 2 | 3.7 |
+| cold | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=-20 --at vdd=1.08,1.32 -j 3 --out build/crossings/cold` | 20 | 10.3 |
+| hot | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=85,125 --at vdd=1.08 -j 3 --out build/crossings/hot` | 20 | 10.2 |
+| nominal | `signoff sim build/crossings/crossings.toml ac --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high --at temp=27 --at vdd=1.2 -j 3 --out build/crossings/nominal` | 10 | 7.1 |
+| lock | `signoff sim signoff/preamp.toml ac --samples 0 --corner ll,hh --at temp=27 --at vdd=1.2 -j 3 --out build/crossings/lock` | 2 | 5.2 |
 
-The 4 runs took 25 s of wall time with 3 parallel ngspice processes, one thread each, and finished 2026-12-24 23:09 UTC. `make crossings` runs them and writes this document. The configuration (`build/crossings/crossings.toml`) is written by the module from `signoff/preamp.toml` (library, cells, `[spice]` and the `ac` bench) and the lock's corners, one corner for each crossing. It has no rows, so signoff sim only simulates and prints the figures, which are judged here.
+The 4 runs took 33 s of wall time with 3 parallel ngspice processes, one thread each, and finished 2026-12-26 01:39 UTC. `make crossings` runs them and writes this document. The configuration (`build/crossings/crossings.toml`) is written by the module from `signoff/preamp.toml` (library, cells, `[spice]` and the `ac` bench) and the lock's corners, one corner for each crossing. It has no rows, so signoff sim only simulates and prints the figures, which are judged here.
 
 Every deck that signoff wrote (`run.sp` in each run's folder, 50 of them) is read back. It must include exactly one fet, one res and one cap parameter file, those of its crossing, and the continuous `models_global`, `models_fet`, `models_diodes`, `models_resistors`, `models_capacitors`. The kit's discrete corner and rescap files that it also includes must be of the same corners, and it must set the temperature, supply and junction multipliers of its point. A deck that does not, or a point without a deck, fails the run. For example, `build/crossings/cold/spec/ac/tt_low_temp_-20.0_vdd_1.08/run.sp` (tt_low at -20 C, 1.08 V) includes:
 
@@ -34,9 +34,9 @@ The binding rows that the `ac` bench feeds are `gain` (at least 39, at most 41 d
 | Row | Limit | Held as | Points | Least | Greatest | Worst | At | Status |
 |---|---|---|---|---|---|---|---|---|
 | gain | at least 39, at most 41 dB | binding | 40 | 40.04 | 40.134 | 40.134 | fs_low, -20 C, 1.32 V | met |
-| f_high | at least 5000, at most 12000 Hz | binding | 40 | 5717 | 9024.4 | 5717 | fs_high, 85 C, 1.08 V | met |
-| f_low | at most 20 Hz | binding | 40 | 0.0006541 | 1.0482 | 1.0482 | fs_low, 85 C, 1.08 V | met |
-| f_low_125c | at most 20 Hz | stretch, gates nothing | 10 | 17.688 | 24.072 | 24.072 | fs_low, 125 C, 1.08 V | missed at 5 |
+| f_high | at least 5000, at most 12000 Hz | binding | 40 | 5717 | 9024.3 | 5717 | fs_high, 85 C, 1.08 V | met |
+| f_low | at most 20 Hz | binding | 40 | 0.0006541 | 1.0483 | 1.0483 | fs_low, 85 C, 1.08 V | met |
+| f_low_125c | at most 20 Hz | stretch, gates nothing | 10 | 17.688 | 24.073 | 24.073 | fs_low, 125 C, 1.08 V | missed at 5 |
 | gain | at least 39, at most 41 dB | for information, outside the specification's temperatures | 10 | 40 | 40.13 | 40.13 | ss_low, 125 C, 1.08 V | met |
 | f_high | at least 5000, at most 12000 Hz | for information, outside the specification's temperatures | 10 | 5164.9 | 6626 | 5164.9 | fs_high, 125 C, 1.08 V | met |
 
@@ -44,9 +44,9 @@ The binding rows that the `ac` bench feeds are `gain` (at least 39, at most 41 d
 |---|---|---|---|---|---|---|---|
 | tt | low | -20 | 1.08 | 40.11 | 8.87 | 0.000858 | met |
 | tt | low | -20 | 1.32 | 40.13 | 8.95 | 0.00086 | met |
-| tt | low | 85 | 1.08 | 40.13 | 7.15 | 0.958 | met |
+| tt | low | 85 | 1.08 | 40.13 | 7.15 | 0.957 | met |
 | tt | low | 125 | 1.08 | 40.12 | 6.60 | 23.1 | f_low_125c missed (stretch); gain, f_high within the limits (information) |
-| tt | low | 27 | 1.2 | 40.13 | 8.11 | 0.0032 | met |
+| tt | low | 27 | 1.2 | 40.13 | 8.12 | 0.00319 | met |
 | tt | high | -20 | 1.08 | 40.10 | 7.18 | 0.000658 | met |
 | tt | high | -20 | 1.32 | 40.12 | 7.23 | 0.00066 | met |
 | tt | high | 85 | 1.08 | 40.11 | 5.77 | 0.735 | met |
@@ -65,15 +65,15 @@ The binding rows that the `ac` bench feeds are `gain` (at least 39, at most 41 d
 | ff | low | -20 | 1.08 | 40.12 | 8.96 | 0.000858 | met |
 | ff | low | -20 | 1.32 | 40.13 | 9.02 | 0.00086 | met |
 | ff | low | 85 | 1.08 | 40.12 | 7.19 | 0.985 | met |
-| ff | low | 125 | 1.08 | 40.12 | 6.58 | 23.5 | f_low_125c missed (stretch); gain, f_high within the limits (information) |
+| ff | low | 125 | 1.08 | 40.09 | 6.61 | 23.5 | f_low_125c missed (stretch); gain, f_high within the limits (information) |
 | ff | low | 27 | 1.2 | 40.13 | 8.17 | 0.0032 | met |
 | ff | high | -20 | 1.08 | 40.10 | 7.24 | 0.000659 | met |
 | ff | high | -20 | 1.32 | 40.12 | 7.29 | 0.00066 | met |
 | ff | high | 85 | 1.08 | 40.11 | 5.80 | 0.756 | met |
-| ff | high | 125 | 1.08 | 40.10 | 5.31 | 18.1 | f_low_125c met (stretch); gain, f_high within the limits (information) |
+| ff | high | 125 | 1.08 | 40.08 | 5.33 | 18 | f_low_125c met (stretch); gain, f_high within the limits (information) |
 | ff | high | 27 | 1.2 | 40.12 | 6.60 | 0.00246 | met |
 | sf | low | -20 | 1.08 | 40.05 | 8.76 | 0.000851 | met |
-| sf | low | -20 | 1.32 | 40.12 | 8.97 | 0.000859 | met |
+| sf | low | -20 | 1.32 | 40.12 | 8.98 | 0.000859 | met |
 | sf | low | 85 | 1.08 | 40.12 | 7.16 | 0.954 | met |
 | sf | low | 125 | 1.08 | 40.12 | 6.63 | 23 | f_low_125c missed (stretch); gain, f_high within the limits (information) |
 | sf | low | 27 | 1.2 | 40.12 | 8.14 | 0.00319 | met |
@@ -82,12 +82,12 @@ The binding rows that the `ac` bench feeds are `gain` (at least 39, at most 41 d
 | sf | high | 85 | 1.08 | 40.10 | 5.78 | 0.732 | met |
 | sf | high | 125 | 1.08 | 40.11 | 5.35 | 17.7 | f_low_125c met (stretch); gain, f_high within the limits (information) |
 | sf | high | 27 | 1.2 | 40.11 | 6.57 | 0.00245 | met |
-| fs | low | -20 | 1.08 | 40.12 | 8.93 | 0.000861 | met |
+| fs | low | -20 | 1.08 | 40.12 | 8.85 | 0.000861 | met |
 | fs | low | -20 | 1.32 | 40.13 | 8.91 | 0.00086 | met |
 | fs | low | 85 | 1.08 | 40.11 | 7.09 | 1.05 | met |
 | fs | low | 125 | 1.08 | 40.01 | 6.41 | 24.1 | f_low_125c missed (stretch); gain, f_high within the limits (information) |
 | fs | low | 27 | 1.2 | 40.13 | 8.08 | 0.00322 | met |
-| fs | high | -20 | 1.08 | 40.11 | 7.22 | 0.000661 | met |
+| fs | high | -20 | 1.08 | 40.11 | 7.15 | 0.000661 | met |
 | fs | high | -20 | 1.32 | 40.12 | 7.20 | 0.00066 | met |
 | fs | high | 85 | 1.08 | 40.10 | 5.72 | 0.805 | met |
 | fs | high | 125 | 1.08 | 40.00 | 5.16 | 18.5 | f_low_125c met (stretch); gain, f_high within the limits (information) |
@@ -100,8 +100,8 @@ At tt transistors, 27 C and 1.2 V, going from high to low passives raises f_H by
 | Figure | Low passives | High passives | Low over high, simulated | Low over high, from the MIM parameters |
 |---|---|---|---|---|
 | Gain (dB) | 40.13 | 40.12 | +0.013 dB | 1 (C1/C2) |
-| f_H (kHz) | 8.11 | 6.55 | 1.238 | 1.254 |
-| f_L (Hz) | 0.0032 | 0.00245 | 1.303 | 1.322 |
+| f_H (kHz) | 8.12 | 6.55 | 1.238 | 1.254 |
+| f_L (Hz) | 0.00319 | 0.00245 | 1.303 | 1.322 |
 
 The kit's continuous MIM model gives a square unit of side W the capacitance ca (W + dw)^2, with ca of 1.78 fF/um2 and dw of 0.055 um at low passives, and 2.23 fF/um2 and 0.245 um at high ones. f_L goes as 1/C2, so its ratio is C2 at high over C2 at low. f_H goes as beta/Cc with beta = C2/(C1 + C2 + Cin), where C1, C2 and Cc are counts of units from the sizing and Cin is the input pair's gate capacitance from the sizing, which the passives do not move. The run fails where a simulated ratio is more than 10% from the ratio by hand, which catches a swapped low and high or a factor of 2. The small rest is capacitance that the MIM parameters do not move, such as the extracted wiring across C2.
 
@@ -111,7 +111,7 @@ The lock's corners that set the same transistors, passives and multipliers as a 
 
 | Lock corner | Crossing | Temp (C) | VDD (V) | Gain (dB), lock / crossing | f_H (kHz), lock / crossing | f_L (Hz), lock / crossing |
 |---|---|---|---|---|---|---|
-| ll | tt_low | 27 | 1.2 | 40.13 / 40.13 | 8.11 / 8.11 | 0.0032 / 0.0032 |
+| ll | tt_low | 27 | 1.2 | 40.13 / 40.13 | 8.12 / 8.12 | 0.00319 / 0.00319 |
 | hh | tt_high | 27 | 1.2 | 40.12 / 40.12 | 6.55 / 6.55 | 0.00245 / 0.00245 |
 
 ## Misses

@@ -11,8 +11,8 @@ On each mismatch sample every transistor of the kit draws its own threshold shif
 | Command | `signoff sim signoff/preamp.toml ac cmrr noise op psrr --corner tt --samples 500 -j 8 --out build/mc` |
 | Draw | the default draw of `signoff sim` (no `--seed`): sample k runs ngspice with `.option seed=k` (seeds 1 to 500), as every sample's deck says |
 | Netlist | extracted, as the run's last line says |
-| Started | 2026-12-24 23:01 UTC |
-| Wall time | 182 s with 8 parallel runs, the rows over corners at tt included |
+| Started | 2026-12-26 01:39 UTC |
+| Wall time | 196 s with 8 parallel runs, the rows over corners at tt included |
 
 ## Figures
 
@@ -20,22 +20,22 @@ Sigma is the sample standard deviation (squares summed over N - 1), which is als
 
 | Row | Limit | Samples | Mean | Sigma | Least | Greatest | Margin to min (sigma) | Margin to max (sigma) |
 |---|---|---|---|---|---|---|---|---|
-| gain_mc (dB) | at least 39, at most 41 | 500 | 40.1253 | 0.0037 | 40.1124 | 40.1399 | 304.5 | 236.7 |
-| gain_mc, 1 to 40 | at least 39, at most 41 | 40 | 40.1253 | 0.0038 | 40.1147 | 40.1346 | 295.4 | 229.7 |
-| f_high_mc (Hz) | at least 5000, at most 12000 | 500 | 7277 | 55 | 7122 | 7419 | 41.6 | 86.3 |
-| f_high_mc, 1 to 40 | at least 5000, at most 12000 | 40 | 7269 | 53 | 7125 | 7348 | 42.9 | 89.5 |
-| f_low_mc (Hz) | at most 20 | 500 | 0.0027919 | 0.0000016 | 0.0027861 | 0.0027984 | none | 1.21e+07 |
-| f_low_mc, 1 to 40 | at most 20 | 40 | 0.0027921 | 0.0000020 | 0.0027875 | 0.0027970 | none | 9.78e+06 |
-| noise_mc (uVrms) | at most 6 | 500 | 3.1433 | 0.0093 | 3.1205 | 3.1713 | none | 308.6 |
-| noise_mc, 1 to 40 | at most 6 | 40 | 3.1447 | 0.0084 | 3.1294 | 3.1668 | none | 339.3 |
-| supply_current_mc (uA) | at most 12 | 500 | 8.396 | 0.062 | 8.207 | 8.562 | none | 57.7 |
-| supply_current_mc, 1 to 40 | at most 12 | 40 | 8.385 | 0.056 | 8.244 | 8.484 | none | 64.2 |
-| psrr_mc (dB) | at least 50 | 500 | 77.071 | 0.065 | 76.887 | 77.231 | 416.2 | none |
-| psrr_mc, 1 to 40 | at least 50 | 40 | 77.062 | 0.061 | 76.895 | 77.161 | 443.3 | none |
-| cmrr_mc (dB) | at least 60 | 500 | 89.0 | 2.8 | 82.7 | 96.9 | 10.5 | none |
-| cmrr_mc, 1 to 40 | at least 60 | 40 | 89.2 | 3.5 | 84.2 | 96.7 | 8.4 | none |
-| offset_sigma (mV) | none | 500 | -0.06 | 0.35 | -0.93 | 0.94 | none | none |
-| offset_sigma, 1 to 40 | none | 40 | -0.07 | 0.36 | -0.84 | 0.80 | none | none |
+| gain_mc (dB) | at least 39, at most 41 | 500 | 40.1253 | 0.0037 | 40.1127 | 40.1397 | 305.6 | 237.5 |
+| gain_mc, 1 to 40 | at least 39, at most 41 | 40 | 40.1253 | 0.0038 | 40.1146 | 40.1345 | 298.2 | 231.8 |
+| f_high_mc (Hz) | at least 5000, at most 12000 | 500 | 7277 | 55 | 7130 | 7421 | 41.1 | 85.3 |
+| f_high_mc, 1 to 40 | at least 5000, at most 12000 | 40 | 7270 | 52 | 7130 | 7355 | 43.6 | 90.9 |
+| f_low_mc (Hz) | at most 20 | 500 | 0.0027920 | 0.0000016 | 0.0027873 | 0.0027978 | none | 1.22e+07 |
+| f_low_mc, 1 to 40 | at most 20 | 40 | 0.0027919 | 0.0000018 | 0.0027878 | 0.0027963 | none | 1.09e+07 |
+| noise_mc (uVrms) | at most 6 | 500 | 3.1433 | 0.0093 | 3.1190 | 3.1692 | none | 306.5 |
+| noise_mc, 1 to 40 | at most 6 | 40 | 3.1446 | 0.0085 | 3.1299 | 3.1677 | none | 335.3 |
+| supply_current_mc (uA) | at most 12 | 500 | 8.396 | 0.063 | 8.211 | 8.564 | none | 57.4 |
+| supply_current_mc, 1 to 40 | at most 12 | 40 | 8.386 | 0.058 | 8.239 | 8.489 | none | 62.6 |
+| psrr_mc (dB) | at least 50 | 500 | 77.071 | 0.066 | 76.893 | 77.239 | 412.6 | none |
+| psrr_mc, 1 to 40 | at least 50 | 40 | 77.063 | 0.061 | 76.893 | 77.167 | 441.0 | none |
+| cmrr_mc (dB) | at least 60 | 500 | 88.6 | 2.7 | 83.0 | 96.6 | 10.7 | none |
+| cmrr_mc, 1 to 40 | at least 60 | 40 | 88.9 | 3.2 | 83.7 | 96.6 | 9.2 | none |
+| offset_sigma (mV) | none | 500 | -0.02 | 0.37 | -0.98 | 1.28 | none | none |
+| offset_sigma, 1 to 40 | none | 40 | -0.03 | 0.42 | -0.98 | 0.85 | none | none |
 
 `offset_sigma` is judged on its sigma and has no limit. Its figure (`op.vout_offset_mv`) is read from each sample's run log, since `values.csv` lists only the statistic.
 
@@ -69,8 +69,8 @@ At DC the capacitors are open, the feedback pseudoresistor ties `inn` to `out` a
 | second stage, input-referred | 0.0072 mV |
 | A / (1 + A) | 0.99989 |
 | estimated sigma of the output offset | 0.3823 mV |
-| simulated sigma, 500 samples | 0.3549 mV (standard error about 0.0112 mV) |
-| simulated over estimated | 0.928 |
+| simulated sigma, 500 samples | 0.3694 mV (standard error about 0.0117 mV) |
+| simulated over estimated | 0.966 |
 
 The ratio must lie between 0.75 and 1.33, and it is inside. The band is wide enough for three standard errors of a 500-sample sigma (about 3 % each), for the tables' gm ratio in the load term and for the terms that the estimate leaves out, and narrow enough that a lost factor of sqrt(2) falls outside it.
 

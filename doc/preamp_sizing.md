@@ -29,7 +29,7 @@ The pair's fingers count one side, and both sides are drawn A B B A with a dummy
 
 ## Predicted against simulated at typical
 
-The OTA's simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an open-loop `.ac` with the feedback network as load), made by `make report` on 2026-12-24 23:11 UTC. f_L comes from the ac bench on the whole schematic, and the feedback chain's R from direct runs of the chain cell and of the reset cell at the same point.
+The OTA's simulated figures come from one ngspice run at tt, 27 C, 1.2 V (`.op`, then an open-loop `.ac` with the feedback network as load), made by `make report` on 2026-12-26 01:32 UTC. f_L comes from the ac bench on the whole schematic, and the feedback chain's R from direct runs of the chain cell and of the reset cell at the same point.
 
 | Figure | Predicted | Simulated | Error | Within 15 % |
 |---|---|---|---|---|
@@ -211,7 +211,7 @@ The loads tried for the chosen pair, with the noise factor at 85 C and their wor
 
 ## Open-loop gain, f_H and supply current
 
-Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 23:11 UTC). f_H is beta gm1/(2 pi Cc) with beta = C2/(C1 + C2 + Cin), at the lock corner's own capacitance and over the kit's low, nominal and high MIM values. The supply current counts the reference, the tail and the second stage.
+Open-loop gain from the tables (gm over the node conductances) and from the `openloop` bench run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-26 01:32 UTC). f_H is beta gm1/(2 pi Cc) with beta = C2/(C1 + C2 + Cin), at the lock corner's own capacitance and over the kit's low, nominal and high MIM values. The supply current counts the reference, the tail and the second stage.
 
 | Point | Gain, tables (dB) | Gain, ngspice (dB) | f_H (Hz) | f_H, low MIM | f_H, high MIM | Supply (uA) |
 |---|---|---|---|---|---|---|
@@ -294,7 +294,7 @@ Each chain has an n-well of its own, tied to its driven end, and the reference s
 | Side | Devices | Well node | Well area (um2) | Well perimeter (um) |
 |---|---|---|---|---|
 | feedback | chain from inn to out | `out` | 55.1 | 84.9 |
-| reference | chain and switch from inp to vref | `vref` | 58.8 | 89.6 |
+| reference | chain and switch from inp to vref | `vref` | 58.9 | 89.7 |
 | reset replica | diode-connected copies on vref | `vref` | 326.9 | 490.6 |
 
 The node of each well is the one that the study of the n-well diodes chose from runs of the whole block with every well on each candidate node ("n-well diodes of the pseudoresistors", section "Choice"). The sizing reads that choice.
@@ -307,7 +307,7 @@ The chain was picked in two steps. A pre-screen on the element tables takes chai
 | 3 | 0.42 | 20 | 25.20 | 801 Gohm | 0.993 | yes |
 | 4 | 0.42 | 20 | 33.60 | 809 Gohm | 0.984 | yes |
 
-The element figures below are at 1.08 V, where the offset is smallest, at every section and temperature. r is one element's incremental resistance at 1 mV across it, c its capacitance from the input diffusion to the well, and g that diffusion's junction conductance. R is the feedback chain and the junction of its input diffusion in parallel, which set f_L. The open switch column is the reference side's switch, which sits beside that side's chain and not in the feedback path. The table's f_L is 1/(2 pi R C2) with C2 at its nominal 200 fF. The network's f_L comes from the feedback-network ngspice run of `make size` that wrote the sizing on 2026-12-24 23:08 UTC. That run holds C2, the feedback chain and C1 with the OTA input kept at `vref`, as an ideal amplifier keeps it, and f_L is the worse of the two signs of the element voltage (1 mV either way).
+The element figures below are at 1.08 V, where the offset is smallest, at every section and temperature. r is one element's incremental resistance at 1 mV across it, c its capacitance from the input diffusion to the well, and g that diffusion's junction conductance. R is the feedback chain and the junction of its input diffusion in parallel, which set f_L. The open switch column is the reference side's switch, which sits beside that side's chain and not in the feedback path. The table's f_L is 1/(2 pi R C2) with C2 at its nominal 200 fF. The network's f_L comes from the feedback-network ngspice run of `make size` that wrote the sizing on 2026-12-26 01:21 UTC. That run holds C2, the feedback chain and C1 with the OTA input kept at `vref`, as an ideal amplifier keeps it, and f_L is the worse of the two signs of the element voltage (1 mV either way).
 
 | Section | Temp (C) | Offset (V) | r, element | c, element (fF) | g, junction | Open switch | R | f_L, table (Hz) | f_L, network (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -520,7 +520,7 @@ The switch from `inp` to `vref` is a pfet_01v8_lvt of W 1 um and L 1.5 um in the
 
 ### Parasitic capacitance at the input
 
-Cpar is the capacitance that the feedback chain adds at the OTA input, in parallel with C2, so it lowers the gain. It comes from the feedback-network run of `make size` that wrote the sizing on 2026-12-24 23:08 UTC, as the input's capacitance with C2 and the chain, less that of a lone C2, at 1 kHz and at either sign of the element voltage. It must stay within 2 % of C2. The table gives the largest value of each sign over every supply and temperature, and the largest share of C2, at each section.
+Cpar is the capacitance that the feedback chain adds at the OTA input, in parallel with C2, so it lowers the gain. It comes from the feedback-network run of `make size` that wrote the sizing on 2026-12-26 01:21 UTC, as the input's capacitance with C2 and the chain, less that of a lone C2, at 1 kHz and at either sign of the element voltage. It must stay within 2 % of C2. The table gives the largest value of each sign over every supply and temperature, and the largest share of C2, at each section.
 
 | Section | Cpar, +1 mV (fF) | At | Cpar, -1 mV (fF) | At | Largest (% of C2) | Against 2 % |
 |---|---|---|---|---|---|---|
@@ -560,7 +560,7 @@ C1 has 204 units, which puts the predicted gain at 39.97 to 40.06 dB, at least 0
 
 Cc runs straight from the first stage's output to `out`, with no nulling resistor. Rz is kept only where the `openloop` bench needs it for 45 degrees in reset and 60 in normal operation, and the sizing's run of that bench without Rz (63 points) gave at least 72.2 degrees in reset (ff 1.08 V 85 C) and 87.8 in normal operation (ll 1.32 V 85 C).
 
-The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' small-signal model and from the `openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-24 23:11 UTC). The reset column is the chain's resistance in the model. The specification asks for 45 degrees in reset and 60 in normal operation. Margins are in degrees.
+The loop gain is taken in reset (the feedback chain at its reset resistance across C2, C1 on the inverting input) and in normal operation (the chain held off, feedback through C2), from the tables' small-signal model and from the `openloop` bench (double injection at the inverting input) run with `signoff sim` on the schematic (63 points, run by `make report` on 2026-12-26 01:32 UTC). The reset column is the chain's resistance in the model. The specification asks for 45 degrees in reset and 60 in normal operation. Margins are in degrees.
 
 | Point | Reset R | Reset, model | Reset, bench | Normal, model | Normal, bench | Under the limit |
 |---|---|---|---|---|---|---|
@@ -641,7 +641,7 @@ The normal margin holds 60 degrees at every point, in the model and on the bench
 
 ## Supply and common-mode rejection
 
-The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` on the schematic without mismatch (63 points, run by `make report` on 2026-12-24 23:11 UTC). The PSRR row asks for 50 dB at every point, and the design aims at 60 dB. CMRR has a stretch row of 60 dB, which sign-off notes only. The `op` bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells on `vref` and the reset cell.
+The sizing predicts the OTA's PSRR at 100 Hz and CMRR at 1 kHz from its small-signal model at every binding point. Beside them are the `psrr` and `cmrr` benches of the whole block, run with `signoff sim` on the schematic without mismatch (63 points, run by `make report` on 2026-12-26 01:32 UTC). The PSRR row asks for 50 dB at every point, and the design aims at 60 dB. CMRR has a stretch row of 60 dB, which sign-off notes only. The `op` bench of the same run gives the current drawn from `vref` in normal operation, which feeds the wells on `vref` and the reset cell.
 
 | Point | PSRR, model (dB) | PSRR, bench (dB) | CMRR, model (dB) | CMRR, bench (dB) | Drawn from vref (nA) | Under |
 |---|---|---|---|---|---|---|
@@ -720,7 +720,7 @@ PSRR holds the 60 dB design target at every point, in the model and on the bench
 
 CMRR holds the 60 dB stretch row at every point, in the model and on the bench.
 
-The current drawn from `vref` runs from 4.51e-05 nA at fs 1.08 V -20 C to 0.0198 nA at sf 1.08 V 85 C.
+The current drawn from `vref` runs from 4.51e-05 nA at fs 1.08 V -20 C to 0.0198 nA at sf 1.2 V 85 C.
 
 ### Headroom
 
@@ -738,38 +738,38 @@ Every device keeps VDS above VDSAT at every point, by 82 mV at least (tail at fs
 
 ## Power-up
 
-The `powerup` bench starts from a DC point at a VDD of 0.3 V, with both OTA inputs held at 0 V, and ramps vdd, `vref` and the reference current to their full values, once in 1 us and once in 10 ms. `rst` follows vdd and is released 2 ms after the ramp ends. The same deck first finds two DC operating points, one in normal mode (`rst` low) and one in reset. The reset column is `out` at release less its reset-mode level, the step is `out` 0.1 ms after release less `out` at release, and the error is `out` 1 ms after release less its normal-mode level. We compare with those operating points and not with `out` at the end of the run, because after release `out` decays with f_L and has not settled by then. Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. The bench ran at every corner, at 1.08 and 1.32 V and -20 and 85 C, with `signoff sim` on the extracted block (28 points, run by `make report` on 2026-12-24 23:11 UTC). The project asks for an error under 10 mV and a reset within 1 mV after both ramps. Sign-off holds the extracted block to both at every corner, supply and temperature, in the rows powerup_error and powerup_reset.
+The `powerup` bench starts from a DC point at a VDD of 0.3 V, with both OTA inputs held at 0 V, and ramps vdd, `vref` and the reference current to their full values, once in 1 us and once in 10 ms. `rst` follows vdd and is released 2 ms after the ramp ends. The same deck first finds two DC operating points, one in normal mode (`rst` low) and one in reset. The reset column is `out` at release less its reset-mode level, the step is `out` 0.1 ms after release less `out` at release, and the error is `out` 1 ms after release less its normal-mode level. We compare with those operating points and not with `out` at the end of the run, because after release `out` decays with f_L and has not settled by then. Ringing is the peak-to-peak of `out` over the last 0.5 ms of reset. The bench ran at every corner, at 1.08 and 1.32 V and -20 and 85 C, with `signoff sim` on the extracted block (28 points, run by `make report` on 2026-12-26 01:32 UTC). The project asks for an error under 10 mV and a reset within 1 mV after both ramps. Sign-off holds the extracted block to both at every corner, supply and temperature, in the rows powerup_error and powerup_reset.
 
 | Point | Error, fast (mV) | Error, slow (mV) | Reset, fast (mV) | Reset, slow (mV) | Step, fast (mV) | Step, slow (mV) | Ringing, fast (mV) | Ringing, slow (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.08 V -20 C | 0.839 | 0.812 | -0.0005 | -0.0004 | 1.21 | 1.18 | 0.0402 | 0 |
-| tt 1.08 V 85 C | 4.43 | 4.45 | 0.0002 | -0.0002 | 4.4 | 4.42 | 0.203 | 0 |
-| tt 1.32 V -20 C | 1.04 | 1.02 | -0.0001 | 1.11e-13 | 1.35 | 1.33 | 0.219 | 0 |
-| tt 1.32 V 85 C | 4.66 | 4.61 | 1.11e-13 | -0.0001 | 4.61 | 4.55 | 0.0624 | 0 |
-| ss 1.08 V -20 C | 0.0559 | 0.0652 | -0.0345 | -0.0005 | 0.42 | 0.396 | 4.45 | 0 |
-| ss 1.08 V 85 C | 2.78 | 2.8 | -0.0517 | -0.0002 | 2.81 | 2.77 | 4.39 | 0 |
-| ss 1.32 V -20 C | 0.191 | 0.188 | -0.0046 | -0.0002 | 0.505 | 0.497 | 0.675 | 0 |
-| ss 1.32 V 85 C | 2.95 | 2.93 | -0.0052 | -0.0003 | 2.92 | 2.9 | 0.465 | 0.0001 |
-| ff 1.08 V -20 C | 2.4 | 2.38 | -0.0003 | -0.0003 | 2.54 | 2.52 | 0.0039 | 0 |
-| ff 1.08 V 85 C | 5.82 | 5.81 | 0.0002 | 0.0002 | 5.82 | 5.81 | 0.0137 | 0.0001 |
-| ff 1.32 V -20 C | 2.53 | 2.5 | -0.0003 | -0.0003 | 2.84 | 2.81 | 0.0116 | 0 |
-| ff 1.32 V 85 C | 6.5 | 6.4 | 1.11e-13 | 1.11e-13 | 6.43 | 6.33 | 0.0445 | 0 |
-| sf 1.08 V -20 C | -0.343 | -0.346 | 0.0001 | 0.0001 | -0.0253 | -0.0287 | 0.0817 | 0 |
+| tt 1.08 V -20 C | 0.872 | 0.845 | -0.0005 | -0.0004 | 1.2 | 1.17 | 0.0235 | 0 |
+| tt 1.08 V 85 C | 4.43 | 4.45 | 0.0002 | -0.0002 | 4.39 | 4.41 | 0.202 | 0 |
+| tt 1.32 V -20 C | 1.07 | 1.05 | -0.0001 | 1.11e-13 | 1.34 | 1.33 | 0.218 | 0 |
+| tt 1.32 V 85 C | 4.66 | 4.6 | 1.11e-13 | -0.0001 | 4.61 | 4.55 | 0.0624 | 0 |
+| ss 1.08 V -20 C | 0.0861 | 0.0954 | -0.0345 | -0.0005 | 0.416 | 0.392 | 4.45 | 0 |
+| ss 1.08 V 85 C | 2.78 | 2.8 | -0.0517 | -0.0002 | 2.8 | 2.77 | 4.39 | 0 |
+| ss 1.32 V -20 C | 0.223 | 0.219 | -0.0046 | -0.0002 | 0.501 | 0.493 | 0.675 | 0 |
+| ss 1.32 V 85 C | 2.95 | 2.92 | -0.0028 | -0.0003 | 2.92 | 2.89 | 0.248 | 0.0001 |
+| ff 1.08 V -20 C | 2.54 | 2.52 | -0.0003 | -0.0003 | 2.54 | 2.52 | 0.0081 | 0 |
+| ff 1.08 V 85 C | 5.82 | 5.81 | 0.0002 | 0.0002 | 5.82 | 5.81 | 0.0143 | 0.0001 |
+| ff 1.32 V -20 C | 2.57 | 2.53 | -0.0003 | -0.0003 | 2.83 | 2.8 | 0.0116 | 0 |
+| ff 1.32 V 85 C | 6.5 | 6.41 | 1.11e-13 | 1.11e-13 | 6.42 | 6.33 | 0.0512 | 0 |
+| sf 1.08 V -20 C | -0.31 | -0.313 | 0.0001 | 0.0001 | -0.0297 | -0.0324 | 0.0838 | 0 |
 | sf 1.08 V 85 C | 1.44 | 1.41 | 0.0003 | 0.0002 | 1.43 | 1.4 | 0.0042 | 0.0001 |
-| sf 1.32 V -20 C | -0.216 | -0.206 | 0.0002 | 0.0002 | 0.0906 | 0.101 | 0.0115 | 0 |
-| sf 1.32 V 85 C | 1.57 | 1.55 | -0.0001 | -0.0001 | 1.56 | 1.54 | 0.0574 | 0 |
-| fs 1.08 V -20 C | 4.08 | 4.16 | -0.0063 | -0.0005 | 4.2 | 4.27 | 2.17 | 0 |
-| fs 1.08 V 85 C | 7.03 | 7.11 | -0.0005 | -0.0005 | 7.06 | 7.13 | 0.394 | 0 |
-| fs 1.32 V -20 C | 4.19 | 4.22 | -0.0002 | 1.11e-13 | 4.52 | 4.55 | 0.13 | 0 |
-| fs 1.32 V 85 C | 8.06 | 8.12 | -0.0003 | -0.0003 | 7.96 | 8.02 | 0.0424 | 0 |
-| ll 1.08 V -20 C | 1 | 0.971 | -0.0004 | -0.0004 | 1.38 | 1.35 | 0.0075 | 0 |
-| ll 1.08 V 85 C | 5.07 | 5.1 | -0.0002 | -0.0002 | 5.06 | 5.09 | 0.0158 | 0 |
-| ll 1.32 V -20 C | 1.24 | 1.22 | 1.11e-13 | 1.11e-13 | 1.55 | 1.53 | 0.154 | 0 |
-| ll 1.32 V 85 C | 5.33 | 5.26 | -0.0001 | -0.0001 | 5.31 | 5.24 | 0.0254 | 0 |
-| hh 1.08 V -20 C | 0.701 | 0.679 | -0.0013 | -0.0004 | 1.06 | 1.03 | 0.6 | 0 |
+| sf 1.32 V -20 C | -0.185 | -0.174 | 0.0002 | 0.0002 | 0.086 | 0.0965 | 0.0002 | 0 |
+| sf 1.32 V 85 C | 1.57 | 1.55 | -0.0001 | -0.0001 | 1.55 | 1.54 | 0.0762 | 0 |
+| fs 1.08 V -20 C | 4 | 4.08 | -0.0063 | -0.0005 | 4.2 | 4.27 | 2.17 | 0 |
+| fs 1.08 V 85 C | 7.03 | 7.1 | -0.0005 | -0.0005 | 7.05 | 7.12 | 0.395 | 0 |
+| fs 1.32 V -20 C | 4.22 | 4.25 | -0.0002 | 1.11e-13 | 4.52 | 4.55 | 0.13 | 0 |
+| fs 1.32 V 85 C | 8.05 | 8.12 | -0.0003 | -0.0003 | 7.95 | 8.02 | 0.0424 | 0 |
+| ll 1.08 V -20 C | 1.04 | 1 | -0.0004 | -0.0004 | 1.38 | 1.35 | 0.0029 | 0 |
+| ll 1.08 V 85 C | 5.06 | 5.09 | -0.0002 | -0.0002 | 5.05 | 5.08 | 0.0158 | 0 |
+| ll 1.32 V -20 C | 1.27 | 1.25 | 1.11e-13 | 1.11e-13 | 1.54 | 1.52 | 0.135 | 0 |
+| ll 1.32 V 85 C | 5.33 | 5.26 | -0.0001 | -0.0001 | 5.3 | 5.24 | 0.0254 | 0 |
+| hh 1.08 V -20 C | 0.735 | 0.712 | -0.0011 | -0.0004 | 1.05 | 1.03 | 0.574 | 0 |
 | hh 1.08 V 85 C | 3.91 | 3.92 | 0.0043 | -0.0002 | 3.83 | 3.85 | 1.11 | 0 |
-| hh 1.32 V -20 C | 0.878 | 0.863 | -0.0001 | 1.11e-13 | 1.18 | 1.17 | 0.119 | 0 |
-| hh 1.32 V 85 C | 4.1 | 4.06 | -0.0003 | -0.0001 | 4.02 | 3.98 | 0.0663 | 0 |
+| hh 1.32 V -20 C | 0.909 | 0.896 | -0.0001 | 1.11e-13 | 1.18 | 1.16 | 0.119 | 0 |
+| hh 1.32 V 85 C | 4.1 | 4.06 | -0.0003 | -0.0001 | 4.02 | 3.97 | 0.0663 | 0 |
 
 The largest error 1 ms after release is 8.12 mV, at fs 1.32 V 85 C with the slow ramp, under the 10 mV limit in every run. The largest distance from the reset-mode level is -0.0517 mV, at ss 1.08 V 85 C with the fast ramp, under the 1 mV limit in every run. The largest step at release is 8.02 mV, at fs 1.32 V 85 C with the slow ramp. The largest ringing in reset is 4.45 mV with the fast ramp, at ss 1.08 V -20 C, and 0.0001 mV with the slow one, at ss 1.32 V 85 C.
 
@@ -794,7 +794,7 @@ The benches place one n-well diode per pseudoresistor well, with the area and pe
 | Cell | Tied to | Block node | Drawn area (um2) | Planned area (um2) | Drawn perimeter (um) | Planned perimeter (um) |
 |---|---|---|---|---|---|---|
 | preamp_pseudo | driven | out | 55.1 | 55.1 | 84.9 | 84.9 |
-| preamp_pseudo_ref | driven | vref | 58.8 | 58.8 | 89.6 | 89.6 |
+| preamp_pseudo_ref | driven | vref | 58.9 | 58.9 | 89.7 | 89.7 |
 | preamp_reset | vref | vref | 326.9 | 326.9 | 490.6 | 490.6 |
 | preamp_reset | vdd | vdd | 28.0 | not planned | 44.5 | not planned |
 
@@ -802,21 +802,21 @@ Every drawn well of the 3 planned is within 1 % of its planned area and perimete
 
 ## Extraction
 
-The block's layout was extracted by `signoff extract` into a flat netlist (`build/extracted/preamp.spice`). Cpar was measured on it as the feedback-network run of the sizing measures it, on a copy of the netlist with `inn` brought out as a port. `inn` is held at `vref`, `out` is driven at `vref` and either sign of 1 mV with an AC source, and the other ports are held as in the benches: `vdd` at the point's supply, `vss`, `vin`, `vinref` and `rst` at 0 V, `vref` at 0.620 V and 0.5 uA into `ibias`. The OTA is left in the netlist. Cpar is the capacitance seen at `inn` at 1 kHz less that of a lone schematic C2 driven the same way (`python3 -m rockbed.extracted`, run by `make report` on 2026-12-24 23:11 UTC). The schematic's Cpar is that of the sizing's network run at the same point and sign. The table gives, at each section, the point and sign where the extracted Cpar is the largest share of C2.
+The block's layout was extracted by `signoff extract` into a flat netlist (`build/extracted/preamp.spice`). Cpar was measured on it as the feedback-network run of the sizing measures it, on a copy of the netlist with `inn` brought out as a port. `inn` is held at `vref`, `out` is driven at `vref` and either sign of 1 mV with an AC source, and the other ports are held as in the benches: `vdd` at the point's supply, `vss`, `vin`, `vinref` and `rst` at 0 V, `vref` at 0.620 V and 0.5 uA into `ibias`. The OTA is left in the netlist. Cpar is the capacitance seen at `inn` at 1 kHz less that of a lone schematic C2 driven the same way (`python3 -m rockbed.extracted`, run by `make report` on 2026-12-26 01:32 UTC). The schematic's Cpar is that of the sizing's network run at the same point and sign. The table gives, at each section, the point and sign where the extracted Cpar is the largest share of C2.
 
 | Section | At | Cpar, schematic (fF) | Schematic (% of C2) | Cpar, extracted (fF) | Extracted (% of C2) | Against 2 % |
 |---|---|---|---|---|---|---|
-| tt | 1.08 V 125 C, +1 mV | 0.461 | 0.23 | 10.317 | 5.16 | over |
+| tt | 1.32 V -20 C, -1 mV | 0.279 | 0.14 | 10.088 | 5.05 | over |
 | ss | 1.08 V 125 C, +1 mV | 0.383 | 0.19 | 10.248 | 5.13 | over |
-| ff | 1.2 V 125 C, +1 mV | 0.435 | 0.22 | 10.261 | 5.13 | over |
-| sf | 1.32 V -20 C, -1 mV | 0.304 | 0.15 | 10.104 | 5.05 | over |
-| fs | 1.2 V 125 C, +1 mV | 0.512 | 0.26 | 10.281 | 5.14 | over |
+| ff | 1.32 V 85 C, -1 mV | 0.269 | 0.13 | 9.987 | 5.00 | over |
+| sf | 1.2 V 125 C, +1 mV | 0.345 | 0.17 | 10.209 | 5.11 | over |
+| fs | 1.08 V 85 C, +1 mV | 0.418 | 0.21 | 10.245 | 5.12 | over |
 
-The largest Cpar on the extracted netlist is 10.317 fF, 5.16 % of C2, at tt 1.08 V 125 C with the element at +1 mV, over the 2 % limit. The schematic's is 0.461 fF there.
+The largest Cpar on the extracted netlist is 10.248 fF, 5.13 % of C2, at ss 1.08 V 125 C with the element at +1 mV, over the 2 % limit. The schematic's is 0.383 fF there.
 
 ### Gain at the lowest point
 
-The `ac` bench was run with `signoff sim` on the schematic at 63 points (run by `make report` on 2026-12-24 23:11 UTC), and its lowest midband gain is at sf 1.08 V -20 C. The same bench was run at that point on the extracted netlist (run by `make report` on 2026-12-24 23:11 UTC).
+The `ac` bench was run with `signoff sim` on the schematic at 63 points (run by `make report` on 2026-12-26 01:32 UTC), and its lowest midband gain is at sf 1.08 V -20 C. The same bench was run at that point on the extracted netlist (run by `make report` on 2026-12-26 01:32 UTC).
 
 | Netlist | Point | Gain (dB) |
 |---|---|---|

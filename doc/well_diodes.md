@@ -8,7 +8,7 @@ Every pfet pseudoresistor sits in an n-well, and each well is a diode to the gro
 
 Each candidate moves one well alone from the plan's node, the other well staying on its plan node. The whole schematic of the sized block is run at the process sections tt, ss, ff, sf, fs, at 1.08 and 1.32 V and at -20, 85, 125 C, 30 points a candidate. The study's netlist brings each chain's well out through a 0 V source to its candidate node, so the current that the well draws from that node is measured, and places the three well diodes of the kit's `sky130_fd_pr__model__parasitic__diode_ps2nw` with the sizing's well areas and perimeters and the lock's junction multipliers of the corner. gmin is 1e-15 S, as in the benches. One ngspice deck a point runs the operating point (output offset from `vref`, well currents), a differential AC sweep from 1 uHz to 1 MHz (gain and f_L), the supply rejection at 1, 10 and 100 Hz (differential gain over VDD-to-out gain), and a power-up: VDD ramps in 1 us with `rst` high, `rst` is released 2 ms later, and the error of `out` against the normal-mode operating point is read 1 ms after release. The 10 ms ramp of the `powerup` bench is not run here.
 
-The 150 runs took 238 s on 7 parallel ngspice processes, one thread each, finished 2026-12-24 20:42 UTC. Each table gives, at each supply and temperature, the worst of the five process sections: the highest f_L, the offset and power-up error of largest magnitude, the least PSRR, and the largest well current (positive into the well).
+The 150 runs took 289 s on 7 parallel ngspice processes, one thread each, finished 2026-12-26 01:48 UTC. Each table gives, at each supply and temperature, the worst of the five process sections: the highest f_L, the offset and power-up error of largest magnitude, the least PSRR, and the largest well current (positive into the well).
 
 ## Plan: feedback well on `out`, reference well on `vref`
 
@@ -16,10 +16,10 @@ The 150 runs took 238 s on 7 parallel ngspice processes, one thread each, finish
 |---|---|---|---|---|---|---|---|
 | 1.08 | -20 | 0.000789 | 0.18 | 63.7 / 63.7 / 63.5 | 4.1 | 0.000722 | 0.000642 |
 | 1.08 | 85 | 1.02 | -0.04 | 74.2 / 78.8 / 74.5 | 7.5 | 1.27 | 1.35 |
-| 1.08 | 125 | 23.4 | -0.03 | 53.5 / 71.3 / 73.5 | 6.3 | 92.9 | 98.3 |
+| 1.08 | 125 | 23.4 | -0.03 | 53.5 / 71.3 / 73.5 | 6.3 | 92.9 | 98.4 |
 | 1.32 | -20 | 0.000788 | 0.21 | 83.8 / 83.6 / 77.3 | 4.1 | 0.000722 | 0.000642 |
 | 1.32 | 85 | 0.924 | -0.02 | 87.0 / 86.6 / 76.0 | 8.1 | 1.27 | 1.35 |
-| 1.32 | 125 | 22.3 | -0.02 | 77.3 / 83.6 / 74.8 | 696.1 | 92.9 | 98.3 |
+| 1.32 | 125 | 22.3 | -0.02 | 77.3 / 83.6 / 74.8 | 696.1 | 92.9 | 98.4 |
 
 From -20 to 85 C it holds f_L, PSRR at 100 Hz, the offset and the power-up error at every point, with offsets of 0.21 mV at most.
 
@@ -29,10 +29,10 @@ From -20 to 85 C it holds f_L, PSRR at 100 Hz, the offset and the power-up error
 |---|---|---|---|---|---|---|---|
 | 1.08 | -20 | 4.69e+05 | 382.82 | -27.9 / -7.8 / -3.2 | -1001.3 | -6.93e+05 | -4.65e+05 |
 | 1.08 | 85 | 0.0363 | -296.87 | 73.7 / 83.8 / 75.7 | -609.5 | 1.32 | 1.35 |
-| 1.08 | 125 | 0.441 | -253.28 | 52.9 / 70.8 / 73.5 | -498.4 | 94.3 | 98.3 |
+| 1.08 | 125 | 0.441 | -253.28 | 52.9 / 70.8 / 73.5 | -498.4 | 94.3 | 98.4 |
 | 1.32 | -20 | 2.45e-05 | 634.12 | 44.5 / 44.5 / 44.5 | -1229.9 | -183 | 0.000642 |
 | 1.32 | 85 | 0.000136 | -242.48 | 88.9 / 88.3 / 76.1 | -450.3 | 1.32 | 1.35 |
-| 1.32 | 125 | 0.00541 | -198.56 | 77.3 / 83.7 / 74.8 | -565.6 | 94.2 | 98.3 |
+| 1.32 | 125 | 0.00541 | -198.56 | 77.3 / 83.7 / 74.8 | -565.6 | 94.2 | 98.4 |
 
 From -20 to 85 C it misses PSRR, f_L, offset, settling at 20 of 20 points, with offsets up to 634 mV.
 
@@ -42,10 +42,10 @@ From -20 to 85 C it misses PSRR, f_L, offset, settling at 20 of 20 points, with 
 |---|---|---|---|---|---|---|---|
 | 1.08 | -20 | 7.65e+05 | -620.00 | -44.5 / -44.5 / -44.5 | 0.0 | 0.00259 | 0.000642 |
 | 1.08 | 85 | 7.29e+05 | -620.00 | -42.6 / -44.2 / -44.3 | 10.0 | 1.47 | 1.35 |
-| 1.08 | 125 | 7.15e+05 | -619.99 | -41.8 / -43.9 / -44.1 | 13.4 | 98.2 | 98.3 |
+| 1.08 | 125 | 7.15e+05 | -619.99 | -41.8 / -43.9 / -44.1 | 13.4 | 98.2 | 98.4 |
 | 1.32 | -20 | 7.85e+05 | -620.00 | -44.7 / -44.7 / -44.7 | 668.9 | 0.00306 | 0.000642 |
 | 1.32 | 85 | 7.29e+05 | -620.00 | -60.9 / -48.6 / -44.5 | 0.7 | 1.47 | 1.35 |
-| 1.32 | 125 | 7.13e+05 | -619.99 | -49.1 / -47.6 / -44.7 | 3.2 | 98.2 | 98.3 |
+| 1.32 | 125 | 7.13e+05 | -619.99 | -49.1 / -47.6 / -44.7 | 3.2 | 98.2 | 98.4 |
 
 From -20 to 85 C it misses PSRR, f_L, offset, settling at 20 of 20 points, with offsets up to 620 mV.
 
@@ -53,12 +53,12 @@ From -20 to 85 C it misses PSRR, f_L, offset, settling at 20 of 20 points, with 
 
 | VDD (V) | Temp (C) | f_L (Hz) | Offset (mV) | PSRR 1 / 10 / 100 Hz (dB) | Error 1 ms after release (mV) | Feedback well (pA) | Reference well (pA) |
 |---|---|---|---|---|---|---|---|
-| 1.08 | -20 | 0.000789 | -180.27 | 47.0 / 47.0 / 47.0 | 198.4 | 0.000487 | 6.46e-05 |
-| 1.08 | 85 | 0.971 | -102.81 | 20.6 / 40.3 / 50.6 | 112.9 | 1.27 | 0.523 |
-| 1.08 | 125 | 28 | -158.26 | 11.4 / 15.9 / 33.8 | -53.2 | 92.9 | 12.7 |
-| 1.32 | -20 | 0.00079 | -180.59 | 44.7 / 44.7 / 44.7 | 206.0 | 0.000516 | 4.34e-07 |
-| 1.32 | 85 | 0.972 | -102.83 | 47.9 / 48.0 / 48.0 | 118.4 | 1.27 | 0.00295 |
-| 1.32 | 125 | 28 | -158.27 | 41.2 / 44.5 / 48.1 | 854.3 | 92.9 | 0.113 |
+| 1.08 | -20 | 0.000789 | -180.57 | 47.0 / 47.0 / 47.0 | 198.7 | 0.000509 | 6.38e-05 |
+| 1.08 | 85 | 0.971 | -102.86 | 20.6 / 40.3 / 50.6 | 113.0 | 1.27 | 0.523 |
+| 1.08 | 125 | 28 | -158.31 | 11.4 / 15.9 / 33.8 | -53.2 | 92.9 | 12.7 |
+| 1.32 | -20 | 0.00079 | -180.04 | 44.7 / 44.7 / 44.7 | 205.4 | 0.000469 | 4.34e-07 |
+| 1.32 | 85 | 0.972 | -102.87 | 47.9 / 48.0 / 48.0 | 118.4 | 1.27 | 0.00296 |
+| 1.32 | 125 | 28 | -158.32 | 41.2 / 44.5 / 48.1 | 854.3 | 92.9 | 0.113 |
 
 From -20 to 85 C it misses PSRR, offset, settling at 20 of 20 points, with offsets up to 181 mV.
 
@@ -67,7 +67,7 @@ From -20 to 85 C it misses PSRR, offset, settling at 20 of 20 points, with offse
 | VDD (V) | Temp (C) | f_L (Hz) | Offset (mV) | PSRR 1 / 10 / 100 Hz (dB) | Error 1 ms after release (mV) | Feedback well (pA) | Reference well (pA) |
 |---|---|---|---|---|---|---|---|
 | 1.08 | -20 | 0.00236 | 322.41 | -8.1 / -8.1 / -8.1 | -851.5 | 0.000999 | 0.00282 |
-| 1.08 | 85 | 1.47 | 300.51 | 12.5 / 12.5 / 12.5 | -300.6 | 1.27 | 1.63 |
+| 1.08 | 85 | 1.47 | 300.51 | 12.5 / 12.5 / 12.5 | -300.6 | 1.27 | 1.64 |
 | 1.08 | 125 | 31 | 315.74 | 4.6 / 16.9 / 17.4 | -306.2 | 93 | 106 |
 | 1.32 | -20 | 0.00221 | 582.87 | -7.8 / -7.8 / -7.8 | -1202.9 | 0.00144 | 0.0036 |
 | 1.32 | 85 | 1.37 | 540.39 | 19.9 / 20.1 / 20.1 | -540.9 | 1.27 | 1.64 |
